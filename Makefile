@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# Makefile            AWAROT build, simulation and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+CONFIG   ?= signoff/awarot.toml
+BENCH    ?= count
+CORNER   ?= tt
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XHOME    := $(CURDIR)/build/xschem_home
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+
+.PHONY: all schematics netlists sim signoff test clean
+
+all: netlists
+
+# ---------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# The leaf schematics are written from device lists; rerun after editing them.
+schematics:
+	$(PYTHON) tools/core_schematics.py tools/core_cells.py xschem
+	$(PYTHON) tools/logic_schematics.py
+
+# A private HOME with .xschem keeps xschem from exiting without a netlist.
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
+	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Simulation and sign-off
+# ---------------------------------------------------------------------------
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,454 @@
+# ---------------------------------------------------------------------------
+# measure.py          edge times and divider figures from waveforms
+# ---------------------------------------------------------------------------
+
+import itertools
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PHASES = 8
+SELECT_EARLY = 2.5          # select window opens, input periods after P_k
+SELECT_LATE = 3.5           # select window closes
+RETIMER_OFFSET = 5          # r_j is sampled by q_(j+5)
+CLOCK_GAP = 4.5             # longest wait for a tap edge, input periods
+SPUR_FLOOR = 1e-15          # -300 dBc
+
+
+class MeasureError(Exception):
+    """An input that cannot give an honest figure."""
+
+
+# ---------------------------------------------------------------------------
+# Input files
+# ---------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames), time first."""
+    path = Path(path)
+    try:
+        with path.open() as stream:
+            header = stream.readline().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the header does not start with time")
+
+    for name in names:
+        if header.count(name) == 0:
+            raise MeasureError(f"{path}: no column {name}")
+        if header.count(name) > 1:
+            raise MeasureError(f"{path}: column {name} appears twice")
+
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2, comments=None)
+    except ValueError:
+        raise MeasureError(_first_bad_line(path, len(header))) from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
+        raise MeasureError(f"{path}: a value that is not finite in sample {row + 1}")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        row = int(np.flatnonzero(np.diff(time) < 0)[0])
+        raise MeasureError(f"{path}: time runs backwards after sample {row + 1}")
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+def _first_bad_line(path, width):
+    with path.open() as stream:
+        for number, line in enumerate(stream, start=1):
+            if number == 1 or not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != width:
+                return f"{path}:{number}: {len(fields)} fields under {width} names"
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                return f"{path}:{number}: not a number: {line.strip()[:60]}"
+    return f"{path}: does not parse"
+
+
+class Plan:
+    """The `key value...` lines that a deck writes beside its waveforms."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.entries = {}
+        try:
+            lines = self.path.read_text().splitlines()
+        except OSError as error:
+            raise MeasureError(f"cannot read {self.path}: {error.strerror}") from None
+        for number, line in enumerate(lines, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] in self.entries:
+                raise MeasureError(f"{self.path}:{number}: {fields[0]} given twice")
+            self.entries[fields[0]] = fields[1:]
+
+    def words(self, key):
+        if key not in self.entries:
+            raise MeasureError(f"{self.path}: no {key}")
+        return self.entries[key]
+
+    def word(self, key):
+        values = self.words(key)
+        if len(values) != 1:
+            raise MeasureError(f"{self.path}: {key} needs one value, has {len(values)}")
+        return values[0]
+
+    def numbers(self, key):
+        try:
+            return [float(value) for value in self.words(key)]
+        except ValueError:
+            raise MeasureError(f"{self.path}: {key} is not a list of numbers") from None
+
+    def number(self, key):
+        try:
+            value = float(self.word(key))
+        except ValueError:
+            raise MeasureError(f"{self.path}: {key} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{self.path}: {key} is not finite")
+        return value
+
+    def positive(self, key):
+        value = self.number(key)
+        if value <= 0:
+            raise MeasureError(f"{self.path}: {key} must be positive")
+        return value
+
+    def count(self, key):
+        value = self.word(key)
+        if not value.isdigit():
+            raise MeasureError(f"{self.path}: {key} must be a whole number")
+        return int(value)
+
+
+def check_environment(plan, keys):
+    """The plan must describe the run that signoff asked for."""
+    for key in keys:
+        told = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if told is None:
+            continue
+        try:
+            value = float(told)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_{key.upper()} is not a number: {told}") from None
+        if not math.isclose(value, plan.number(key), rel_tol=1e-6):
+            raise MeasureError(f"{plan.path}: {key} {plan.number(key)} but the run is at {told}")
+
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+def _crossing_times(time, value, level, index):
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, value, level):
+    above = value >= level
+    return _crossing_times(time, value, level, np.flatnonzero(~above[:-1] & above[1:]))
+
+
+def falling_edges(time, value, level):
+    above = value >= level
+    return _crossing_times(time, value, level, np.flatnonzero(above[:-1] & ~above[1:]))
+
+
+def crossings(time, value, level):
+    return np.sort(np.concatenate([rising_edges(time, value, level), falling_edges(time, value, level)]))
+
+
+def within(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+# ---------------------------------------------------------------------------
+# Edge count and periods
+# ---------------------------------------------------------------------------
+
+def expected_edges(measured, settle, t_stop, t_in, modes, changes, delays):
+    """Ideal OUT edges from the anchor, measured edge number settle, up to t_stop.
+
+    Change c takes effect at period s + delays[c], s being the first edge after
+    its time: a measured edge before the anchor, an expected one after it.
+    """
+    anchor = measured[settle]
+    limit = int((t_stop - anchor) / (min(modes) * t_in)) + 2
+    if limit > 1_000_000:
+        raise MeasureError(f"{limit} expected edges: check fin in the plan")
+
+    starts = [int(np.searchsorted(measured, change, side="right")) if change < anchor else None
+              for change in changes]
+    edges = [anchor]
+    for index in range(settle, settle + limit):
+        for c, change in enumerate(changes):
+            if starts[c] is None and edges[-1] > change:
+                starts[c] = index
+        active = sum(start is not None and index >= start + delay for start, delay in zip(starts, delays))
+        following = edges[-1] + modes[active] * t_in
+        if following > t_stop:
+            break
+        edges.append(following)
+    return np.array(edges)
+
+
+def edge_error(measured, expected, t_in):
+    counted = within(measured, expected[0] - t_in / 4, expected[-1] + t_in / 4)
+    return len(counted) - len(expected)
+
+
+def nearest_expected(measured, expected, t_in):
+    """Index of the expected edge within T_in/4 of each measured edge, or -1."""
+    right = np.clip(np.searchsorted(expected, measured), 1, len(expected) - 1)
+    left = right - 1
+    closer = np.where(measured - expected[left] <= expected[right] - measured, left, right)
+    return np.where(np.abs(measured - expected[closer]) < t_in / 4, closer, -1)
+
+
+def period_errors(measured, expected, t_in):
+    """Wrong or extra measured periods from the anchor on, plus expected periods never seen."""
+    judged = within(measured, expected[0], expected[-1] + t_in / 4)
+    owner = nearest_expected(judged, expected, t_in)
+    wrong = 0
+    for j in range(len(judged) - 1):
+        i = owner[j]
+        if i < 0 or i == len(expected) - 1:
+            wrong += 1
+        elif abs((judged[j + 1] - judged[j]) - (expected[i + 1] - expected[i])) > t_in / 4:
+            wrong += 1
+    seen = set(owner[:-1][owner[:-1] >= 0].tolist())
+    missing = sum(i not in seen for i in range(len(expected) - 1))
+    return wrong + missing
+
+
+def min_pulse_ratio(time, out, level, start, stop, t_in):
+    edges = within(crossings(time, out, level), start, stop)
+    if len(edges) < 2:
+        raise MeasureError("OUT has no whole high or low time in the judged span")
+    return float(np.min(np.diff(edges)) / (t_in / 2))
+
+
+def select_margin(time, phases, selects, level, start, stop, t_in):
+    """Least distance of a select change to its window after its own phase's rising edge."""
+    margins = []
+    for k in range(PHASES):
+        phase_edges = rising_edges(time, phases[k], level)
+        for change in within(crossings(time, selects[k], level), start, stop):
+            last = np.searchsorted(phase_edges, change, side="right") - 1
+            if last < 0:
+                raise MeasureError(f"s{k} changes before p{k} has risen")
+            opened = phase_edges[last] + SELECT_EARLY * t_in
+            closed = phase_edges[last] + SELECT_LATE * t_in
+            margins.append(min(change - opened, closed - change))
+    if not margins:
+        raise MeasureError("no select changes in the judged span")
+    return min(margins)
+
+
+def ring_margin(time, outt, ring, taps, level, start, stop, t_in):
+    """Least time from a ring bit's change to the retimer clock that must take it.
+
+    The deadline is the first q_(j+5) rising edge after the OUTT edge that shifted
+    the ring, not simply the next one, so that a bit settling too late reads negative
+    instead of gaining a whole divider cycle.
+    """
+    shifts = rising_edges(time, outt, level)
+    margins = []
+    for j in range(PHASES):
+        clocks = rising_edges(time, taps[(j + RETIMER_OFFSET) % PHASES], level)
+        for change in within(crossings(time, ring[j], level), start, stop):
+            last = np.searchsorted(shifts, change, side="right") - 1
+            if last < 0:
+                raise MeasureError(f"r{j} changes before any OUTT edge")
+            following = np.searchsorted(clocks, shifts[last], side="right")
+
+            # Every phase rises once in 4 T_in, so a clock missing for longer has stopped.
+            if following == len(clocks):
+                if shifts[last] + CLOCK_GAP * t_in <= time[-1]:
+                    raise MeasureError(f"q{(j + RETIMER_OFFSET) % PHASES} stops")
+                continue
+            margins.append(clocks[following] - change)
+    if not margins:
+        raise MeasureError("no ring changes in the judged span")
+    return min(margins)
+
+
+def count_figures(table, fin, vdd, modes, changes, near, latency, settle):
+    # Plan consistency
+    if len(modes) != len(changes) + 1 or len(near) != len(changes):
+        raise MeasureError(f"{len(modes)} modes, {len(changes)} changes and {len(near)} near flags do not match")
+    if any(mode <= 0 for mode in modes) or list(changes) != sorted(changes):
+        raise MeasureError("modes must be positive and changes in time order")
+    if any(flag not in (0, 1) for flag in near):
+        raise MeasureError("near flags must be 0 or 1")
+
+    # Anchor at edge number settle
+    t_in, level = 1 / fin, vdd / 2
+    time = table["time"]
+    edges = rising_edges(time, table["out"], level)
+    if len(edges) <= settle:
+        raise MeasureError(f"OUT has {len(edges)} rising edges, fewer than settle + 1")
+    anchor = edges[settle]
+    t_stop = time[-1] - t_in
+
+    # Expected train, near-edge changes taken at s or s + 1
+    choices = [(0, 1) if flag else (0,) for flag in near]
+    best = None
+    for offsets in itertools.product(*choices):
+        delays = [latency + offset for offset in offsets]
+        expected = expected_edges(edges, settle, t_stop, t_in, modes, changes, delays)
+        if len(expected) < 2:
+            raise MeasureError("less than one expected period after the anchor")
+        score = (period_errors(edges, expected, t_in), abs(edge_error(edges, expected, t_in)))
+        if best is None or score < best[0]:
+            best = (score, expected)
+    expected = best[1]
+    stop = expected[-1] + t_in / 4
+
+    # Figures
+    phases = [table[f"p{k}"] for k in range(PHASES)]
+    selects = [table[f"s{k}"] for k in range(PHASES)]
+    ring = [table[f"r{k}"] for k in range(PHASES)]
+    taps = [table[f"q{k}"] for k in range(PHASES)]
+    return {
+        "edge_error": edge_error(edges, expected, t_in),
+        "period_errors": period_errors(edges, expected, t_in),
+        "min_pulse_ratio": min_pulse_ratio(time, table["out"], level, anchor, stop, t_in),
+        "select_margin_ps": 1e12 * select_margin(time, phases, selects, level, anchor, stop, t_in),
+        "ring_margin_ps": 1e12 * ring_margin(time, table["outt"], ring, taps, level, anchor, stop, t_in),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+def ring_state(ring, level, sample=0):
+    return "".join("1" if bit[sample] > level else "0" for bit in ring)
+
+
+def bad_periods(time, out, ring, vdd, fin, ratio, t_judge, t_end):
+    """Expected periods in [t_judge, t_end] minus the correct ones found there."""
+    t_in, level = 1 / fin, vdd / 2
+    period = ratio * t_in
+    expected = math.floor((t_end - t_judge) / period + 1e-9) - 1
+    if expected < 1:
+        raise MeasureError("the judged window holds no whole period")
+
+    edges = within(rising_edges(time, out, level), t_judge, t_end)
+    correct = 0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        if abs(stop - start - period) > t_in / 4:
+            continue
+        middle = (start + stop) / 2
+        high = sum(np.interp(middle, time, bit) > level for bit in ring)
+        correct += int(high == 1)
+    return max(expected - correct, 0)
+
+
+# ---------------------------------------------------------------------------
+# Spurs and phase steps
+# ---------------------------------------------------------------------------
+
+def rotation_edges(edges, settle, cycles):
+    """The 8 * cycles + 1 edges after settle that span whole rotation cycles."""
+    wanted = PHASES * cycles + 1
+    judged = edges[settle:settle + wanted]
+    if cycles < 1 or len(judged) < wanted:
+        raise MeasureError(f"{len(judged)} OUT edges after settle, {wanted} needed")
+    return judged
+
+
+def position_errors(edges, t_out):
+    """Mean timing error of each of the eight positions, its mean removed."""
+    whole = edges[:len(edges) // PHASES * PHASES]
+    error = whole - np.arange(len(whole)) * t_out
+    error = error - error.mean()
+    return error.reshape(-1, PHASES).mean(axis=0)
+
+
+def spurs_dbc(errors, t_out):
+    """Spurs at m f_out / 8, m = 1..7, from the eight position errors."""
+    k = np.arange(PHASES)
+    m = np.arange(1, PHASES)[:, None]
+    phase = 2 * np.pi * np.asarray(errors) / t_out
+    amplitude = np.abs(np.sum(phase * np.exp(-2j * np.pi * m * k / PHASES), axis=1)) / PHASES
+
+    # An ideal train has no spur at all, so the floor keeps the figure a number.
+    return 20 * np.log10(np.maximum(amplitude, SPUR_FLOOR))
+
+
+def step_deviations(edges, t_out):
+    """Mean length of each of the eight periods minus T_out."""
+    periods = np.diff(edges)
+    periods = periods[:len(periods) // PHASES * PHASES]
+    return periods.reshape(-1, PHASES).mean(axis=0) - t_out
+
+
+def spur_figures(edges, fin, ratio, settle, cycles):
+    t_out = ratio / fin
+    judged = rotation_edges(edges, settle, cycles)
+    spurs = spurs_dbc(position_errors(judged, t_out), t_out)
+    steps = step_deviations(judged, t_out)
+
+    figures = {f"spur_m{m}_dbc": float(spurs[m - 1]) for m in range(1, PHASES)}
+    figures["worst_dbc"] = float(np.max(spurs))
+    figures["step_rms_ps"] = 1e12 * float(np.sqrt(np.mean(steps ** 2)))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Supply current
+# ---------------------------------------------------------------------------
+
+def mean_value(time, value, start, stop):
+    """Trapezoidal mean over [start, stop] on the solver's own time points."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def supply_current(time, current, edges, fin, ratio, settle, cycles):
+    """Current drawn from the supply over whole rotation cycles, positive when delivered."""
+    t_in = 1 / fin
+    judged = rotation_edges(edges, settle, cycles)
+    span = judged[-1] - judged[0]
+    if abs(span - PHASES * cycles * ratio * t_in) > t_in / 4:
+        raise MeasureError(f"{PHASES * cycles} OUT periods last {span * 1e9:.4g} ns, not a divide by {ratio:g}")
+    return -mean_value(time, current, judged[0], judged[-1])
+
+
+# ---------------------------------------------------------------------------
+# Post script entry
+# ---------------------------------------------------------------------------
+
+def run_post(figures):
+    """Print `name = number` for each figure, or fail with the reason on stderr."""
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        values = figures(Path(folder))
+    except MeasureError as error:
+        sys.exit(f"{Path(sys.argv[0]).name}: {error}")
+
+    for name, value in values.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")

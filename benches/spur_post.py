@@ -1,0 +1,19 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# spur_post.py        fractional spurs and phase steps from OUT
+# ---------------------------------------------------------------------------
+
+import measure
+
+
+def figures(folder):
+    plan = measure.Plan(folder / "spur_plan.txt")
+    measure.check_environment(plan, ["fin", "vdd", "ratio"])
+    fin, vdd = plan.positive("fin"), plan.positive("vdd")
+    table = measure.read_table(folder / "spur.txt", ["out"])
+    edges = measure.rising_edges(table["time"], table["out"], vdd / 2)
+    return measure.spur_figures(edges, fin, plan.positive("ratio"), plan.count("settle"), plan.count("cycles"))
+
+
+if __name__ == "__main__":
+    measure.run_post(figures)

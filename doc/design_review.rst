@@ -1,0 +1,132 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   failing cases found in the plan, and fixes
+.. ---------------------------------------------------------------------------
+
+=============
+Design Review
+=============
+
+1. Method
+=========
+
+The plan was read against the specification by reviewers who took no part in writing it. Each
+case below was worked by hand, with delays taken from the kit's Liberty tables, before any
+circuit existed. A second reading of the plan later added the cases R1 to R3. Every accepted
+case changed the plan, and no limit was eased.
+
+2. Cases
+========
+
+The table gives each failing case, its severity, the fix taken and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 36 30 22
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Retimers built from kit flip-flops and clocked by Q(k+5) change S(k) about 3.6 T_in after
+       P(k) rises at ss_hot, 1.6 GHz, /3.5. That is after P(k-1) rises, so two phases drive X.
+       Clocking from Q(k+4) instead turns S(k-1) on while P(k) is high at 1.0 GHz.
+     - Own retimer flip-flop and select driver, clocked by Q(k+5). The delay tau from the phase
+       edge to the select must stay between 0.1 and 0.45 ns at every corner.
+     - count at every corner and both input frequencies (period_errors); count prints
+       select_margin_ps
+   * - DR2
+     - high
+     - With OUTT taken one inversion after X, the ring shifts on the falling edge of the selected
+       phase, 2 T_in late, and /3.5 loses an edge every period.
+     - OUTT is two inversions after X, in phase with OUT. ring8 and modectl act on its rising
+       edge.
+     - count in /3.5 and /4.5 (period_errors)
+   * - DR3
+     - med
+     - Kit set/reset flip-flops in the ring settle about 1.18 ns after the phase edge at ss_cold,
+       1.6 GHz, /3.5, which is the moment retimer k-1 samples. The slack is zero.
+     - Plain D flip-flops with the next-state logic and the repair on the D side. The ring must
+       settle by 2 T_in + t_tap - t_setup, with a budget of 0.9 ns at ss.
+     - count at ss_cold, 1.6 GHz; count prints ring_margin_ps
+   * - DR4
+     - high
+     - A supply ramp can leave the ring all-zero, all-one, or with a phase and its complement
+       selected. X then stands still, OUTT never toggles, and any repair clocked by OUTT never
+       acts.
+     - A watchdog in the Q0 domain loads R0 when no OUTT edge has come for two Q0 periods. A
+       one-hot check taken on the falling edge of OUTT loads R0 on the next rising edge.
+     - startup, all six locked starts, every corner
+   * - DR5
+     - high
+     - startup counted wrong periods that it found. A dead output has none, so the row read 0.
+     - bad_periods is the expected number of periods in the judged window minus the correct ones
+       found. A start whose .ic did not take fails.
+     - startup; the unit tests of the measurement on a flat waveform
+   * - DR6
+     - med
+     - UP falls and DN rises together 90 to 210 ps before an OUTT edge. Separate synchronisers
+       can take DN on one edge and UP on the next, so one period runs /4 between /4.5 and /3.5.
+     - One sampling rank for DIV4, UP and DN, and a new code is taken only when two samples in a
+       row agree.
+     - count, whose /4.5 to /3.5 change lies 150 ps before an OUTT edge
+   * - DR7
+     - med
+     - A TEST edge during a mode change, or soon after start, counts a mixed window. Q0 and OUTT
+       edges coincide within tens of picoseconds in /4, so the window gate is a real crossing.
+     - The window opens 8 Q0 cycles after a synchronised TEST edge, and the expected count
+       follows the decoded mode. The start and stop strobes cross into the OUTT domain through
+       matched synchronisers, and timing treats Q0 and OUTT as asynchronous.
+     - test logic not built yet (pending)
+   * - DR8
+     - high
+     - Budgets of 1.8 ps per phase and 2 ps of CK/CKB skew give a 3.2 ps RMS step, and about one
+       seed in six then misses the 4 ps row, so ten seeds all pass only 15 % of the time.
+     - Design target of 2.0 ps RMS step at the worst corner, from a phase timing sigma of 1.2 ps
+       and a CK/CKB skew of 1.0 ps.
+     - spur (step_rms_ps and worst_dbc), ten seeds at every corner
+   * - DR9
+     - med
+     - About 100 whole-macro transients of about 1100 devices with full start-up and eight
+       rotation cycles take about 94 minutes on 8 cores.
+     - The spur and power runs start from .ic values and run 8 settling periods and 2 rotation
+       cycles. count starts from .ic. Each bench has a fixed simulated length.
+     - the CI log, which prints its wall time
+   * - DR10
+     - low
+     - The block current budgets added up to 2.6 mA while the total said 2.5 mA.
+     - Total budget 2.6 mA, leaving 0.4 mA to the limit.
+     - power
+   * - R1
+     - high
+     - Power-up in /4 leaves R4 and R5 set. OUT still runs at 4 T_in, the watchdog stays quiet,
+       and a repair that waits for a shift never acts in /4. A later change to /4.5 then gives a
+       5.5 to 6 T_in period.
+     - The one-hot check loads R0 on the next OUTT rising edge whatever SHIFT is. startup counts a
+       period whose ring is not one-hot as bad.
+     - own row startup_adjacent_hold (start 6, R4 and R5 in /4)
+   * - R2
+     - high
+     - TEST gates the test clocks, so the TEST synchroniser keeps its 1 after TEST falls. A second
+       TEST edge starts no window, and TDONE and TPASS still show the earlier mode's pass.
+     - TEST low resets all test logic asynchronously, with a synchronised release, and TEST must
+       stay high until the result is read. The logic bench includes the clock gates and runs the
+       modes back to back.
+     - test logic not built yet (pending)
+   * - R3
+     - high
+     - Separate start and stop synchronisers with unequal delays can catch start and stop on
+       different OUTT phases, so a good macro counts 505 in /4 at some ring positions.
+     - Both strobes pass one shared synchroniser, launched from a Q phase away from the OUTT
+       sampling edge, with the Q0 to OUTT phase swept in a bench with routed delays.
+     - test logic not built yet (pending)
+
+3. Found Sound
+==============
+
+The selection windows of the plan hold in both directions. The spur arithmetic reproduces: a
+4 ps RMS step gives a worst spur of about -48 dBc for the median seed and -42 dBc at the 99th
+percentile. 2016 input cycles hold a whole number of rotation cycles in every mode, so the
+counts 504, 576 and 448 do not depend on where the window starts.
