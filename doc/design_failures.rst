@@ -32,3 +32,27 @@ To halve the count bench's run time it was tried with reltol = 3e-3. It passed a
 the default tolerance reads within 0.01 T_in. The solver's steps across an edge had grown so far
 that linear interpolation of the crossing was off by up to 100 ps, most of the quarter-period
 window. The count and startup benches keep the default tolerance.
+
+4. Ring bit 0 late at ss_cold
+=============================
+
+The first ring8 set R0 through the kit's set flip-flop, which rises about 0.2 ns later than the
+reset flip-flop at ss. In the ring bench at ss_cold a shift then left the ring in a wrong state.
+Bit 0 is now stored inverted in a reset flip-flop and followed by an inverter, so all eight bits
+change through the same fast path.
+
+5. Watchdog firing once at start
+================================
+
+An earlier start state of the watchdog (samples seen = 10, last = 00) could make two samples
+look equal when exactly one OUTT edge came before the first Q0 edge, and so load R0 once after an
+.ic start. The benches now start the watchdog at seen = 01 and last = 00, from which it cannot
+fire before its third Q0 edge.
+
+6. Clock skew of small input inverters
+======================================
+
+With input inverters near 4/8 um, the spread of CK/CKB skew over mismatch was estimated from the
+devices' sensitivities at about 1.9 ps sigma, against a budget of 1.0 ps. The receiver's
+inverters are now n 10/0.3 and p 12, which gave 0.72 ps sigma at tt and 1.08 ps at ss_cold over
+ten seeds, at a cost of 0.45 mA in inbuf. The 1.0 ps budget is still missed at ss_cold.

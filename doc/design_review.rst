@@ -12,7 +12,9 @@ Design Review
 The plan was read against the specification by reviewers who took no part in writing it. Each
 case below was worked by hand, with delays taken from the kit's Liberty tables, before any
 circuit existed. A second reading of the plan later added the cases R1 to R3. Every accepted
-case changed the plan, and no limit was eased.
+case changed the plan, and no limit was eased. R1 was also simulated once the ring existed (the
+ring8 repair bench, and startup from R4 and R5 in /4), and the fix holds there. R2 and R3 concern
+the test logic, which is not built yet; their fixes are written into its pending rows.
 
 2. Cases
 ========
@@ -106,7 +108,8 @@ The table gives each failing case, its severity, the fix taken and the bench or 
        5.5 to 6 T_in period.
      - The one-hot check loads R0 on the next OUTT rising edge whatever SHIFT is. startup counts a
        period whose ring is not one-hot as bad.
-     - own row startup_adjacent_hold (start 6, R4 and R5 in /4)
+     - own row startup_adjacent_hold (start 6, R4 and R5 in /4, both input frequencies, every
+       corner); the ring8 repair bench at four corners with a stand-in multiplexer
    * - R2
      - high
      - TEST gates the test clocks, so the TEST synchroniser keeps its 1 after TEST falls. A second

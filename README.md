@@ -53,11 +53,54 @@ samples in a row agree.
 Each block is one file. Leaf cells are xschem schematics in xschem/, netlisted by `make
 netlists`, and the blocks above them are SPICE in spice/.
 
-BLOCKS_TABLE
+The table lists the blocks with their main sizes (W/L in um, L = 0.15 where not given) and their
+figures from the block benches at the typical corner.
+
+| Block   | Leaf cells                       | Function and sizes                                                                                   | Figures at tt (block benches)                      |
+|:--------|:---------------------------------|:-----------------------------------------------------------------------------------------------------|:---------------------------------------------------|
+| inbuf   | receiver, clock_driver           | one inverter per side (n 10/0.3, p 12/0.15) with a weak cross-coupled pair (0.5/1), drivers 3/6       | CK edge 48 ps, CK/CKB skew sigma 0.72 ps, 0.45 mA   |
+| div4    | latch                            | four latches in a Johnson ring, two on CK and two on CKB; tail 8, pair 4, back-to-back 1/3, phase inverters 6/20 | clock to phase 85 ps                  |
+| mux8    | pass_gate                        | eight complementary pass gates onto X, n 2/0.3, p 8                                                  | X edge 85 ps, X disturbance at hand-over 2.3 % of VDD |
+| outbuf  | output_driver, feedback_driver   | X to OUT through 4/8 and 6/12 into 50 fF; X to OUTT through 0.5/1 and 1.5/3                           | X to OUT 80 ps, OUT edge 37 ps                      |
+| core    | tap                              | div4, eight taps (1/2, Q(k) driven by P(k+4)), mux8, outbuf and estimated wire loads                  | core 0.86 mA                                        |
+| retime8 | retimer, select_driver           | static C2MOS flip-flop k clocked by Q(k+5), S and SB switched together                                | tau 0.25 ns (0.19 to 0.35 ns over corners), setup 76 ps |
+| ring8   | kit cells                        | one-hot ring of D flip-flops on OUTT, up, down or hold; one-hot check held from OUTT's falling edge; watchdog in the Q0 domain | settles 0.33 ns after OUTT (0.47 ns at ss_cold) |
+| modectl | kit cells                        | one sampling rank for DIV4, UP, DN on OUTT, agreement of two samples, mode register and decode         | latency L = 3 output edges                          |
+| awarot  |                                  | the top level, with estimated wire loads on the feedback nets                                         | 1.53 mA in /4.5 at 1.6 GHz                          |
+
+The leaf schematics are written from device lists by tools/core_schematics.py (with
+tools/core_cells.py) and tools/logic_schematics.py (`make schematics`), and each schematic says so
+in its title. The figures in the last column come from the block benches run while designing
+(typical corner, 1.6 GHz, nominal devices unless a sigma is given), not from sign-off, except the
+awarot current, which is the power bench at tt (`signoff sim signoff/awarot.toml power --corner tt`).
+
+A mode change takes effect on a defined edge. With s the first OUTT rising edge that samples the
+new pins, the first output period of the new length is period s + 3 (L = 3): the sample is taken
+at s, agrees with the next sample at s + 1, loads the mode register at s + 2, and the ring moves
+on edge s + 3.
 
 ## 4. Results
 
-RESULTS_TEXT
+All figures below are from the schematic (no layout is drawn yet), simulated by `signoff run
+signoff/awarot.toml` in the clean-clone CI run of this revision (RUN_NAME). Typical is the tt corner,
+and worst is the worst value over the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and
+-20 C; ff at 1.89 V and -20 C) and, where the row has them, both input frequencies and ten
+mismatch seeds. Rows marked pending stand in signoff/pending with their reason.
+
+| Row              | Limit            | Typical          | Worst            | Status   |
+|:-----------------|:-----------------|:-----------------|:-----------------|:---------|
+RESULT_ROWS
+
+The count bench also prints the least select margin to the safe window (SELECT_MARGIN) and the
+ring's settling margin (RING_MARGIN). The phase-step and spur rows are untrimmed.
+
+The figures below show the output periods through the count bench's four segments, and the
+spurs of the typical corner's seeds. Both are written by tools/plots.py from the run folders of
+that run.
+
+![Output periods of the count bench](doc/img/count_periods.png)
+
+![Spurs at the typical corner](doc/img/spurs_tt.png)
 
 ## 5. Getting Started
 
@@ -89,7 +132,20 @@ make test
 Every row of the specification is a row of signoff/awarot.limits.toml, a copy of the locked
 limits, and the project's configuration signoff/awarot.toml defines the benches behind them.
 
-BENCH_TABLE
+The benches are listed below. Each is a plain ngspice deck, and a post script in Python turns
+its waveforms into figures.
+
+| Bench   | Deck and script                  | What it runs                                                                                 | Figures                                                           |
+|:--------|:---------------------------------|:---------------------------------------------------------------------------------------------|:------------------------------------------------------------------|
+| count   | count.sp, count_post.py          | whole macro from .ic, /4, /4.5, /3.5, /4 for 64 periods each, at 1.0 and 1.6 GHz; the /4.5 to /3.5 change lies 150 ps before an OUTT edge | edge_error, period_errors, min_pulse_ratio, select_margin_ps, ring_margin_ps |
+| startup | startup.sp, startup_post.py      | supply ramps in /4 and /4.5, and rings set by .ic to all-zero, all-one, R0+R4, R0+R1, R4+R5   | bad_periods, judged over 16 periods from the 16th on              |
+| spur    | rotation.sp, spur_post.py        | /3.5 and /4.5 at 1.6 GHz from .ic, 8 settling periods and 2 rotation cycles, 10 mismatch seeds | worst_dbc, step_rms_ps, spur_m1_dbc to spur_m7_dbc                |
+| power   | rotation.sp, power_post.py       | /4.5 at 1.6 GHz, mean supply current over 2 whole rotation cycles                             | idd_ma                                                            |
+| noise   | noise.sp                         | latch, pass gate, X and outbuf each at its switching threshold, .noise, and a .tran for slews  | floor_dbc_hz (an estimate)                                        |
+
+The noise floor is an estimate. ngspice has no periodic noise analysis, so each stage's output
+noise at threshold is divided by the slew of its edge, the white part integrated over the stage's
+bandwidth, and the flicker part taken at 10 MHz.
 
 Edge times are taken where OUT crosses VDD/2, by linear interpolation between the solver's time
 points, in benches/measure.py, which all post scripts share. A missing edge or period counts as
