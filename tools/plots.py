@@ -52,12 +52,13 @@ def plot_spurs(output, folders):
         figures = measure.spur_figures(edges, fin, ratio, plan.count("settle"), plan.count("cycles"))
         spurs = [figures[f"spur_m{m}_dbc"] for m in range(1, 8)]
         axes.bar(np.arange(1, 8) + offset, np.array(spurs) + 120, bottom=-120, width=0.12,
-                 label=f"{folder.name}")
+                 label=folder.name.rpartition("_")[2] if "sample" in folder.name else folder.name)
     axes.axhline(-40, color="red", linewidth=0.8)
     axes.set_xlabel("spur at m f_out / 8, m")
     axes.set_ylabel("dBc")
     axes.set_ylim(-120, -20)
-    axes.legend(fontsize=6, ncol=2)
+    axes.set_title("fractional spurs, one bar per mismatch seed, limit in red", fontsize=9)
+    axes.legend(fontsize=6, ncol=5, title="seed", title_fontsize=6)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

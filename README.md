@@ -82,17 +82,30 @@ on edge s + 3.
 ## 4. Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated by `signoff run
-signoff/awarot.toml` in the clean-clone CI run of this revision (RUN_NAME). Typical is the tt corner,
+signoff/awarot.toml` in the clean-clone CI run of this revision (a fresh clone of commit 85cd4ca, run on 2026-12-20 with an empty HOME; later commits changed only documents and the plot script). Typical is the tt corner,
 and worst is the worst value over the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and
 -20 C; ff at 1.89 V and -20 C) and, where the row has them, both input frequencies and ten
 mismatch seeds. Rows marked pending stand in signoff/pending with their reason.
 
 | Row              | Limit            | Typical          | Worst            | Status   |
 |:-----------------|:-----------------|:-----------------|:-----------------|:---------|
-RESULT_ROWS
+| function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | 0 (tt only)      | met      |
+| edge_count       | 0 edges          | 0                | 0                | met      |
+| defined_change   | 0 periods        | 0                | 0                | met      |
+| min_pulse        | at least 0.4     | 2.45 to 2.63     | 2.30 (ss_hot, 1.6 GHz) | met |
+| startup          | 0 periods        | 0                | 0 (48 runs)      | met      |
+| startup_adjacent_hold | 0 periods   | ADJ_TT           | ADJ_WORST        | ADJ_STATUS |
+| spur             | at most -40 dBc  | -50.6 (seed 8, /3.5) | SPUR_WORST   | SPUR_STATUS |
+| spur_typical_stretch | at most -50 dBc (stretch) | -50.6 (seed 8, /3.5) | tt only | met |
+| phase_steps      | at most 4 ps     | 2.09 (seed 8)    | STEP_WORST       | STEP_STATUS |
+| noise_floor      | at most -145 dBc/Hz (estimate) | NOISE_TT | NOISE_WORST | NOISE_STATUS |
+| supply_current   | at most 3 mA     | POWER_TT         | tt only          | POWER_STATUS |
+| model_agreement  | within 3 dB      | none             | none             | pending, the model is not built |
+| test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
+| test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
 
-The count bench also prints the least select margin to the safe window (SELECT_MARGIN) and the
-ring's settling margin (RING_MARGIN). The phase-step and spur rows are untrimmed.
+The count bench also prints the least select margin to the safe window (at least 107 ps, ss_hot at 1.6 GHz; 234 ps at tt) and the
+ring's settling margin (at least 626 ps, ss_cold at 1.6 GHz; 819 ps at tt). The phase-step and spur rows are untrimmed.
 
 The figures below show the output periods through the count bench's four segments, and the
 spurs of the typical corner's seeds. Both are written by tools/plots.py from the run folders of
