@@ -20,14 +20,14 @@ and the planted faults are not built. Section 4 lists every row with its status.
 The feed-forward path is the top line, and the feedback path runs below it.
 
 ```
-INP,INN --> inbuf --CK,CKB--> div4 --P0..P7--> mux8 --X--> outbuf --> OUT (50 fF)
-                                |                ^              |
-                                | tap inverters  | S0..S7, S0B..S7B
-                                +--Q0..Q7--> retime8            | OUTT (in phase with OUT)
-                                |                ^              |
-DIV4,UP,DN --> modectl --SHIFT,DIR--> ring8 --R0..R7            |
-                  ^                     ^  ^ Q0 (watchdog)      |
-                  +---------------------+--+--------------------+
+INP,INN --> inbuf --CK,CKB--> div4 --P0..P7--> mux8 --X--> outbuf --+--> OUT (50 fF)
+                                |               ^                   |
+                                | taps          | S0..S7, S0B..S7B  | OUTT
+                                +--Q0..Q7--> retime8                |
+                                |               ^ R0..R7            |
+                                +--Q0------> ring8 <----------------+
+                                                ^ SHIFT, DIR        |
+DIV4,UP,DN --------------------------------> modectl <--------------+
 ```
 
 ## 2. Pins
@@ -82,7 +82,7 @@ on edge s + 3.
 ## 4. Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated by `signoff run
-signoff/awarot.toml` in the clean-clone CI run of this revision (a fresh clone of commit 85cd4ca, run on 2026-12-20 with an empty HOME; later commits changed only documents and the plot script). Typical is the tt corner,
+signoff/awarot.toml` in the clean-clone CI run of this revision (a fresh clone of commit ab2e6d5, run on 2026-12-20 with an empty HOME; later commits changed only documents, the plot script and its plots). Typical is the tt corner,
 and worst is the worst value over the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and
 -20 C; ff at 1.89 V and -20 C) and, where the row has them, both input frequencies and ten
 mismatch seeds. Rows marked pending stand in signoff/pending with their reason.
@@ -94,12 +94,12 @@ mismatch seeds. Rows marked pending stand in signoff/pending with their reason.
 | defined_change   | 0 periods        | 0                | 0                | met      |
 | min_pulse        | at least 0.4     | 2.45 to 2.63     | 2.30 (ss_hot, 1.6 GHz) | met |
 | startup          | 0 periods        | 0                | 0 (48 runs)      | met      |
-| startup_adjacent_hold | 0 periods   | ADJ_TT           | ADJ_WORST        | ADJ_STATUS |
-| spur             | at most -40 dBc  | -50.6 (seed 8, /3.5) | SPUR_WORST   | SPUR_STATUS |
+| startup_adjacent_hold | 0 periods   | 0                | 0 (8 runs)       | met      |
+| spur             | at most -40 dBc  | -50.6 (seed 8, /3.5) | -48.8 (ss_cold, seed 8, /3.5)   | met |
 | spur_typical_stretch | at most -50 dBc (stretch) | -50.6 (seed 8, /3.5) | tt only | met |
-| phase_steps      | at most 4 ps     | 2.09 (seed 8)    | STEP_WORST       | STEP_STATUS |
-| noise_floor      | at most -145 dBc/Hz (estimate) | NOISE_TT | NOISE_WORST | NOISE_STATUS |
-| supply_current   | at most 3 mA     | POWER_TT         | tt only          | POWER_STATUS |
+| phase_steps      | at most 4 ps     | 2.09 (seed 8)    | 3.26 (ss_cold, seed 7)       | met |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -153.7 | -148.2 (ss_cold) | met |
+| supply_current   | at most 3 mA     | 1.52 mA         | tt only          | met |
 | model_agreement  | within 3 dB      | none             | none             | pending, the model is not built |
 | test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
 | test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
@@ -136,8 +136,8 @@ The tests of the measurement code pass with:
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner, which takes about an hour on
-8 cores. CI (.ci/run) installs what it uses, builds the netlists, runs `make test` and then
+`make signoff` runs the whole sign-off, every bench at every corner, which took 104 minutes on 8
+cores in the clean-clone run above, against an aim of 30 minutes. CI (.ci/run) installs what it uses, builds the netlists, runs `make test` and then
 `signoff run` on each configuration in signoff/.
 
 ## 6. Verification
