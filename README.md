@@ -82,7 +82,7 @@ on edge s + 3.
 ## 4. Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated by `signoff run
-signoff/awarot.toml` in the clean-clone CI run of this revision (a fresh clone of commit ab2e6d5, run on 2026-12-20 with an empty HOME; later commits changed only documents, the plot script and its plots). Typical is the tt corner,
+signoff/awarot.toml` in one clean-clone CI run (a fresh clone of commit ab2e6d5, run on 2026-12-20 with an empty HOME; later commits changed only documents, the plot script and its plots). Typical is the tt corner,
 and worst is the worst value over the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and
 -20 C; ff at 1.89 V and -20 C) and, where the row has them, both input frequencies and ten
 mismatch seeds. Rows marked pending stand in signoff/pending with their reason.
