@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import spur_post  # noqa: E402
 
 
 def plot_periods(folder, output):
@@ -45,11 +46,7 @@ def plot_spurs(output, folders):
     offsets = np.linspace(-0.3, 0.3, max(len(folders), 2))
     for offset, folder in zip(offsets, folders):
         folder = Path(folder)
-        plan = measure.Plan(folder / "spur_plan.txt")
-        fin, vdd, ratio = plan.positive("fin"), plan.positive("vdd"), plan.positive("ratio")
-        table = measure.read_table(folder / "spur.txt", ["out"])
-        edges = measure.rising_edges(table["time"], table["out"], vdd / 2)
-        figures = measure.spur_figures(edges, fin, ratio, plan.count("settle"), plan.count("cycles"))
+        figures = spur_post.figures(folder)
         spurs = [figures[f"spur_m{m}_dbc"] for m in range(1, 8)]
         axes.bar(np.arange(1, 8) + offset, np.array(spurs) + 120, bottom=-120, width=0.12,
                  label=folder.name.rpartition("_")[2] if "sample" in folder.name else folder.name)
