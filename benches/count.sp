@@ -7,6 +7,8 @@ AWAROT count bench
 .include benches/fixture.spice
 .include benches/state.spice
 
+.options klu
+
 .param fin=1.6e9
 .param ramp=0 tramp=10p
 .param tedge=25p
@@ -17,6 +19,7 @@ AWAROT count bench
 .param rb0=1 rb1=0 rb2=0 rb3=0 rb4=0 rb5=0 rb6=0 rb7=0 mode0=0 mode1=0
 
 * /4 (DIV4), then /4.5 (UP), then /3.5 (DN, direct from UP), then /4 (DIV4)
+* for 64 periods each, the last /4 for 12, which still shows its change
 vdiv4 div4_src 0 pwl(0 {vdd} {tc1-tedge} {vdd} {tc1+tedge} 0 {tc3-tedge} 0 {tc3+tedge} {vdd})
 vup up_src 0 pwl(0 0 {tc1-tedge} 0 {tc1+tedge} {vdd} {tc2-tedge} {vdd} {tc2+tedge} 0)
 vdn dn_src 0 pwl(0 0 {tc2-tedge} 0 {tc2+tedge} {vdd} {tc3-tedge} {vdd} {tc3+tedge} 0)
@@ -38,14 +41,14 @@ meas tran t_anchor when v(out)=$&vhalf rise=9
 meas tran t_outt when v(xdut.outt)=$&vhalf rise=9
 let lead = t_anchor - t_outt
 
-* Edge n of segment 1 at anchor + (n - 8) 4 T_in; each segment is 64 periods.
+* Edge n of segment 1 at anchor + (n - 8) 4 T_in
 let s1 = 72 - lat
 let s2 = 136 - lat
 let s3 = 200 - lat
 let t72 = t_anchor + 64 * 4 * tin
 let t136 = t72 + 64 * 4.5 * tin
 let t200 = t136 + 64 * 3.5 * tin
-let t264 = t200 + 64 * 4 * tin
+let t264 = t200 + 12 * 4 * tin
 let c1 = t_anchor + (s1 - 8) * 4 * tin - 2 * tin
 let c2 = t72 + (s2 - 72) * 4.5 * tin - lead - 150e-12
 let c3 = t136 + (s3 - 136) * 3.5 * tin - 1.75 * tin

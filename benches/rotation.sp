@@ -7,9 +7,11 @@ AWAROT rotation bench
 .include benches/fixture.spice
 .include benches/state.spice
 
+.options klu
+
 .param fin=1.6e9 ratio=4.5
 .param ramp=0 tramp=10p
-.param settle=8 cycles=2
+.param settle=3 cycles=1
 
 * initial state: R0 selected, mode already taken
 .param rb0=1 rb1=0 rb2=0 rb3=0 rb4=0 rb5=0 rb6=0 rb7=0

@@ -7,6 +7,8 @@ AWAROT startup bench
 .include benches/fixture.spice
 .include benches/state.spice
 
+.options klu
+
 .param fin=1.6e9 start=0
 .param tramp=10n
 
@@ -44,9 +46,9 @@ vdn dn_src 0 pwl(0 0 {tramp} {ratio < 4 ? vdd : 0})
 .csparam b7={rb7}
 
 .control
-* judged from 16 periods after the supply is up, for 16 periods
+* judged from 10 periods after the supply is up, for 16 periods
 let tup = ramp_v * tramp_v
-let tjudge = tup + 16 * ratio_v * tin
+let tjudge = tup + 10 * ratio_v * tin
 let tend = tjudge + 17 * ratio_v * tin
 let tstop = tend + tin
 save v(out) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
