@@ -11,27 +11,14 @@ from pathlib import Path
 HIGH = "{(1-ramp)*vdd*(%s)}"
 LOW = "{(1-ramp)*vdd*(1-(%s))}"
 
-# storage nodes of kit flip-flops: (node at Q's level, node at its complement)
-KIT_NODES = {
-    "dfxtp": [("a_891_413#", "a_1059_315#"), ("a_634_159#", "a_466_413#")],
-    "dfxbp": [("a_891_413#", "a_1059_315#"), ("a_634_159#", "a_466_413#")],
-    "dfrtp": [("a_1108_47#", "a_1283_21#"), ("a_761_289#", "a_543_47#")],
-    "edfxtp": [("a_1150_159#", "a_1591_413#"), (None, "a_986_413#")],
-    "dlxbp": [("a_560_47#", "a_716_21#")],
-}
-
-
-def kit_flop(path, kind, value):
-    pairs = []
-    for high, low in KIT_NODES[kind]:
-        if high:
-            pairs.append(f"v({path}.{high})={HIGH % value}")
-        pairs.append(f"v({path}.{low})={LOW % value}")
-    return ".ic " + " ".join(pairs)
-
 
 def node_pair(high_node, low_node, value):
     return f".ic v({high_node})={HIGH % value} v({low_node})={LOW % value}"
+
+
+def flop(path, q, qb, value):
+    """Master and slave of a flop (or retimer) holding value at Q."""
+    return [node_pair(f"{path}.master", f"{path}.master_b", value), node_pair(q, qb, value)]
 
 
 def lines():
@@ -46,31 +33,30 @@ def lines():
 
     out.append("* retimers follow the ring")
     for k in range(8):
-        flop = f"{top}.xretime.xflop{k}"
-        out.append(node_pair(f"{top}.xretime.held{k}", f"{flop}.slave_b", f"rb{k}"))
-        out.append(node_pair(f"{flop}.master_b", f"{flop}.master", f"rb{k}"))
+        out += flop(f"{top}.xretime.xflop{k}", f"{top}.s{k}", f"{top}.s{k}b", f"rb{k}")
 
     out.append("* ring, bit 0 stored inverted")
     ring = f"{top}.xring"
-    out.append(kit_flop(f"{ring}.xbit0", "dfrtp", "1-rb0"))
+    out += flop(f"{ring}.xbit0", f"{ring}.r0_b", f"{ring}.bit0_b", "1-rb0")
+    out.append(f".ic v({top}.r0)={HIGH % 'rb0'}")
     for k in range(1, 8):
-        out.append(kit_flop(f"{ring}.xbit{k}", "dfrtp", f"rb{k}"))
+        out += flop(f"{ring}.xbit{k}", f"{top}.r{k}", f"{ring}.bit{k}_b", f"rb{k}")
 
     out.append("* one-hot check passes, watchdog quiet")
-    out.append(kit_flop(f"{ring}.xcheck", "dlxbp", "1"))
-    for name, value in [("xcount0", "0"), ("xcount1", "0"), ("xseen0", "0"), ("xseen1", "1"),
-                        ("xlast0", "0"), ("xlast1", "0"), ("xwas", "0")]:
-        out.append(kit_flop(f"{ring}.{name}", "dfxtp", value))
-    out.append(kit_flop(f"{ring}.xload", "dfxbp", "0"))
+    out.append(node_pair(f"{ring}.xcheck.held", f"{ring}.bad", "1"))
+    out += flop(f"{ring}.xlowseen", f"{ring}.low_seen", f"{ring}.low_seen_b", "0")
+    out += flop(f"{ring}.xhighseen", f"{ring}.high_seen", f"{ring}.high_seen_b", "0")
+    out += flop(f"{ring}.xwatch", f"{ring}.calm", f"{ring}.calm_b", "1")
+    out.append(f".ic v({ring}.load)={HIGH % '0'}")
 
     out.append("* mode sampling, agreement and register")
     mode = f"{top}.xmode"
     divide_by_four = "(1-mode0)*(1-mode1)"
-    for name, value in [("xdiv4s", divide_by_four), ("xups", "mode0"), ("xdns", "mode1"),
-                        ("xlast0", "mode0"), ("xlast1", "mode1")]:
-        out.append(kit_flop(f"{mode}.{name}", "dfxtp", value))
-    out.append(kit_flop(f"{mode}.xmode0", "edfxtp", "mode0"))
-    out.append(kit_flop(f"{mode}.xmode1", "edfxtp", "mode1"))
+    for name, q, value in [("xdiv4s", "div4_s", divide_by_four), ("xups", "up_s", "mode0"),
+                           ("xdns", "dn_s", "mode1"), ("xlast0", "last0", "mode0"), ("xlast1", "last1", "mode1")]:
+        out += flop(f"{mode}.{name}", f"{mode}.{q}", f"{mode}.{q}_b", value)
+    out += flop(f"{mode}.xmode0", f"{top}.mode0", f"{mode}.mode0_b", "mode0")
+    out += flop(f"{mode}.xmode1", f"{top}.mode1", f"{mode}.mode1_b", "mode1")
     return out
 
 

@@ -5,33 +5,43 @@
 .subckt modectl DIV4 UP DN OUTT SHIFT DIR MODE0 MODE1 VDD VSS
 
 * ---------------------------------------------------------------------------
+* Clock
+* ---------------------------------------------------------------------------
+xoutt    OUTT outt_b                                  VDD VSS  inv_drive
+
+* ---------------------------------------------------------------------------
 * One sampling rank for all three pins
 * ---------------------------------------------------------------------------
-xdiv4s  OUTT DIV4       VSS VSS VDD VDD div4_s     sky130_fd_sc_hd__dfxtp_1
-xups    OUTT UP         VSS VSS VDD VDD up_s       sky130_fd_sc_hd__dfxtp_1
-xdns    OUTT DN         VSS VSS VDD VDD dn_s       sky130_fd_sc_hd__dfxtp_1
+xdiv4s   DIV4 OUTT outt_b VSS div4_s div4_s_b         VDD VSS  flop
+xups     UP   OUTT outt_b VSS up_s up_s_b             VDD VSS  flop
+xdns     DN   OUTT outt_b VSS dn_s dn_s_b             VDD VSS  flop
 
 * ---------------------------------------------------------------------------
 * Decode of the sample
 * ---------------------------------------------------------------------------
-xcode0  div4_s dn_s up_s  VSS VSS VDD VDD code0    sky130_fd_sc_hd__nor3b_1
-xcode1  div4_s up_s dn_s  VSS VSS VDD VDD code1    sky130_fd_sc_hd__nor3b_1
+xcode0   up_s_b dn_s div4_s code0                     VDD VSS  nor3
+xcode1   dn_s_b up_s div4_s code1                     VDD VSS  nor3
+xcode0b  code0 code0_b                                VDD VSS  inv
+xcode1b  code1 code1_b                                VDD VSS  inv
 
 * ---------------------------------------------------------------------------
 * Agreement with the previous sample
 * ---------------------------------------------------------------------------
-xlast0  OUTT code0      VSS VSS VDD VDD last0      sky130_fd_sc_hd__dfxtp_1
-xlast1  OUTT code1      VSS VSS VDD VDD last1      sky130_fd_sc_hd__dfxtp_1
-xsame0  code0 last0     VSS VSS VDD VDD same0      sky130_fd_sc_hd__xnor2_1
-xsame1  code1 last1     VSS VSS VDD VDD same1      sky130_fd_sc_hd__xnor2_1
-xagree  same0 same1     VSS VSS VDD VDD agree      sky130_fd_sc_hd__and2_1
+xlast0   code0 OUTT outt_b VSS last0 last0_b          VDD VSS  flop
+xlast1   code1 OUTT outt_b VSS last1 last1_b          VDD VSS  flop
+xdiff0   code0 code0_b last0 last0_b diff0            VDD VSS  mux2
+xdiff1   code1 code1_b last1 last1_b diff1            VDD VSS  mux2
+xagree   diff0 diff1 agree                            VDD VSS  nor2
+xagreeb  agree agree_b                                VDD VSS  inv
 
 * ---------------------------------------------------------------------------
 * Mode register and outputs
 * ---------------------------------------------------------------------------
-xmode0  OUTT code0 agree  VSS VSS VDD VDD MODE0    sky130_fd_sc_hd__edfxtp_1
-xmode1  OUTT code1 agree  VSS VSS VDD VDD MODE1    sky130_fd_sc_hd__edfxtp_1
-xshift  MODE0 MODE1     VSS VSS VDD VDD SHIFT      sky130_fd_sc_hd__or2_1
-xdir    MODE0           VSS VSS VDD VDD DIR        sky130_fd_sc_hd__buf_1
+xnew0    MODE0 code0 agree agree_b new0               VDD VSS  mux2
+xnew1    MODE1 code1 agree agree_b new1               VDD VSS  mux2
+xmode0   new0 OUTT outt_b VSS MODE0 mode0_b           VDD VSS  flop
+xmode1   new1 OUTT outt_b VSS MODE1 mode1_b           VDD VSS  flop
+xshift   mode0_b mode1_b SHIFT                        VDD VSS  nand2
+xdir     mode0_b DIR                                  VDD VSS  inv
 
 .ends modectl
