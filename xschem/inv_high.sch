@@ -10,7 +10,7 @@ E {}
 T {------------------------------------------------------------
 inv_high.sch        inverter with a high threshold
 ------------------------------------------------------------} -60 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -100 0 1 {name=l2 lab=A}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=Y}
