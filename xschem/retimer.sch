@@ -76,7 +76,7 @@ C {lab_pin.sym} 1520 -220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1480 -190 0 1 {name=l46 lab=master_b}
 C {lab_pin.sym} 1520 -160 0 0 {name=l47 lab=s_p}
 C {lab_pin.sym} 1520 -190 0 0 {name=l48 lab=VDD}
-T {S stage, drives the pass gate's nMOS} 1560 -200 0 0 0.15 0.15 {}
+T {S stage, p 2.0 so that S rises as SB falls} 1560 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MPSC W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l49 lab=s_p}
 C {lab_pin.sym} 1480 -100 0 1 {name=l50 lab=clock_b}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1820 -220 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1780 -190 0 1 {name=l62 lab=master}
 C {lab_pin.sym} 1820 -160 0 0 {name=l63 lab=sb_p}
 C {lab_pin.sym} 1820 -190 0 0 {name=l64 lab=VDD}
-T {SB stage, twice S for the 8 um pMOS gate} 1860 -200 0 0 0.15 0.15 {}
+T {SB stage drives the 8 um pass pMOS, n 0.6 matches its fall to S} 1860 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MPBC W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l65 lab=sb_p}
 C {lab_pin.sym} 1780 -100 0 1 {name=l66 lab=clock_b}
