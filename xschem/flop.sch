@@ -89,23 +89,29 @@ C {lab_pin.sym} 1780 100 0 1 {name=l54 lab=CLR}
 C {lab_pin.sym} 1820 130 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 100 0 0 {name=l56 lab=VSS}
 T {clear forces Q low whatever the clock does} 1860 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPSK W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -130 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 2080 -100 0 1 {name=l58 lab=Q}
-C {lab_pin.sym} 2120 -70 0 0 {name=l59 lab=QB}
-C {lab_pin.sym} 2120 -100 0 0 {name=l60 lab=VDD}
-T {slave keeper, L 1} 2160 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -190 0 0 {name=MPSG W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -220 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 2080 -190 0 1 {name=l58 lab=CLK}
+C {lab_pin.sym} 2120 -160 0 0 {name=l59 lab=keep_p}
+C {lab_pin.sym} 2120 -190 0 0 {name=l60 lab=VDD}
+T {slave keeper clocked, on only while CLK is low,} 2160 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MPSK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l61 lab=keep_p}
+C {lab_pin.sym} 2080 -100 0 1 {name=l62 lab=Q}
+C {lab_pin.sym} 2120 -70 0 0 {name=l63 lab=QB}
+C {lab_pin.sym} 2120 -100 0 0 {name=l64 lab=VDD}
+T {so it can be full strength: a short clear} 2160 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MNSK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 0 {name=l61 lab=QB}
-C {lab_pin.sym} 2080 100 0 1 {name=l62 lab=Q}
-C {lab_pin.sym} 2120 130 0 0 {name=l63 lab=keep_n}
-C {lab_pin.sym} 2120 100 0 0 {name=l64 lab=VSS}
-T {n keeper only while CLK is low} 2160 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 70 0 0 {name=l65 lab=QB}
+C {lab_pin.sym} 2080 100 0 1 {name=l66 lab=Q}
+C {lab_pin.sym} 2120 130 0 0 {name=l67 lab=keep_n}
+C {lab_pin.sym} 2120 100 0 0 {name=l68 lab=VSS}
+T {then sets QB before it ends} 2160 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 190 0 0 {name=MNSG W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 160 0 0 {name=l65 lab=keep_n}
-C {lab_pin.sym} 2080 190 0 1 {name=l66 lab=CLKB}
-C {lab_pin.sym} 2120 220 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 2120 190 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 2120 160 0 0 {name=l69 lab=keep_n}
+C {lab_pin.sym} 2080 190 0 1 {name=l70 lab=CLKB}
+C {lab_pin.sym} 2120 220 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 2120 190 0 0 {name=l72 lab=VSS}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=CLK}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=CLKB}
