@@ -12,7 +12,7 @@ XHOME    := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all schematics netlists sim signoff test clean
+.PHONY: all schematics netlists sim demo cycles signoff test clean
 
 all: netlists
 
@@ -40,6 +40,16 @@ build/netlists/%.spice: xschem/%.sch
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One /4.5 rotation at tt and 1.6 GHz, nominal devices, on one core
+demo: netlists
+	signoff sim $(CONFIG) power --corner tt -j 1 --out build/demo
+	$(PYTHON) tools/demo.py build/demo
+
+# Two rotation cycles at tt, to show that one judged cycle is enough
+cycles: netlists
+	signoff sim $(CONFIG) spur --corner tt --samples 2 --at cycles=2 -j 2 --out build/cycles
+	$(PYTHON) tools/cycle_agreement.py build/cycles/spec/spur/*
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -126,7 +126,111 @@ The table gives each failing case, its severity, the fix taken and the bench or 
        sampling edge, with the Q0 to OUTT phase swept in a bench with routed delays.
      - test logic not built yet (pending)
 
-3. Found Sound
+3. Review of the Run Budget, the Layout and the Faults
+======================================================
+
+The run budget, the drawn core and the planted faults were added to the plan after the first
+cut, and were read again the same way, by arithmetic and with the first cut's measured figures.
+The table gives each case and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 36 30 22
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - A planted retimer slip that clocks retimer k from Q(k+4) makes each select 0.5 T_in
+       early. An early select only pulls X low before its phase falls, so it moves a falling
+       edge and never a period. No row catches it.
+     - The planted circuit slip is a late select, retimer k clocked from its own tap Q(k),
+       which turns a /4.5 period into 4 T_in.
+     - own row rotation_periods, and the fault late_select run against it at every corner
+   * - B2
+     - high
+     - The first cut's run took 104 minutes on 8 cores and about 190 on another machine of the
+       same kind, where one count run passed its 60-minute limit. Own logic cells alone cut the
+       transistor count to only 0.7 to 0.8 of 1292.
+     - Own compact logic and retimer cells, KLU in every transient deck, spur and power runs of
+       3 settling periods and one cycle, startup judged from the 10th period, and a last count
+       segment of 12 periods. Faults aim at rows of at most 10 CPU minutes.
+     - the CI log, which prints wall and CPU minutes
+   * - B3
+     - high
+     - Latches in one row 0-1-2-3 give the inverted return link three pitches of wire, so P3 and
+       P7 arrive 1.5 to 3 ps late, which a check of the P(k) capacitances alone cannot see.
+     - The latches sit in a 2x2 square whose sides are the four ring links, CK latches on one
+       diagonal and CKB latches on the other, with dummies all round. The capacitance listing
+       covers the latch outputs, CK and CKB as well as P(k) and Q(k).
+     - signoff/core.toml and the extracted capacitance table
+   * - B4
+     - high
+     - A 20 um slip on one phase wire moves the worst step by about 0.1 ps among ten seeds, and
+       phase_steps costs about 90 CPU minutes to rerun.
+     - The layout slip is caught by the core's own row on the spread of the phase-net
+       capacitances.
+     - the fault long_phase_wire against core.toml's phase_cap_spread row
+   * - B5
+     - med
+     - Two rotation cycles agreeing to 0.1 dB is the wrong test of one-cycle spur runs, because
+       the solver's step noise differs between cycles.
+     - A tt run with two cycles must show each of the eight rising and falling edge positions
+       agreeing between the cycles to 0.05 ps.
+     - make cycles (tools/cycle_agreement.py)
+   * - B6
+     - low
+     - A flip-flop with only a clear cannot load R0, so the watchdog's load gives the dead
+       all-zero state.
+     - Bit 0 of the ring is stored inverted in the same flip-flop with a clear.
+     - startup from all-zero and from the supply ramps
+
+4. Review of the First Cut
+==========================
+
+The first cut's netlists, a clean-clone sign-off run and its waveforms were read as a designer
+would read them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 36 30 22
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The spur figure took the rising edges of OUT only. The falling edges' position errors were
+       2.3 to 2.9 times the rising ones, because every phase fell on the latch's cross-coupled
+       pMOS pulling up against the tail, and the square wave rebuilt from both edges gave
+       -43.7 dBc at ss_cold where -48.8 dBc was printed.
+     - The spur figure is taken from the square wave rebuilt from all edges of OUT. The divider
+       latch drives both of its outputs on every transparent phase.
+     - spur and spur_typical_stretch rows; the unit test with errors on the falling edges only
+   * - C2
+     - high
+     - The same commit took 104 and 191 minutes on two 8-core machines of one kind.
+     - The run budget (B2).
+     - the CI log, which prints wall and CPU minutes
+   * - C3
+     - med
+     - The leaf schematics were written by scripts from device lists, with a hidden size
+       override, so an edit in xschem was lost at the next run.
+     - The .sch files are the sources, each size's reason beside its device, and the writers
+       are removed.
+     - reading the schematics
+   * - C4
+     - low
+     - A newcomer's first command, count at tt, took over 20 minutes.
+     - make demo, one rotation run at tt that prints period, spurs, steps and current.
+     - README
+
+5. Found Sound
 ==============
 
 The selection windows of the plan hold in both directions. The spur arithmetic reproduces: a
