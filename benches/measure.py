@@ -373,23 +373,68 @@ def rotation_edges(edges, settle, cycles):
     return judged
 
 
-def position_errors(edges, t_out):
-    """Mean timing error of each of the eight positions, its mean removed."""
-    whole = edges[:len(edges) // PHASES * PHASES]
-    error = whole - np.arange(len(whole)) * t_out
-    error = error - error.mean()
-    return error.reshape(-1, PHASES).mean(axis=0)
+def rotation_pulses(rises, falls, settle, cycles):
+    """Rising edges after settle over whole rotation cycles, each with the falling edge that ends its pulse."""
+    judged = rotation_edges(rises, settle, cycles)
+    ends = np.searchsorted(falls, judged[:-1], side="right")
+    if np.any(ends >= len(falls)):
+        raise MeasureError("OUT does not fall after its last judged rising edge")
+    ended = falls[ends]
+    if np.any(ended >= judged[1:]):
+        n = int(np.flatnonzero(ended >= judged[1:])[0])
+        raise MeasureError(f"OUT does not fall between judged rising edges {n} and {n + 1}")
+    return judged, ended
 
 
-def spurs_dbc(errors, t_out):
-    """Spurs at m f_out / 8, m = 1..7, from the eight position errors."""
-    k = np.arange(PHASES)
-    m = np.arange(1, PHASES)[:, None]
-    phase = 2 * np.pi * np.asarray(errors) / t_out
-    amplitude = np.abs(np.sum(phase * np.exp(-2j * np.pi * m * k / PHASES), axis=1)) / PHASES
+def square_lines(rises, falls, t_cycle, lines):
+    """Fourier coefficients of the unit square wave high from each rise to its fall, over t_cycle."""
+    start = rises[0]
+    omega = 2 * np.pi * np.asarray(lines, dtype=float)[:, None] / t_cycle
+    turns = np.exp(-1j * omega * (rises - start)) - np.exp(-1j * omega * (falls - start))
+    return np.sum(turns, axis=1) / (1j * omega[:, 0] * t_cycle)
+
+
+def square_spurs_dbc(rises, falls, t_out, cycles):
+    """Spurs at m f_out / 8, m = 1..7, of the square wave rebuilt from OUT's edges.
+
+    The pulses span cycles whole rotation cycles, so the fundamental is line
+    8 cycles and the spur at m f_out / 8 is the larger of its two sidebands.
+    """
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if len(rises) != PHASES * cycles or len(falls) != len(rises):
+        raise MeasureError(f"{len(rises)} rises and {len(falls)} falls for {cycles} rotation cycles")
+    fundamental = PHASES * cycles
+    offsets = np.arange(1, PHASES) * cycles
+    lines = np.concatenate([[fundamental], fundamental - offsets, fundamental + offsets])
+    magnitude = np.abs(square_lines(rises, falls, PHASES * cycles * t_out, lines))
+    if magnitude[0] <= 0:
+        raise MeasureError("the rebuilt square wave has no fundamental")
+    sidebands = np.maximum(magnitude[1:PHASES], magnitude[PHASES:]) / magnitude[0]
 
     # An ideal train has no spur at all, so the floor keeps the figure a number.
-    return 20 * np.log10(np.maximum(amplitude, SPUR_FLOOR))
+    return 20 * np.log10(np.maximum(sidebands, SPUR_FLOOR))
+
+
+def rotation_train(rise_delays, fall_delays, t_in, ratio, high=2.0):
+    """One rotation cycle of OUT edges built from each phase's rising and falling delay.
+
+    Phase k rises k T_in / 2 after phase 0 and stays high for high T_in. /4.5
+    takes one phase later every period and /3.5 one earlier.
+    """
+    rise_delays, fall_delays = np.asarray(rise_delays, dtype=float), np.asarray(fall_delays, dtype=float)
+    if rise_delays.shape != (PHASES,) or fall_delays.shape != (PHASES,):
+        raise MeasureError("eight rising and eight falling delays are needed")
+    if ratio not in (3.5, 4.5):
+        raise MeasureError(f"ratio {ratio:g} does not rotate")
+    n = np.arange(PHASES)
+    phase = (n if ratio > 4 else -n) % PHASES
+    ideal = n * ratio * t_in
+    return ideal + rise_delays[phase], ideal + high * t_in + fall_delays[phase]
+
+
+def predicted_spurs_dbc(rise_delays, fall_delays, t_in, ratio):
+    rises, falls = rotation_train(rise_delays, fall_delays, t_in, ratio)
+    return square_spurs_dbc(rises, falls, ratio * t_in, cycles=1)
 
 
 def step_deviations(edges, t_out):
@@ -399,10 +444,13 @@ def step_deviations(edges, t_out):
     return periods.reshape(-1, PHASES).mean(axis=0) - t_out
 
 
-def spur_figures(edges, fin, ratio, settle, cycles):
-    t_out = ratio / fin
-    judged = rotation_edges(edges, settle, cycles)
-    spurs = spurs_dbc(position_errors(judged, t_out), t_out)
+def spur_figures(rises, falls, fin, ratio, settle, cycles):
+    t_in, t_out = 1 / fin, ratio / fin
+    judged, ended = rotation_pulses(rises, falls, settle, cycles)
+    span = judged[-1] - judged[0]
+    if abs(span - PHASES * cycles * t_out) > t_in / 4:
+        raise MeasureError(f"{PHASES * cycles} OUT periods last {span * 1e9:.4g} ns, not a divide by {ratio:g}")
+    spurs = square_spurs_dbc(judged[:-1], ended, t_out, cycles)
     steps = step_deviations(judged, t_out)
 
     figures = {f"spur_m{m}_dbc": float(spurs[m - 1]) for m in range(1, PHASES)}

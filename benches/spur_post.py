@@ -11,8 +11,9 @@ def figures(folder):
     measure.check_environment(plan, ["fin", "vdd", "ratio"])
     fin, vdd = plan.positive("fin"), plan.positive("vdd")
     table = measure.read_table(folder / "spur.txt", ["out"])
-    edges = measure.rising_edges(table["time"], table["out"], vdd / 2)
-    return measure.spur_figures(edges, fin, plan.positive("ratio"), plan.count("settle"), plan.count("cycles"))
+    rises = measure.rising_edges(table["time"], table["out"], vdd / 2)
+    falls = measure.falling_edges(table["time"], table["out"], vdd / 2)
+    return measure.spur_figures(rises, falls, fin, plan.positive("ratio"), plan.count("settle"), plan.count("cycles"))
 
 
 if __name__ == "__main__":

@@ -188,78 +188,176 @@ def test_rising_and_falling_edges_are_told_apart():
 # Spurs and phase steps
 # ---------------------------------------------------------------------------
 
+def sampled_spurs(rises, falls, t_out, cycles, points=2 ** 18):
+    """Both sidebands at each m f_out / 8 from an FFT of the square wave, averaged over each sample."""
+    t_cycle = 8 * cycles * t_out
+    step = t_cycle / points
+    grid = rises[0] + step * np.arange(points + 1)
+    level = np.zeros(points)
+    for rise, fall in zip(rises, falls):
+        level += np.clip(np.minimum(grid[1:], fall) - np.maximum(grid[:-1], rise), 0, None)
+    spectrum = np.abs(np.fft.rfft(level / step))
+    fundamental = spectrum[8 * cycles]
+    lower = np.array([spectrum[(8 - m) * cycles] for m in range(1, 8)]) / fundamental
+    upper = np.array([spectrum[(8 + m) * cycles] for m in range(1, 8)]) / fundamental
+    return 20 * np.log10(lower), 20 * np.log10(upper)
+
+
+def judged_pulses(table, settle=8, cycles=2):
+    rises = measure.rising_edges(table["time"], table["out"], VDD / 2)
+    falls = measure.falling_edges(table["time"], table["out"], VDD / 2)
+    judged, ended = measure.rotation_pulses(rises, falls, settle, cycles)
+    return rises, falls, judged[:-1], ended
+
+
+def train_figures(table, ratio, settle=8, cycles=2):
+    rises = measure.rising_edges(table["time"], table["out"], VDD / 2)
+    falls = measure.falling_edges(table["time"], table["out"], VDD / 2)
+    return measure.spur_figures(rises, falls, FIN, ratio, settle, cycles)
+
+
+def small_angle_dbc(falling, ratio, m):
+    """Spur of small falling-edge errors alone: pi |DFT_m| / (8 T_out sin(pi duty))."""
+    t_out = ratio * T_IN
+    duty = 2 * T_IN / t_out
+    amplitude = abs(np.sum(falling * np.exp(-2j * np.pi * m * np.arange(8) / 8)))
+    return 20 * math.log10(math.pi * amplitude / (8 * t_out * math.sin(math.pi * duty)))
+
+
 @pytest.mark.parametrize("ratio", [4.5, 3.5])
-def test_sinusoidal_error_gives_spurs_at_first_and_seventh(ratio):
-    amplitude = 2e-12
-    t_out = ratio * T_IN
-    errors = amplitude * np.cos(2 * np.pi * np.arange(8) / 8 + 0.4)
-    table, rises = edge_train(ratio, errors, 8 + 17)
-    edges = measure.rising_edges(table["time"], table["out"], VDD / 2)
-    figures = measure.spur_figures(edges, FIN, ratio, settle=8, cycles=2)
+def test_falling_errors_alone_give_their_known_spur(ratio):
+    falling = np.zeros(8)
+    falling[3] = 2e-12
+    table, _ = edge_train(ratio, np.zeros(8), 8 + 17, falling_errors=falling)
+    figures = train_figures(table, ratio)
 
-    expected = 20 * math.log10(math.pi * amplitude / t_out)
-    assert figures["spur_m1_dbc"] == pytest.approx(expected, abs=0.01)
-    assert figures["spur_m7_dbc"] == pytest.approx(expected, abs=0.01)
-    for m in range(2, 7):
-        assert figures[f"spur_m{m}_dbc"] < expected - 60
-    assert figures["worst_dbc"] == pytest.approx(expected, abs=0.01)
-    step = math.sqrt(2) * amplitude * math.sin(math.pi / 8)
-    assert figures["step_rms_ps"] == pytest.approx(step * 1e12, rel=1e-3)
-
-
-def test_single_phase_error_spreads_over_every_spur():
-    ratio, delay = 3.5, 3e-12
-    t_out = ratio * T_IN
-    errors = np.zeros(8)
-    errors[5] = delay
-    table, _ = edge_train(ratio, errors, 8 + 17)
-    edges = measure.rising_edges(table["time"], table["out"], VDD / 2)
-    figures = measure.spur_figures(edges, FIN, ratio, settle=8, cycles=2)
-
-    expected = 20 * math.log10(2 * math.pi * delay / (8 * t_out))
+    expected = small_angle_dbc(falling, ratio, 1)
     for m in range(1, 8):
-        assert figures[f"spur_m{m}_dbc"] == pytest.approx(expected, abs=0.01)
-    assert figures["step_rms_ps"] == pytest.approx(delay / 2 * 1e12, rel=1e-3)
+        assert figures[f"spur_m{m}_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["worst_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["step_rms_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_falling_edges_do_not_enter_the_spur():
+@pytest.mark.parametrize("ratio", [4.5, 3.5])
+def test_spurs_match_an_fft_of_the_square_wave(ratio):
+    rng = np.random.default_rng(SEED)
+    rising = rng.normal(0, 3e-12, 8)
+    falling = rng.normal(0, 8e-12, 8)
+    table, _ = edge_train(ratio, rising, 8 + 17, falling_errors=falling)
+    figures = train_figures(table, ratio)
+
+    _, _, rises, falls = judged_pulses(table)
+    lower, upper = sampled_spurs(rises, falls, ratio * T_IN, cycles=2)
+    for m in range(1, 8):
+        assert figures[f"spur_m{m}_dbc"] == pytest.approx(max(lower[m - 1], upper[m - 1]), abs=0.01)
+    assert figures["worst_dbc"] == pytest.approx(max(np.max(lower), np.max(upper)), abs=0.01)
+
+
+@pytest.mark.parametrize("sign, m, larger", [(1, 7, "upper"), (-1, 1, "lower")])
+def test_spur_takes_the_larger_sideband_in_either_order(sign, m, larger):
     ratio = 4.5
-    errors = np.zeros(8)
-    errors[2] = 1e-12
-    falling = 10e-12 * np.cos(2 * np.pi * 3 * np.arange(8) / 8)
-    table, _ = edge_train(ratio, errors, 8 + 17, falling_errors=falling)
-    edges = measure.rising_edges(table["time"], table["out"], VDD / 2)
-    figures = measure.spur_figures(edges, FIN, ratio, settle=8, cycles=2)
-    expected = 20 * math.log10(2 * math.pi * 1e-12 / (8 * ratio * T_IN))
-    assert figures["worst_dbc"] == pytest.approx(expected, abs=0.01)
+    rising = np.zeros(8)
+    rising[0] = 2e-12
+    table, _ = edge_train(ratio, rising, 8 + 17, falling_errors=sign * rising)
+    figures = train_figures(table, ratio)
+
+    _, _, rises, falls = judged_pulses(table)
+    lower, upper = sampled_spurs(rises, falls, ratio * T_IN, cycles=2)
+    wanted, other = (upper[m - 1], lower[m - 1]) if larger == "upper" else (lower[m - 1], upper[m - 1])
+    assert wanted > other + 6
+    assert figures[f"spur_m{m}_dbc"] == pytest.approx(wanted, abs=0.01)
+
+
+def test_whole_pulse_shift_reads_as_phase_modulation():
+    ratio, amplitude = 4.5, 2e-12
+    t_out = ratio * T_IN
+    duty = 2 * T_IN / t_out
+    errors = amplitude * np.cos(2 * np.pi * np.arange(8) / 8 + 0.4)
+    table, _ = edge_train(ratio, errors, 8 + 17, falling_errors=errors)
+    figures = train_figures(table, ratio)
+
+    # Sideband line n over the fundamental is the phase deviation pi A / T_out
+    # times the pulse spectrum's sin(pi n duty / 8) over sin(pi duty).
+    for m in (1, 7):
+        shape = max(abs(math.sin(math.pi * n * duty / 8)) for n in (8 - m, 8 + m)) / math.sin(math.pi * duty)
+        expected = 20 * math.log10(math.pi * amplitude / t_out * shape)
+        assert figures[f"spur_m{m}_dbc"] == pytest.approx(expected, abs=0.05)
+    for m in range(2, 7):
+        assert figures[f"spur_m{m}_dbc"] < figures["spur_m1_dbc"] - 40
+
+
+def test_rising_errors_move_steps_and_falling_errors_do_not():
+    ratio = 3.5
+    rising = np.zeros(8)
+    rising[5] = 3e-12
+    table, _ = edge_train(ratio, rising, 8 + 17, falling_errors=np.roll(rising, 2) * 4)
+    figures = train_figures(table, ratio)
+    assert figures["step_rms_ps"] == pytest.approx(1.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, third", [(3e-12, 1e-12), (1e-12, 3e-12)])
 def test_worst_spur_is_the_largest_in_either_order(first, third):
     ratio = 4.5
-    t_out = ratio * T_IN
     k = np.arange(8)
-    errors = first * np.cos(2 * np.pi * k / 8) + third * np.cos(2 * np.pi * 3 * k / 8)
-    table, _ = edge_train(ratio, errors, 8 + 17)
-    edges = measure.rising_edges(table["time"], table["out"], VDD / 2)
-    figures = measure.spur_figures(edges, FIN, ratio, settle=8, cycles=2)
+    falling = first * np.cos(2 * np.pi * k / 8) + third * np.cos(2 * np.pi * 3 * k / 8)
+    table, _ = edge_train(ratio, np.zeros(8), 8 + 17, falling_errors=falling)
+    figures = train_figures(table, ratio)
 
-    assert figures["spur_m1_dbc"] == pytest.approx(20 * math.log10(math.pi * first / t_out), abs=0.01)
-    assert figures["spur_m3_dbc"] == pytest.approx(20 * math.log10(math.pi * third / t_out), abs=0.01)
-    worst = 20 * math.log10(math.pi * max(first, third) / t_out)
-    assert figures["worst_dbc"] == pytest.approx(worst, abs=0.01)
+    assert figures["spur_m1_dbc"] == pytest.approx(small_angle_dbc(falling, ratio, 1), abs=0.05)
+    assert figures["spur_m3_dbc"] == pytest.approx(small_angle_dbc(falling, ratio, 3), abs=0.05)
+    worst = max(small_angle_dbc(falling, ratio, 1), small_angle_dbc(falling, ratio, 3))
+    assert figures["worst_dbc"] == pytest.approx(worst, abs=0.05)
+
+
+@pytest.mark.parametrize("ratio", [4.5, 3.5])
+def test_prediction_from_delays_matches_the_rotation(ratio):
+    rng = np.random.default_rng(SEED + 1)
+    rise_delays = 250e-12 + rng.normal(0, 2e-12, 8)
+    fall_delays = 240e-12 + rng.normal(0, 5e-12, 8)
+
+    # Output edge n comes from phase n (/4.5) or -n (/3.5), modulo 8.
+    order = np.arange(8) if ratio > 4 else -np.arange(8) % 8
+    table, _ = edge_train(ratio, rise_delays[order], 8 + 17, falling_errors=fall_delays[order])
+    figures = train_figures(table, ratio)
+
+    predicted = measure.predicted_spurs_dbc(rise_delays, fall_delays, T_IN, ratio)
+    for m in range(1, 8):
+        assert predicted[m - 1] == pytest.approx(figures[f"spur_m{m}_dbc"], abs=0.01)
+
+
+def test_prediction_refuses_short_delay_lists():
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_spurs_dbc(np.zeros(7), np.zeros(8), T_IN, 4.5)
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_spurs_dbc(np.zeros(8), np.zeros(8), T_IN, 4.0)
 
 
 def test_ideal_train_reads_the_floor_not_a_gap():
-    spurs = measure.spurs_dbc(np.zeros(8), 4.5 * T_IN)
-    assert np.all(np.isfinite(spurs)) and np.all(spurs <= -290)
+    rises, falls = measure.rotation_train(np.zeros(8), np.zeros(8), T_IN, 4.5)
+    spurs = measure.square_spurs_dbc(rises, falls, 4.5 * T_IN, cycles=1)
+    assert np.all(np.isfinite(spurs)) and np.all(spurs <= -250)
 
 
 def test_spur_needs_whole_rotation_cycles():
     table, _ = edge_train(4.5, np.zeros(8), 8 + 16)
-    edges = measure.rising_edges(table["time"], table["out"], VDD / 2)
     with pytest.raises(measure.MeasureError):
-        measure.spur_figures(edges, FIN, 4.5, settle=8, cycles=2)
+        train_figures(table, 4.5)
+
+
+def test_spur_refuses_a_missing_falling_edge():
+    table, _ = edge_train(4.5, np.zeros(8), 8 + 17)
+    rises = measure.rising_edges(table["time"], table["out"], VDD / 2)
+    falls = measure.falling_edges(table["time"], table["out"], VDD / 2)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.spur_figures(rises, np.delete(falls, 15), FIN, 4.5, 8, 2)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.spur_figures(rises, falls[:23], FIN, 4.5, 8, 2)
+
+
+def test_spur_refuses_a_wrong_ratio():
+    table, _ = edge_train(4.0, np.zeros(8), 8 + 17)
+    with pytest.raises(measure.MeasureError, match="not a divide by"):
+        train_figures(table, 4.5)
 
 
 # ---------------------------------------------------------------------------
@@ -608,14 +706,15 @@ def write_spur(folder, table, ratio=4.5):
 
 
 def test_spur_script(tmp_path):
-    amplitude = 2e-12
-    errors = amplitude * np.cos(2 * np.pi * np.arange(8) / 8)
-    table, _ = edge_train(4.5, errors, 8 + 17)
+    falling = np.zeros(8)
+    falling[6] = 2e-12
+    table, _ = edge_train(4.5, np.zeros(8), 8 + 17, falling_errors=falling)
     write_spur(tmp_path, table)
     code, figures, _ = run_script("spur", tmp_path, fin=FIN, ratio=4.5)
     assert code == 0
     assert set(figures) == {f"spur_m{m}_dbc" for m in range(1, 8)} | {"worst_dbc", "step_rms_ps"}
-    assert figures["worst_dbc"] == pytest.approx(20 * math.log10(math.pi * amplitude / (4.5 * T_IN)), abs=0.01)
+    assert figures["worst_dbc"] == pytest.approx(small_angle_dbc(falling, 4.5, 1), abs=0.05)
+    assert figures["step_rms_ps"] == pytest.approx(0.0, abs=1e-5)
 
 
 def test_spur_script_dead_output(tmp_path):
