@@ -22,9 +22,8 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# The leaf schematics are written from device lists; rerun after editing them.
+# The retimer and select driver are written from device lists; the other leaves are edited in xschem.
 schematics:
-	$(PYTHON) tools/core_schematics.py tools/core_cells.py xschem
 	$(PYTHON) tools/logic_schematics.py
 
 # A private HOME with .xschem keeps xschem from exiting without a netlist.

@@ -27,8 +27,8 @@ xn y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 .ends clock_load
 
 * phase driver, multiplexer and buffer, as in the core
-.subckt path QB Q CK D DB X OUT VDD VSS
-xlatch D DB CK Q QB P0 P4 VDD VSS latch
+.subckt path QB Q CK CKB D DB X OUT VDD VSS
+xlatch D DB CK CKB Q QB P0 P4 VDD VSS latch
 xtap4  P0 Q4 VDD VSS tap
 xtap0  P4 Q0 VDD VSS tap
 xload4 Q4 VDD VSS clock_load
@@ -49,19 +49,20 @@ coutt OUTT VSS 40f
 * ---------------------------------------------------------------------------
 
 * The latch flips on a clock edge shaped like the inbuf drivers' (about 50 ps).
-vck ck 0 pwl(0 {vdd} 1.0n {vdd} 1.06n 0 2.0n 0 2.06n {vdd})
+vck  ck  0 pwl(0 {vdd} 1.0n {vdd} 1.06n 0 2.0n 0 2.06n {vdd})
+vckb ckb 0 pwl(0 0 1.0n 0 1.06n {vdd} 2.0n {vdd} 2.06n 0)
 vd  d  0 pwl(0 0 1.3n 0 1.36n {vdd})
 vdb db 0 pwl(0 {vdd} 1.3n {vdd} 1.36n 0)
-xedge qe q ck d db xe oute vdd 0 path
+xedge qe q ck ckb d db xe oute vdd 0 path
 
 * ---------------------------------------------------------------------------
 * Stages at threshold
 * ---------------------------------------------------------------------------
 
-* phase driver and pass gate onto X, its input held at threshold
+* phase driver and pass gate onto X, its input held at threshold, both tails off
 vqb1 qb1 0 dc 0.9 ac 1
 vq1  q1  0 dc 0
-xstage1 qb1 q1 0 0 0 x1 out1 vdd 0 path
+xstage1 qb1 q1 0 vdd 0 0 x1 out1 vdd 0 path
 
 * first buffer inverter onto its inner node
 vx2 x2 0 dc 0.9 ac 1

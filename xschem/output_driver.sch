@@ -9,30 +9,96 @@ S {}
 E {}
 T {------------------------------------------------------------
 output_driver.sch   tapered inverter pair driving the output
-written by tools/core_schematics.py
-------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=MID}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=MID}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 W=12 L=0.15 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l9 lab=Y}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=MID}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=MID}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-T {4/8 then 6/12 into 50 fF. Sized for the noise floor, edges near 40 ps.} -400 -380 0 0 0.2 0.2 {}
-C {ipin.sym} 1400 0 0 0 {name=p1 lab=A}
-C {opin.sym} 1400 40 0 0 {name=p2 lab=Y}
-C {iopin.sym} 1400 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 1400 120 0 0 {name=p4 lab=VSS}
+------------------------------------------------------------} -300 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1
+L=0.15
+W=8
+nf=1
+mult=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -170 0 1 {name=l2 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 180 -200 0 0 {name=l3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {first stage, small load on X} 290 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN1
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 70 0 1 {name=l5 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 220 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 100 0 0 {name=l7 sig_type=std_logic lab=A}
+C {lab_pin.sym} 220 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {sized with MP1 for the noise floor} 290 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP2
+L=0.15
+W=12
+nf=1
+mult=1
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -170 0 1 {name=l10 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 780 -200 0 0 {name=l11 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 820 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {drives 50 fF with edges near 40 ps} 890 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN2
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 70 0 1 {name=l13 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 820 130 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 100 0 0 {name=l15 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 820 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {sized with MP2} 890 80 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
+C {opin.sym} -300 -170 0 0 {name=p2 lab=Y}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=VSS}

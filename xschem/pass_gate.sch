@@ -9,23 +9,56 @@ S {}
 E {}
 T {------------------------------------------------------------
 pass_gate.sch       complementary pass gate onto the mux node
-written by tools/core_schematics.py
-------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN W=2 L=0.3 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=S}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=A}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=A}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=SB}
-C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=Y}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {pMOS 8 carries the rising edge of X. nMOS 2/0.3 pulls X below the pMOS} -400 -380 0 0 0.2 0.2 {}
-T {threshold, and its longer channel keeps its mismatch small.} -400 -350 0 0 0.2 0.2 {}
-C {ipin.sym} 1400 0 0 0 {name=p1 lab=A}
-C {ipin.sym} 1400 40 0 0 {name=p2 lab=S}
-C {ipin.sym} 1400 80 0 0 {name=p3 lab=SB}
-C {iopin.sym} 1400 120 0 0 {name=p4 lab=Y}
-C {iopin.sym} 1400 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} 1400 200 0 0 {name=p6 lab=VSS}
+------------------------------------------------------------} -300 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN
+L=0.3
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 220 130 0 1 {name=l2 sig_type=std_logic lab=A}
+C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=S}
+C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {pulls X below the pMOS threshold,
+L 0.3 keeps its mismatch small} 290 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
+L=0.15
+W=8
+nf=1
+mult=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -230 0 1 {name=l5 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 220 -170 0 1 {name=l6 sig_type=std_logic lab=A}
+C {lab_pin.sym} 180 -200 0 0 {name=l7 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {carries both edges of X
+through the threshold} 290 -220 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
+C {ipin.sym} -300 -170 0 0 {name=p2 lab=S}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=SB}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=Y}
+C {iopin.sym} -300 -80 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 -50 0 0 {name=p6 lab=VSS}
