@@ -773,3 +773,72 @@ def test_power_script_garbled_line(tmp_path):
 def test_script_without_folder(tmp_path):
     code, figures, message = run_script("spur", tmp_path / "absent")
     assert code != 0 and figures == {} and "cannot read" in message
+
+
+# ---------------------------------------------------------------------------
+# Core bench of per-phase delays
+# ---------------------------------------------------------------------------
+
+def held_phase(k, rise_delay, fall_delay, periods=5, start_cycle=0):
+    """OUT with the selection held at phase k: rising k T_in / 2 + delay every 4 T_in."""
+    origin = (4 * start_cycle + 2) * T_IN + k * T_IN / 2
+    rises = origin + rise_delay + 4 * T_IN * np.arange(periods)
+    falls = origin + 2 * T_IN + fall_delay + 4 * T_IN * np.arange(periods)
+    t_end = rises[-1] + 3 * T_IN
+    return sample({"out": square(rises, falls, t_end)}, t_end, extra=500)
+
+
+def write_phases(folder, rise_delays, fall_delays, starts=None, skip=None):
+    starts = starts or [0] * 8
+    for k in range(8):
+        if k == skip:
+            continue
+        write_table(folder / f"phases_{k}.txt", held_phase(k, rise_delays[k], fall_delays[k], start_cycle=starts[k]))
+    write_plan(folder / "phases_plan.txt", {"fin": [FIN], "vdd": [VDD], "tjudge": [1e-9]})
+
+
+def test_phases_script(tmp_path):
+    rng = np.random.default_rng(SEED + 2)
+    rise_delays = 280e-12 + rng.normal(0, 2e-12, 8)
+    fall_delays = 300e-12 + rng.normal(0, 3e-12, 8)
+    write_phases(tmp_path, rise_delays, fall_delays, starts=[0, 1, 0, 2, 1, 0, 3, 1])
+    code, figures, message = run_script("phases", tmp_path, fin=FIN, vdd=VDD)
+    assert code == 0, message
+
+    for k in range(8):
+        assert figures[f"rise{k}_ps"] == pytest.approx(rise_delays[k] * 1e12, abs=1e-3)
+        assert figures[f"fall{k}_ps"] == pytest.approx(fall_delays[k] * 1e12, abs=1e-3)
+    steps = np.diff(np.append(rise_delays, rise_delays[0]))
+    assert figures["step_rms_ps"] == pytest.approx(1e12 * np.sqrt(np.mean(steps ** 2)), abs=1e-3)
+    assert figures["phase_spread_ps"] == pytest.approx(1e12 * np.ptp(rise_delays), abs=1e-3)
+
+    # The prediction must agree with a rotation run built from the same delays.
+    for ratio, name in ((3.5, "div3p5"), (4.5, "div4p5")):
+        order = np.arange(8) if ratio > 4 else -np.arange(8) % 8
+        table, _ = edge_train(ratio, rise_delays[order], 8 + 17, falling_errors=fall_delays[order])
+        rotation = train_figures(table, ratio)
+        assert figures[f"predicted_{name}_dbc"] == pytest.approx(rotation["worst_dbc"], abs=0.01)
+
+
+def test_phases_script_delays_across_the_period_boundary(tmp_path):
+    rise_delays = T_IN - 1e-12 + np.array([0, 2e-12, 0, 2e-12, 0, 2e-12, 0, 2e-12])
+    write_phases(tmp_path, rise_delays, np.full(8, 300e-12))
+    code, figures, message = run_script("phases", tmp_path)
+    assert code == 0, message
+    assert figures["phase_spread_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["step_rms_ps"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_phases_script_missing_phase(tmp_path):
+    write_phases(tmp_path, np.full(8, 280e-12), np.full(8, 300e-12), skip=5)
+    code, figures, message = run_script("phases", tmp_path)
+    assert code != 0 and figures == {} and "phases_5" in message
+
+
+def test_phases_script_output_not_dividing_by_four(tmp_path):
+    write_phases(tmp_path, np.full(8, 280e-12), np.full(8, 300e-12))
+    table = held_phase(3, 280e-12, 300e-12)
+    table["out"] = np.where((table["time"] > 5.2e-9) & (table["time"] < 7.0e-9), 0.0, table["out"])
+    write_table(tmp_path / "phases_3.txt", table)
+    code, figures, message = run_script("phases", tmp_path)
+    assert code != 0 and figures == {} and "phase 3" in message
