@@ -11,14 +11,14 @@ T {------------------------------------------------------------
 pass_gate.sch       complementary pass gate onto the mux node
 ------------------------------------------------------------} -300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN
-L=0.3
-W=2
+L=0.15
+W=4
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0
 nrs=0
 sa=0
@@ -31,8 +31,8 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 130 0 1 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=S}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {pulls X below the pMOS threshold,
-L 0.3 keeps its mismatch small} 290 80 0 0 0.2 0.2 {}
+T {pulls X down through the buffer threshold,
+so X falls about as fast as it rises} 290 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
 L=0.15
 W=8
@@ -54,8 +54,8 @@ C {lab_pin.sym} 220 -230 0 1 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 -170 0 1 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {carries both edges of X
-through the threshold} 290 -220 0 0 0.2 0.2 {}
+T {carries the rising edge of X,
+2x the nMOS for equal strength} 290 -220 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=S}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=SB}
