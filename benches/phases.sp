@@ -13,6 +13,8 @@ AWAROT phases bench
 .param phase=0
 .param settle=8 periods=2
 
+.options klu
+
 * ---------------------------------------------------------------------------
 * Supply and clock source
 * ---------------------------------------------------------------------------

@@ -102,13 +102,13 @@ C {lab_pin.sym} 720 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {equal to MNINP} 790 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPKA
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -121,17 +121,17 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -170 0 1 {name=l22 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1180 -200 0 0 {name=l23 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1220 -200 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {weak keeper, only holds A and B
-complementary between crossings} 1290 -220 0 0 0.2 0.2 {}
+T {keeper, ties A and B together so that
+CK and CKB keep equal duty cycles} 1290 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNKA
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0
 nrs=0
 sa=0
@@ -147,13 +147,13 @@ C {lab_pin.sym} 1220 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {keeper nMOS} 1290 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MPKB
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -169,13 +169,13 @@ C {lab_pin.sym} 1720 -200 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {equal to MPKA} 1790 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MNKB
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0
 nrs=0
 sa=0
