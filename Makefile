@@ -12,7 +12,13 @@ XHOME    := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all schematics netlists sim signoff test clean
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LATCH    ?= build/netlists/latch.spice
+DIV4     ?= spice/div4.spice
+CORE_LEAVES := $(LATCH) build/netlists/tap.spice build/netlists/pass_gate.spice \
+               build/netlists/output_driver.spice build/netlists/feedback_driver.spice
+
+.PHONY: all schematics netlists layout lvs-netlist sim signoff test clean
 
 all: netlists
 
@@ -33,6 +39,31 @@ build/netlists/%.spice: xschem/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+layout: build/layout/core.gds build/netlists/core_lvs.spice
+
+# The generator reuses cell files it finds, so every run starts from an empty folder.
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'magic drc' build/layout/magic.log
+	@test -s $@
+
+lvs-netlist: build/netlists/core_lvs.spice
+
+# The estimated wire loads of core.spice stay out of the LVS schematic.
+build/netlists/core_lvs.spice: spice/core.spice $(DIV4) spice/mux8.spice spice/outbuf.spice $(CORE_LEAVES)
+	@mkdir -p build/netlists
+	{ echo "* core_lvs.spice: core schematic for LVS, without estimated wire loads"; \
+	  for f in $(CORE_LEAVES) $(DIV4) spice/mux8.spice spice/outbuf.spice; do \
+	      grep -v '^\*\*\|^\.PININFO\|^\*\.PININFO' $$f; done; \
+	  grep -iv '^c[w]' spice/core.spice; } >$@
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

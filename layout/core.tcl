@@ -1,0 +1,619 @@
+# ---------------------------------------------------------------------------
+# core.tcl            drawn core: divider, taps, multiplexer, buffers
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Device sizes (W per finger times nf, L in um)
+# ---------------------------------------------------------------------------
+
+array set size {
+    MTAIL   {n 2.0  0.15 4}
+    MIN     {n 2.0  0.15 2}
+    MNQ     {n 1.0  0.15 1}
+    MPTAIL  {p 2.0  0.15 4}
+    MIP     {p 2.0  0.15 2}
+    MPQ     {p 1.5  0.15 2}
+    MPPH    {p 2.5  0.15 8}
+    MNPH    {n 2.0  0.15 3}
+    TAPP    {p 2.0  0.15 1}
+    TAPN    {n 1.0  0.15 1}
+    PASSP   {p 2.0  0.15 4}
+    PASSN   {n 2.0  0.30 1}
+    OUTP1   {p 2.0  0.15 4}
+    OUTN1   {n 2.0  0.15 2}
+    OUTP2   {p 3.0  0.15 4}
+    OUTN2   {n 2.0  0.15 3}
+    FBP1    {p 1.0  0.15 1}
+    FBN1    {n 0.5  0.15 1}
+    FBP2    {p 1.5  0.15 2}
+    FBN2    {n 1.5  0.15 1}
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+set hole      9.0
+set gap       1.2
+set row_start 4.5
+set link_a    29.5
+set link_b    30.5
+set ring_vss  32.0
+set ring_vdd  33.0
+set clock_a   {1.0 2.5}
+set clock_b   {2.5 1.0}
+
+# Phase wire from each pass gate to its trunk, one entry per phase.
+array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+set mirror 0
+set axis   0.0
+
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc mx {x} {
+    global mirror axis
+    return [expr {$mirror ? 2.0 * $axis - $x : $x}]
+}
+
+proc shape {layer x1 y1 x2 y2} {
+    set a [on_grid [mx $x1]]; set b [on_grid [mx $x2]]
+    if {$a > $b} { set t $a; set a $b; set b $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box ${a}um [on_grid $y1]um ${b}um [on_grid $y2]um
+    paint $layer
+}
+
+proc run {layer x1 y1 x2 y2 {w 0.3}} {
+    if {$layer eq "metal2" && $w == 0.3} { set w 0.32 }
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        shape $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    } else {
+        shape $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    }
+}
+
+proc square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    shape $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc tall {layer x y} { shape $layer [expr {$x - 0.19}] [expr {$y - 0.325}] [expr {$x + 0.19}] [expr {$y + 0.325}] }
+proc patch {layer x y w h} {
+    shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.32 0.32; square m2contact $x $y 0.26 }
+proc via2 {x y} { patch metal2 $x $y 0.41 0.32; tall metal3 $x $y; square m3contact $x $y 0.32 }
+proc via3 {x y} { tall metal3 $x $y; tall metal4 $x $y; square via3 $x $y 0.32 }
+
+# ---------------------------------------------------------------------------
+# Devices from the kit generator
+# ---------------------------------------------------------------------------
+
+# Place a device by centre x and bottom y. The generator interleaves the gate
+# contacts of short multi-finger devices, so poly bars join every finger at
+# both ends and either pad row can take the gate.
+proc fet {name key cx yb} {
+    global size dev mirror
+    lassign $size($key) type w l nf
+    set pitch [expr {$nf == 1 ? $l + 0.29 : $l + 0.33}]
+    set gpad  [expr {$type eq "n" ? 0.275 : 0.32}]
+    set fw    [expr {$nf * $pitch + 1.14}]
+    set fh    [expr {$w + 2 * $gpad + 1.02}]
+    set x0    [on_grid [expr {[mx $cx] - $fw / 2.0}]]
+    box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100
+    if {$mirror} { select cell $name; sideways; select clear }
+    set cy [expr {$yb + $fh / 2.0}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend cols [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    if {$nf > 1} {
+        set f0 [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
+        set f1 [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
+        foreach s {1 -1} {
+            set ya [expr {$cy + $s * ($w / 2.0 + 0.11)}]
+            set yb2 [expr {$cy + $s * ($w / 2.0 + $gpad + 0.165)}]
+            shape poly [expr {$f0 - 0.165}] $ya [expr {$f1 + 0.165}] $yb2
+        }
+    }
+    # metal1 over each pad row, wide enough for the minimum area
+    foreach s {1 -1} first [expr {$nf == 1 ? {0 0} : {1 0}}] {
+        set xs {}
+        for {set j $first} {$j < $nf} {incr j 2} {
+            lappend xs [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+        }
+        set a [expr {min([lindex $xs 0] - 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.2)}]
+        set b [expr {max([lindex $xs end] + 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.2)}]
+        set yp [expr {$cy + $s * ($w / 2.0 + $gpad)}]
+        shape metal1 $a [expr {$yp - 0.115}] $b [expr {$yp + 0.115}]
+    }
+    set top [expr {2 * int(($nf - 1) / 4.0) + 1}]
+    if {$nf == 1} { set top 0 }
+    set bottom [expr {2 * int(($nf - 1) / 4.0 + 0.5)}]
+    if {$bottom > $nf - 1} { set bottom [expr {$nf - 1}] }
+    set dev($name) [dict create cx $cx cy $cy w $w fw $fw fh $fh yb $yb cols $cols \
+        left [expr {$cx - $fw / 2.0}] right [expr {$cx + $fw / 2.0}] \
+        top [list [expr {$cx + ($top - ($nf - 1) / 2.0) * $pitch}] [expr {$cy + $w / 2.0 + $gpad}]] \
+        bottom [list [expr {$cx + ($bottom - ($nf - 1) / 2.0) * $pitch}] [expr {$cy - $w / 2.0 - $gpad}]]]
+}
+
+proc dv {name key} { global dev; return [dict get $dev($name) $key] }
+
+# Strap the even (0) or odd (1) columns on metal2 at height y.
+proc strap {name parity y {from {}} {to {}}} {
+    set xs {}
+    set i 0
+    foreach x [dv $name cols] {
+        if {$i % 2 == $parity} { via1 $x $y; lappend xs $x }
+        incr i
+    }
+    set ends [concat $xs $from $to]
+    run metal2 [tcl::mathfunc::min {*}$ends] $y [tcl::mathfunc::max {*}$ends] $y 0.3
+    return $xs
+}
+
+# Strap heights near the bottom and the top of the channel.
+proc low  {name} { return [expr {[dv $name cy] - [dv $name w] / 2.0 + 0.2}] }
+proc high {name} { return [expr {[dv $name cy] + [dv $name w] / 2.0 - 0.2}] }
+
+proc gate {name side} {
+    lassign [dv $name $side] x y
+    patch metal1 $x $y 0.32 0.26
+    patch metal2 $x $y 0.32 0.32
+    square m2contact $x $y 0.26
+    return [list $x $y]
+}
+
+proc tie {name parity y rail} {
+    set xs [strap $name $parity $y]
+    set x [lindex $xs 0]
+    run metal2 $x $y $x $rail 0.2
+    via1 $x $rail
+}
+
+proc rail {y x1 x2} { run metal1 $x1 $y $x2 $y 0.48 }
+
+# ---------------------------------------------------------------------------
+# Quadrant: one latch with its two phase slices
+# ---------------------------------------------------------------------------
+
+proc row_height {keys} {
+    global size
+    set h 0
+    foreach k $keys {
+        lassign $size($k) type w l nf
+        set g [expr {$type eq "n" ? 0.275 : 0.32}]
+        set h [expr {max($h, $w + 2 * $g + 1.02)}]
+    }
+    return $h
+}
+
+proc span {key} {
+    global size
+    lassign $size($key) type w l nf
+    return [expr {$nf * ($nf == 1 ? $l + 0.29 : $l + 0.33) + 1.14}]
+}
+
+# Walk from the axis outwards and return device centres.
+proc centres {axis first keys} {
+    global gap
+    set x [expr {$axis - $first}]
+    set out {}
+    foreach k $keys {
+        set w [span $k]
+        lappend out [expr {$x - $w / 2.0}]
+        set x [expr {$x - $w - $gap}]
+    }
+    return $out
+}
+
+cd $out
+load quadrant -force
+
+set y_no 1.0
+set y_po [expr {$y_no + [row_height {MNPH TAPN PASSN}] + 1.4}]
+set y_pl [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 3.0}]
+set y_nl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}] + 2.2}]
+set top_pl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}]}]
+set top_nl [expr {$y_nl + [row_height {MTAIL MIN MNQ}]}]
+set y_ch     [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 1.5}]
+set y_clock  [expr {$top_nl + 1.0}]
+set y_out_q  [expr {$top_nl + 2.0}]
+set y_out_qb [expr {$top_nl + 3.0}]
+
+set half [expr {[span PASSP] + [span TAPP] + [span MPPH] + 2 * $gap + 0.9}]
+set axis [expr {$row_start + $half}]
+set row_end [expr {2 * $axis - $row_start}]
+set slice  [centres $axis 0.9 {PASSP TAPP MPPH}]
+set core_p [centres $axis [expr {[span MPTAIL] / 2.0 + $gap}] {MIP MPQ}]
+set core_n [centres $axis [expr {[span MTAIL] / 2.0 + $gap}] {MIN MNQ}]
+set trunk   [expr {[lindex $core_p 0] - [span MIP] / 2.0 - $gap / 2.0}]
+set p_trunk [expr {[lindex $slice 2] + [span MPPH] / 2.0 + $gap / 2.0}]
+set p_jump  [expr {[lindex $slice 0] - [span PASSP] / 2.0 - $gap / 2.0}]
+
+# shared tail devices on the axis
+fet mtail  MTAIL  $axis $y_nl
+fet mptail MPTAIL $axis $y_pl
+tie mtail 0 [low mtail] $y_nl
+tie mptail 0 [low mptail] $y_pl
+strap mtail 1 [high mtail]
+strap mptail 1 [high mptail]
+
+foreach side {0 1} {
+    set mirror $side
+    set s [expr {$side ? "b" : "a"}]
+
+    # devices
+    fet min$s   MIN   [lindex $core_n 0] $y_nl
+    fet mnq$s   MNQ   [lindex $core_n 1] $y_nl
+    fet mip$s   MIP   [lindex $core_p 0] $y_pl
+    fet mpq$s   MPQ   [lindex $core_p 1] $y_pl
+    fet passp$s PASSP [lindex $slice 0] $y_po
+    fet tapp$s  TAPP  [lindex $slice 1] $y_po
+    fet mpph$s  MPPH  [lindex $slice 2] $y_po
+    fet passn$s PASSN [lindex $slice 0] $y_no
+    fet tapn$s  TAPN  [lindex $slice 1] $y_no
+    fet mnph$s  MNPH  [lindex $slice 2] $y_no
+
+    # tail nodes
+    strap min$s 1 [high min$s] {} $axis
+    strap mip$s 1 [high mip$s] {} $axis
+
+    # storage node, QB on side a and Q on side b
+    set yq [low min$s]
+    strap min$s 0 $yq $trunk
+    set xq [lindex [dv mnq$s cols] 1]
+    via1 $xq [high mnq$s]
+    run metal2 $xq [high mnq$s] $trunk [high mnq$s]
+    via2 $trunk [high mnq$s]
+    tie mnq$s 0 $yq $y_nl
+    via2 $trunk $yq
+    strap mip$s 0 [low mip$s] $trunk
+    via2 $trunk [low mip$s]
+    strap mpq$s 1 [high mpq$s] {} $trunk
+    via2 $trunk [high mpq$s]
+    tie mpq$s 0 [low mpq$s] $y_pl
+    run metal3 $trunk $y_ch $trunk [expr {$side ? $y_out_q : $y_out_qb}]
+
+    # cross-coupled gates over the gap between the latch rows
+    set y_g [expr {$top_pl + ($side ? 1.4 : 0.8)}]
+    set other [expr {2 * $axis - $trunk}]
+    lassign [gate mpq$s top] gx gy
+    lassign [gate mnq$s top] hx hy
+    if {!$side} {
+        run metal2 $gx $gy $gx $y_g
+    } else {
+        run metal2 $gx $gy [expr {$gx + 0.6}] $gy
+        via2 [expr {$gx + 0.6}] $gy
+        run metal3 [expr {$gx + 0.6}] $gy [expr {$gx + 0.6}] $y_g
+        via2 [expr {$gx + 0.6}] $y_g
+    }
+    run metal2 $hx $hy [expr {$hx + 0.6}] $hy
+    via2 [expr {$hx + 0.6}] $hy
+    run metal3 [expr {$hx + 0.6}] $hy [expr {$hx + 0.6}] $y_g
+    via2 [expr {$hx + 0.6}] $y_g
+    run metal2 [expr {min($gx, $hx + 0.6)}] $y_g $other $y_g
+    via2 $other $y_g
+
+    # data inputs from the link
+    lassign [gate min$s top] dx dy
+    lassign [gate mip$s top] ex ey
+    run metal2 $dx $dy $dx [expr {$dy + 0.45}]
+    via2 $dx [expr {$dy + 0.45}]
+    run metal2 $ex $ey $ex [expr {$ey + 0.45}]
+    via2 $ex [expr {$ey + 0.45}]
+    run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_b : $link_a}]
+    via3 $dx [expr {$side ? $link_b : $link_a}]
+
+    # phase inverter gates from the storage node
+    lassign [gate mpph$s top] ax ay
+    run metal2 $ax $ay $ax $y_ch
+    run metal2 $ax $y_ch $trunk $y_ch
+    via2 $ax $y_ch
+    via2 $trunk $y_ch
+    lassign [gate mnph$s top] bx by
+    run metal2 $bx $by $bx [expr {$by + 0.5}]
+    run metal2 $bx [expr {$by + 0.5}] $ax [expr {$by + 0.5}]
+    via2 $ax [expr {$by + 0.5}]
+    run metal3 $ax [expr {$by + 0.5}] $ax $y_ch
+
+    # phase net: inverter drains and tap gates on the trunk, pass gate
+    # sources on the jump, both joined over the tap
+    set ph_po [high mpph$s]
+    set ph_no [high mnph$s]
+    strap mpph$s 1 $ph_po {} $p_trunk
+    strap mnph$s 1 $ph_no {} $p_trunk
+    tie mpph$s 0 [low mpph$s] $y_po
+    tie mnph$s 0 [low mnph$s] $y_no
+    lassign [gate tapp$s top] tx ty
+    lassign [gate tapn$s top] ux uy
+    run metal2 $tx $ty $p_trunk $ty
+    run metal2 $ux $uy $p_trunk $uy
+    set y_pp [high passp$s]
+    set y_pn [expr {$y_no + 1.2}]
+    foreach y [list $ph_po $ph_no $ty $uy] { via2 $p_trunk $y }
+    run metal3 $p_trunk [expr {min($ph_no, $uy)}] $p_trunk [expr {max($ph_po, $ty, $y_pp)}]
+    shape metal3 [expr {$p_trunk - 0.19}] [expr {$y_pp - 0.15}] [expr {$p_trunk + 0.19}] [expr {max($ph_po, $ty)}]
+    run metal3 $p_trunk $y_pp [expr {$p_jump + $phase_extra([expr {$side ? 4 : 0}])}] $y_pp
+    strap passp$s 0 $y_pp $p_jump
+    via2 $p_jump $y_pp
+    set xa [lindex [dv passn$s cols] 0]
+    via1 $xa $y_pn
+    run metal2 $p_jump $y_pn $xa $y_pn
+    via2 $p_jump $y_pn
+    run metal3 $p_jump $y_pn $p_jump $y_pp
+    set trunk_at($side) [list $p_trunk [expr {$y_po - 0.7}]]
+
+    # tap output
+    tie tapp$s 0 [expr {[low tapp$s] + 0.55}] $y_po
+    tie tapn$s 0 [low tapn$s] $y_no
+    set xt [lindex [dv tapp$s cols] 1]
+    set xu [lindex [dv tapn$s cols] 1]
+    set xo [expr {[dv tapp$s cx] + 0.6}]
+    set yt [low tapp$s]
+    set yu [high tapn$s]
+    via1 $xt $yt
+    via1 $xu $yu
+    run metal2 $xt $yt $xo $yt
+    run metal2 $xu $yu $xo $yu
+    via2 $xo $yt
+    via2 $xo $yu
+    run metal3 $xo $yt $xo $yu
+    set tap_at($side) [list $xo [expr {($yt + $yu) / 2.0}]]
+
+    # pass gate onto the mux node
+    strap passp$s 1 [low passp$s] {} $axis
+    set xb [lindex [dv passn$s cols] 1]
+    set yy [dv passn$s cy]
+    via1 $xb $yy
+    run metal2 $xb $yy $axis $yy
+    lassign [gate passp$s top] sx sy
+    lassign [gate passn$s top] nx ny
+    run metal2 $sx $sy $sx [expr {$sy + 0.4}]
+    run metal2 $nx $ny $nx [expr {$ny + 0.4}]
+    set select_b($side) [list $sx [expr {$sy + 0.2}]]
+    set select($side) [list $nx [expr {$ny + 0.2}]]
+}
+set mirror 0
+
+# mux node down to the ring round the hole
+run metal2 $axis [low passpa] $axis -1.0 0.4
+run metal2 $axis -1.0 [expr {1.0 - 2 * $hole}] -1.0 0.4
+
+# output links leave on the bottom edge, inputs arrive on the left edge
+set q_trunk [expr {2 * $axis - $trunk}]
+via3 $q_trunk $y_out_q
+via3 $trunk $y_out_qb
+run metal4 $q_trunk $y_out_q $link_a $y_out_q
+run metal4 $link_a $y_out_q $link_a 0.0
+run metal4 $trunk $y_out_qb $link_b $y_out_qb
+run metal4 $link_b $y_out_qb $link_b 0.0
+set xd [lindex [dv mina top] 0]
+run metal4 0.0 $link_a $xd $link_a
+run metal4 0.0 $link_b [expr {2 * $axis - $xd}] $link_b
+
+# clocks: tail nMOS to the first pin, tail pMOS to the second
+lassign $clock_a ax ay
+lassign $clock_b bx by
+lassign [gate mtail top] cx cy
+run metal2 $cx $cy [expr {$cx + 0.6}] $cy
+via2 [expr {$cx + 0.6}] $cy
+run metal3 [expr {$cx + 0.6}] $cy [expr {$cx + 0.6}] $y_clock
+via3 [expr {$cx + 0.6}] $y_clock
+run metal4 [expr {$cx + 0.6}] $y_clock $ax $y_clock
+run metal4 $ax $y_clock $ax $ay
+via3 $ax $ay
+lassign [gate mptail top] px py
+set y_tail [expr {$top_pl + 0.2}]
+run metal2 $px $py $px $y_tail
+via2 $px $y_tail
+via3 [expr {$px + 0.38}] $y_tail
+run metal4 [expr {$px + 0.38}] $y_tail $bx $y_tail
+via3 $bx $y_tail
+run metal3 $bx $y_tail $bx $by
+via3 $bx $by
+
+# rails out to the supply rings
+foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
+    rail $y $row_start [expr {$r + 0.3}]
+    via1 $r $y
+}
+shape nwell [expr {$row_start - 0.6}] [expr {$y_po - 0.4}] [expr {$row_end + 0.6}] [expr {$y_nl - 1.0}]
+
+# ---------------------------------------------------------------------------
+# Output and feedback buffers in the hole
+# ---------------------------------------------------------------------------
+
+load outbuf -force
+set y_top_p [expr {1.2 + [row_height {OUTP1 OUTP2 FBP1 FBP2}]}]
+set y_n [expr {-1.2 - [row_height {OUTN1 OUTN2 FBN1 FBN2}]}]
+set names {p2 p1 f1 f2}
+set xs [centres 6.8 0 {OUTP2 OUTP1 FBP1 FBP2}]
+foreach n $names x $xs kp {OUTP2 OUTP1 FBP1 FBP2} kn {OUTN2 OUTN1 FBN1 FBN2} {
+    lassign $size($kp) type w l nf
+    fet o$n $kp $x [expr {$y_top_p - $w - 1.66}]
+    fet o${n}n $kn $x $y_n
+}
+set left [expr {[dv of2 left] - 0.6}]
+rail $y_top_p $left [expr {$ring_vdd + $hole + 0.3}]
+rail $y_n $left [expr {$ring_vss + $hole + 0.3}]
+via1 [expr {$ring_vdd + $hole}] $y_top_p
+via1 [expr {$ring_vss + $hole}] $y_n
+shape nwell [expr {$left - 0.2}] 0.6 [expr {[dv op2 right] + 0.6}] [expr {$y_top_p + 0.6}]
+# Drains face the stage they drive, so the feedback stages are strapped the
+# other way round.
+array set drain {p2 1 p1 1 f1 0 f2 0}
+foreach n $names {
+    tie o$n [expr {1 - $drain($n)}] [high o$n] $y_top_p
+    tie o${n}n [expr {1 - $drain($n)}] [low o${n}n] $y_n
+}
+
+# first stages: gates on the mux node, drains to the second stages
+foreach first {p1 f1} second {p2 f2} dir {1 -1} {
+    lassign [gate o$first bottom] gx gy
+    lassign [gate o${first}n top] hx hy
+    run metal2 $gx $gy $gx $hy
+    run metal2 $hx $hy $gx $hy
+    set mid [expr {($dir > 0 ? [dv o$first right] : [dv o$first left]) + $dir * $gap / 2.0}]
+    strap o$first $drain($first) [low o$first] $mid
+    strap o${first}n $drain($first) [high o${first}n] $mid
+    run metal2 $mid [low o$first] $mid [high o${first}n]
+    lassign [gate o$second bottom] kx ky
+    lassign [gate o${second}n top] jx jy
+    run metal2 $mid 1.4 $kx 1.4
+    run metal2 $kx 1.4 $kx $ky
+    run metal2 $mid -0.9 $jx -0.9
+    run metal2 $jx -0.9 $jx $jy
+}
+set fx [lindex [dv of1 bottom] 0]
+set gx [lindex [dv op1 bottom] 0]
+run metal2 $fx 1.0 $gx 1.0
+via2 $fx 1.0
+run metal3 $fx 1.0 $fx [expr {$hole - 1.0}]
+via2 $fx [expr {$hole - 1.0}]
+
+# second stages to the pins
+foreach second {p2 f2} dir {1 -1} {
+    set edge [expr {($dir > 0 ? [dv o$second right] : [dv o$second left]) + $dir * $gap / 2.0}]
+    set yo [low o$second]
+    set yn [high o${second}n]
+    strap o$second $drain($second) $yo $edge
+    strap o${second}n $drain($second) $yn $edge
+    run metal2 $edge $yo $edge $yn
+    set pin($second) [list $edge 0.0]
+}
+
+# ---------------------------------------------------------------------------
+# Core: four quadrants turned about the centre
+# ---------------------------------------------------------------------------
+
+load core -force
+
+proc turn {k x y} {
+    switch $k {
+        0 { return [list $x $y] }
+        1 { return [list $y [expr {-$x}]] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list [expr {-$y}] $x] }
+    }
+}
+proc qpoint {k x y} {
+    global hole
+    return [turn $k [expr {$x + $hole}] [expr {$y + $hole}]]
+}
+# A pin label needs its own shape in the top cell.
+proc label_at {name layer x y {w 0.32} {h 0.5}} {
+    shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name c $layer
+}
+
+foreach k {0 1 2 3} orient {0 90 180 270} {
+    lassign [qpoint $k 0 0] ox oy
+    box 0 0 0 0
+    if {$k == 0} {
+        getcell quadrant child 0 0 parent ${ox}um ${oy}um
+    } else {
+        getcell quadrant $orient child 0 0 parent ${ox}um ${oy}um
+    }
+}
+box 0 0 0 0
+getcell outbuf child 0 0 parent 0 0
+
+# links across the gaps, the last one swapping the pair
+foreach k {0 1 2} {
+    foreach a [list $link_a $link_b] {
+        lassign [qpoint $k $a 0] x1 y1
+        lassign [qpoint $k $a [expr {-2 * $hole}]] x2 y2
+        run metal4 $x1 $y1 $x2 $y2
+    }
+}
+set ya [expr {$hole + $link_a}]
+set yb [expr {$hole + $link_b}]
+set h $hole
+run metal4 [expr {-$h}] $ya 0 $ya
+run metal4 0 $ya 0 $yb
+run metal4 0 $yb $h $yb
+run metal4 [expr {-$h}] $yb [expr {1.5 - $h}] $yb
+via3 [expr {1.5 - $h}] $yb
+run metal3 [expr {1.5 - $h}] $yb 1.5 $yb
+run metal3 1.5 $yb 1.5 $ya
+run metal3 1.5 $ya [expr {$h - 1.5}] $ya
+via3 [expr {$h - 1.5}] $ya
+run metal4 [expr {$h - 1.5}] $ya $h $ya
+
+# clock hub: CK on the verticals, CKB on the horizontals
+set ca [expr {$hole + [lindex $clock_a 0]}]
+set cb [expr {$hole + [lindex $clock_a 1]}]
+foreach s {1 -1} {
+    run metal4 [expr {$s * $ca}] [expr {-$cb}] [expr {$s * $ca}] $cb
+    via3 [expr {$s * $ca}] 0
+    run metal3 [expr {-$cb}] [expr {$s * $ca}] $cb [expr {$s * $ca}]
+    via3 0 [expr {$s * $ca}]
+}
+run metal3 [expr {-$ca}] 0 $ca 0
+run metal4 0 [expr {-$ca}] 0 $ca
+
+# supply rings
+foreach r [list $ring_vss $ring_vdd] {
+    set e [expr {$r + $hole}]
+    run metal2 [expr {-$e}] [expr {-$e}] $e [expr {-$e}] 0.6
+    run metal2 [expr {-$e}] $e $e $e 0.6
+    run metal2 [expr {-$e}] [expr {-$e}] [expr {-$e}] $e 0.6
+    run metal2 $e [expr {-$e}] $e $e 0.6
+}
+
+# ---------------------------------------------------------------------------
+# Labels
+# ---------------------------------------------------------------------------
+
+label_at CK  metal4 $ca 5.0 0.3 0.8
+label_at CKB metal4 0 5.0 0.3 0.8
+label_at X   metal2 0 [expr {$hole - 1.0}] 0.5 0.4
+label_at VSS metal2 [expr {$ring_vss + $hole}] 0 0.6 0.6
+label_at VDD metal2 [expr {$ring_vdd + $hole}] 0 0.6 0.6
+label_at OUT  metal2 {*}$pin(p2)
+label_at OUTT metal2 {*}$pin(f2)
+foreach k {0 1 2 3} {
+    foreach side {0 1} {
+        set j [expr {$k + 4 * $side}]
+        set t [expr {($j + 4) % 8}]
+        set mirror $side
+        foreach what {trunk_at tap_at select select_b} {
+            lassign [set ${what}($side)] x y
+            set at($what) [list [mx $x] $y]
+        }
+        set mirror 0
+        lassign $at(trunk_at) x y
+        label_at P$j metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        lassign $at(tap_at) x y
+        label_at Q$t metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        lassign $at(select) x y
+        label_at S$j metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+        lassign $at(select_b) x y
+        label_at S${j}B metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+    }
+}
+set mirror 0
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write core.gds
+drc catchup
+set count [drc list count total]
+puts "magic drc: $count"
+quit -noprompt
