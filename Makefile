@@ -18,7 +18,7 @@ DIV4     ?= spice/div4.spice
 CORE_LEAVES := $(LATCH) build/netlists/tap.spice build/netlists/pass_gate.spice \
                build/netlists/output_driver.spice build/netlists/feedback_driver.spice
 
-.PHONY: all schematics netlists layout lvs-netlist sim signoff test clean
+.PHONY: all schematics netlists layout lvs-netlist layout-plot sim signoff test clean
 
 all: netlists
 
@@ -56,6 +56,9 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@
 
 lvs-netlist: build/netlists/core_lvs.spice
+
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) tools/core_plot.py build/layout/core.gds doc/img/core_layout.png
 
 # The estimated wire loads of core.spice stay out of the LVS schematic.
 build/netlists/core_lvs.spice: spice/core.spice $(DIV4) spice/mux8.spice spice/outbuf.spice $(CORE_LEAVES)

@@ -42,8 +42,10 @@ set ring_vss  32.0
 set ring_vdd  33.0
 set clock_a   {1.0 2.5}
 set clock_b   {2.5 1.0}
+set trim_out 3.0
+set trim_in  0.0
 
-# Phase wire from each pass gate to its trunk, one entry per phase.
+# Extra length of each phase wire, zero for a matched core
 array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -89,7 +91,7 @@ proc tall {layer x y} { shape $layer [expr {$x - 0.19}] [expr {$y - 0.325}] [exp
 proc patch {layer x y w h} {
     shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
-proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.32 0.32; square m2contact $x $y 0.26 }
+proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.26 0.32; square m2contact $x $y 0.26 }
 proc via2 {x y} { patch metal2 $x $y 0.41 0.32; tall metal3 $x $y; square m3contact $x $y 0.32 }
 proc via3 {x y} { tall metal3 $x $y; tall metal4 $x $y; square via3 $x $y 0.32 }
 
@@ -158,7 +160,8 @@ proc strap {name parity y {from {}} {to {}}} {
         incr i
     }
     set ends [concat $xs $from $to]
-    run metal2 [tcl::mathfunc::min {*}$ends] $y [tcl::mathfunc::max {*}$ends] $y 0.3
+    shape metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.13}] [expr {$y - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.13}] [expr {$y + 0.16}]
     return $xs
 }
 
@@ -342,9 +345,10 @@ foreach side {0 1} {
     set y_pp [high passp$s]
     set y_pn [expr {$y_no + 1.2}]
     foreach y [list $ph_po $ph_no $ty $uy] { via2 $p_trunk $y }
-    run metal3 $p_trunk [expr {min($ph_no, $uy)}] $p_trunk [expr {max($ph_po, $ty, $y_pp)}]
+    set trunk_top [expr {max($ph_po, $ty, $y_pp)}]
+    run metal3 $p_trunk [expr {min($ph_no, $uy)}] $p_trunk $trunk_top
     shape metal3 [expr {$p_trunk - 0.19}] [expr {$y_pp - 0.15}] [expr {$p_trunk + 0.19}] [expr {max($ph_po, $ty)}]
-    run metal3 $p_trunk $y_pp [expr {$p_jump + $phase_extra([expr {$side ? 4 : 0}])}] $y_pp
+    run metal3 $p_trunk $y_pp $p_jump $y_pp
     strap passp$s 0 $y_pp $p_jump
     via2 $p_jump $y_pp
     set xa [lindex [dv passn$s cols] 0]
@@ -398,8 +402,13 @@ run metal4 $q_trunk $y_out_q $link_a $y_out_q
 run metal4 $link_a $y_out_q $link_a 0.0
 run metal4 $trunk $y_out_qb $link_b $y_out_qb
 run metal4 $link_b $y_out_qb $link_b 0.0
+# The true output and input sit nearer their edges than the inverted ones,
+# so their wires run on past the via by the difference to keep the pair equal.
 set xd [lindex [dv mina top] 0]
-run metal4 0.0 $link_a $xd $link_a
+set stub_out [expr {2 * $axis - 2 * $trunk + 2 * ($link_b - $link_a) + $trim_out}]
+set stub_in  [expr {2 * $axis - 2 * $xd + ($link_b - $link_a) + $trim_in}]
+run metal4 [expr {$q_trunk - $stub_out}] $y_out_q $q_trunk $y_out_q
+run metal4 0.0 $link_a [expr {$xd + $stub_in}] $link_a
 run metal4 0.0 $link_b [expr {2 * $axis - $xd}] $link_b
 
 # clocks: tail nMOS to the first pin, tail pMOS to the second
@@ -563,6 +572,17 @@ foreach s {1 -1} {
 }
 run metal3 [expr {-$ca}] 0 $ca 0
 run metal4 0 [expr {-$ca}] 0 $ca
+
+# phase wires drawn longer than the rest go straight up from their trunk
+foreach j {0 1 2 3 4 5 6 7} {
+    if {$phase_extra($j) == 0} { continue }
+    set mirror [expr {$j / 4}]
+    set x [mx $p_trunk]
+    set mirror 0
+    lassign [qpoint [expr {$j % 4}] $x $trunk_top] x1 y1
+    lassign [qpoint [expr {$j % 4}] $x [expr {$trunk_top + $phase_extra($j)}]] x2 y2
+    run metal3 $x1 $y1 $x2 $y2
+}
 
 # supply rings
 foreach r [list $ring_vss $ring_vdd] {

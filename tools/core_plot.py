@@ -11,7 +11,7 @@ parser.add_argument("gds", nargs="?", default="build/layout/core.gds")
 parser.add_argument("png", nargs="?", default="doc/img/core_layout.png")
 parser.add_argument("--cell", default="core")
 parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
-parser.add_argument("--size", type=int, default=900)
+parser.add_argument("--size", type=int, default=700)
 args = parser.parse_args()
 
 # sky130 drawing layers and colours
