@@ -9,12 +9,12 @@
 array set size {
     MTAIL   {n 2.0  0.15 4}
     MIN     {n 2.0  0.15 2}
-    MNQ     {n 1.0  0.15 1}
-    MPTAIL  {p 2.0  0.15 4}
-    MIP     {p 2.0  0.15 2}
-    MPQ     {p 1.5  0.15 2}
-    MPPH    {p 2.5  0.15 8}
-    MNPH    {n 2.0  0.15 3}
+    MNQ     {n 0.8  0.15 1}
+    MPTAIL  {p 3.0  0.15 8}
+    MIP     {p 3.0  0.15 4}
+    MPQ     {p 2.0  0.15 1}
+    MPPH    {p 3.0  0.15 10}
+    MNPH    {n 3.25 0.15 4}
     TAPP    {p 2.0  0.15 1}
     TAPN    {n 1.0  0.15 1}
     PASSP   {p 2.0  0.15 4}
@@ -35,15 +35,14 @@ array set size {
 
 set hole      9.0
 set gap       1.2
-set row_start 4.5
-set link_a    29.5
-set link_b    30.5
-set ring_vss  32.0
-set ring_vdd  33.0
+set row_start 3.5
 set clock_a   {1.0 2.5}
 set clock_b   {2.5 1.0}
-set trim_out 3.0
-set trim_in  0.0
+
+# Extra length of the true latch output and input wires, set from the
+# extracted table so that each storage node matches its complement
+set trim_out  3.0
+set trim_in   0.0
 
 # Extra length of each phase wire, zero for a matched core
 array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
@@ -110,11 +109,25 @@ proc fet {name key cx yb} {
     set fw    [expr {$nf * $pitch + 1.14}]
     set fh    [expr {$w + 2 * $gpad + 1.02}]
     set x0    [on_grid [expr {[mx $cx] - $fw / 2.0}]]
-    box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
+    set cy    [expr {$yb + $fh / 2.0}]
     set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-    magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100
+
+    # The generator names its cells by a hash that two sizes can share
+    # (pfet 3/8 and 2/4 do), so each size gets a cell named after it.
+    set def [string map {. p} "${type}fet_w${w}_l${l}_nf${nf}"]
+    if {[lsearch -exact [cellname list allcells] $def] >= 0} {
+        box 0 0 0 0
+        getcell $def child 0 0 parent [on_grid [mx $cx]]um [on_grid $cy]um
+        identify $name
+    } else {
+        set before [cellname list allcells]
+        box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
+        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100
+        foreach cell [cellname list allcells] {
+            if {[lsearch -exact $before $cell] < 0} { cellname rename $cell $def }
+        }
+    }
     if {$mirror} { select cell $name; sideways; select clear }
-    set cy [expr {$yb + $fh / 2.0}]
     set cols {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend cols [expr {$cx + ($i - $nf / 2.0) * $pitch}]
@@ -186,6 +199,13 @@ proc tie {name parity y rail} {
 
 proc rail {y x1 x2} { run metal1 $x1 $y $x2 $y 0.48 }
 
+# Gate, source and drain of a dummy all go to its rail.
+proc dummy {name rail} {
+    foreach parity {0 1} { tie $name $parity [low $name] $rail }
+    lassign [dv $name bottom] x y
+    shape metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $y
+}
+
 # ---------------------------------------------------------------------------
 # Quadrant: one latch with its two phase slices
 # ---------------------------------------------------------------------------
@@ -207,17 +227,24 @@ proc span {key} {
     return [expr {$nf * ($nf == 1 ? $l + 0.29 : $l + 0.33) + 1.14}]
 }
 
-# Walk from the axis outwards and return device centres.
-proc centres {axis first keys} {
+# Walk from the axis outwards and return column centres. A column holds the
+# devices of one list, stacked in rows, and is as wide as the widest.
+proc centres {axis first columns} {
     global gap
     set x [expr {$axis - $first}]
     set out {}
-    foreach k $keys {
-        set w [span $k]
+    foreach keys $columns {
+        set w [column $keys]
         lappend out [expr {$x - $w / 2.0}]
         set x [expr {$x - $w - $gap}]
     }
     return $out
+}
+
+proc column {keys} {
+    set w 0
+    foreach k $keys { set w [expr {max($w, [span $k])}] }
+    return $w
 }
 
 cd $out
@@ -234,15 +261,28 @@ set y_clock  [expr {$top_nl + 1.0}]
 set y_out_q  [expr {$top_nl + 2.0}]
 set y_out_qb [expr {$top_nl + 3.0}]
 
-set half [expr {[span PASSP] + [span TAPP] + [span MPPH] + 2 * $gap + 0.9}]
+# Row-end dummies take the size of one finger of their neighbour.
+foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
+    set size($dummy) [lreplace $size($key) 3 3 1]
+}
+
+set slice_columns {{PASSP PASSN} {TAPP TAPN} {MPPH MNPH} {DUMPO DUMNO}}
+set core_columns  {{MIP MIN} {MPQ MNQ} {DUMPL DUMNL}}
+set tail [column {MPTAIL MTAIL}]
+set half 0.9
+foreach keys $slice_columns { set half [expr {$half + [column $keys] + $gap}] }
+set half [expr {$half - $gap}]
 set axis [expr {$row_start + $half}]
 set row_end [expr {2 * $axis - $row_start}]
-set slice  [centres $axis 0.9 {PASSP TAPP MPPH}]
-set core_p [centres $axis [expr {[span MPTAIL] / 2.0 + $gap}] {MIP MPQ}]
-set core_n [centres $axis [expr {[span MTAIL] / 2.0 + $gap}] {MIN MNQ}]
-set trunk   [expr {[lindex $core_p 0] - [span MIP] / 2.0 - $gap / 2.0}]
-set p_trunk [expr {[lindex $slice 2] + [span MPPH] / 2.0 + $gap / 2.0}]
-set p_jump  [expr {[lindex $slice 0] - [span PASSP] / 2.0 - $gap / 2.0}]
+set link_a   [expr {$row_end + 1.5}]
+set link_b   [expr {$link_a + 1.0}]
+set ring_vss [expr {$link_b + 1.5}]
+set ring_vdd [expr {$ring_vss + 1.0}]
+set slice  [centres $axis 0.9 $slice_columns]
+set core_p [centres $axis [expr {$tail / 2.0 + $gap}] $core_columns]
+set trunk   [expr {[lindex $core_p 0] - [column {MIP MIN}] / 2.0 - $gap / 2.0}]
+set p_trunk [expr {[lindex $slice 2] + [column {MPPH MNPH}] / 2.0 + $gap / 2.0}]
+set p_jump  [expr {[lindex $slice 0] - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
 
 # shared tail devices on the axis
 fet mtail  MTAIL  $axis $y_nl
@@ -257,8 +297,8 @@ foreach side {0 1} {
     set s [expr {$side ? "b" : "a"}]
 
     # devices
-    fet min$s   MIN   [lindex $core_n 0] $y_nl
-    fet mnq$s   MNQ   [lindex $core_n 1] $y_nl
+    fet min$s   MIN   [lindex $core_p 0] $y_nl
+    fet mnq$s   MNQ   [lindex $core_p 1] $y_nl
     fet mip$s   MIP   [lindex $core_p 0] $y_pl
     fet mpq$s   MPQ   [lindex $core_p 1] $y_pl
     fet passp$s PASSP [lindex $slice 0] $y_po
@@ -267,6 +307,14 @@ foreach side {0 1} {
     fet passn$s PASSN [lindex $slice 0] $y_no
     fet tapn$s  TAPN  [lindex $slice 1] $y_no
     fet mnph$s  MNPH  [lindex $slice 2] $y_no
+    fet dno$s   DUMNO [lindex $slice 3] $y_no
+    fet dpo$s   DUMPO [lindex $slice 3] $y_po
+    fet dpl$s   DUMPL [lindex $core_p 2] $y_pl
+    fet dnl$s   DUMNL [lindex $core_p 2] $y_nl
+    dummy dno$s $y_no
+    dummy dpo$s $y_po
+    dummy dpl$s $y_pl
+    dummy dnl$s $y_nl
 
     # tail nodes
     strap min$s 1 [high min$s] {} $axis
@@ -274,11 +322,12 @@ foreach side {0 1} {
 
     # storage node, QB on side a and Q on side b
     set yq [low min$s]
-    strap min$s 0 $yq $trunk
+    set xj [expr {$trunk - 0.5}]
+    strap min$s 0 $yq $xj
     set xq [lindex [dv mnq$s cols] 1]
     via1 $xq [high mnq$s]
-    run metal2 $xq [high mnq$s] $trunk [high mnq$s]
-    via2 $trunk [high mnq$s]
+    run metal2 $xq [high mnq$s] $xj [high mnq$s]
+    run metal2 $xj [high mnq$s] $xj $yq
     tie mnq$s 0 $yq $y_nl
     via2 $trunk $yq
     strap mip$s 0 [low mip$s] $trunk
@@ -287,6 +336,7 @@ foreach side {0 1} {
     via2 $trunk [high mpq$s]
     tie mpq$s 0 [low mpq$s] $y_pl
     run metal3 $trunk $y_ch $trunk [expr {$side ? $y_out_q : $y_out_qb}]
+    set storage($side) [list $trunk [expr {$y_ch + 1.2}]]
 
     # cross-coupled gates over the gap between the latch rows
     set y_g [expr {$top_pl + ($side ? 1.4 : 0.8)}]
@@ -314,7 +364,8 @@ foreach side {0 1} {
     run metal2 $dx $dy $dx [expr {$dy + 0.45}]
     via2 $dx [expr {$dy + 0.45}]
     run metal2 $ex $ey $ex [expr {$ey + 0.45}]
-    via2 $ex [expr {$ey + 0.45}]
+    run metal2 $ex [expr {$ey + 0.45}] $dx [expr {$ey + 0.45}]
+    via2 $dx [expr {$ey + 0.45}]
     run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_b : $link_a}]
     via3 $dx [expr {$side ? $link_b : $link_a}]
 
@@ -434,7 +485,7 @@ via3 $bx $by
 
 # rails out to the supply rings
 foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
-    rail $y $row_start [expr {$r + 0.3}]
+    rail $y [expr {$row_start - 0.3}] [expr {$r + 0.3}]
     via1 $r $y
 }
 shape nwell [expr {$row_start - 0.6}] [expr {$y_po - 0.4}] [expr {$row_end + 0.6}] [expr {$y_nl - 1.0}]
@@ -447,7 +498,7 @@ load outbuf -force
 set y_top_p [expr {1.2 + [row_height {OUTP1 OUTP2 FBP1 FBP2}]}]
 set y_n [expr {-1.2 - [row_height {OUTN1 OUTN2 FBN1 FBN2}]}]
 set names {p2 p1 f1 f2}
-set xs [centres 6.8 0 {OUTP2 OUTP1 FBP1 FBP2}]
+set xs [centres 6.8 0 {{OUTP2 OUTN2} {OUTP1 OUTN1} {FBP1 FBN1} {FBP2 FBN2}}]
 foreach n $names x $xs kp {OUTP2 OUTP1 FBP1 FBP2} kn {OUTN2 OUTN1 FBN1 FBN2} {
     lassign $size($kp) type w l nf
     fet o$n $kp $x [expr {$y_top_p - $w - 1.66}]
@@ -609,11 +660,13 @@ foreach k {0 1 2 3} {
         set j [expr {$k + 4 * $side}]
         set t [expr {($j + 4) % 8}]
         set mirror $side
-        foreach what {trunk_at tap_at select select_b} {
+        foreach what {trunk_at tap_at select select_b storage} {
             lassign [set ${what}($side)] x y
             set at($what) [list [mx $x] $y]
         }
         set mirror 0
+        lassign $at(storage) x y
+        label_at xdiv4/S$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
         lassign $at(trunk_at) x y
         label_at P$j metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
         lassign $at(tap_at) x y
