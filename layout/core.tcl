@@ -33,16 +33,19 @@ array set size {
 # Floorplan (um)
 # ---------------------------------------------------------------------------
 
-set hole      9.0
+set hole      12.0
 set gap       1.2
 set row_start 3.5
 set clock_a   {1.0 2.5}
 set clock_b   {2.5 1.0}
+set x_ring    1.0
 
 # Extra length of the true latch output and input wires, set from the
 # extracted table so that each storage node matches its complement
-set trim_out  3.0
+set trim_out  1.0
 set trim_in   0.0
+set trim_phase 2.0
+set trim_wrap  10.0
 
 # Extra length of each phase wire, zero for a matched core
 array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
@@ -92,6 +95,7 @@ proc patch {layer x y w h} {
 }
 proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.26 0.32; square m2contact $x $y 0.26 }
 proc via2 {x y} { patch metal2 $x $y 0.41 0.32; tall metal3 $x $y; square m3contact $x $y 0.32 }
+proc via2w {x y} { patch metal2 $x $y 0.41 0.32; patch metal3 $x $y 0.65 0.38; square m3contact $x $y 0.32 }
 proc via3 {x y} { tall metal3 $x $y; tall metal4 $x $y; square via3 $x $y 0.32 }
 
 # ---------------------------------------------------------------------------
@@ -266,7 +270,7 @@ foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
     set size($dummy) [lreplace $size($key) 3 3 1]
 }
 
-set slice_columns {{PASSP PASSN} {TAPP TAPN} {MPPH MNPH} {DUMPO DUMNO}}
+set slice_columns {{TAPP TAPN} {MPPH MNPH} {DUMPO DUMNO}}
 set core_columns  {{MIP MIN} {MPQ MNQ} {DUMPL DUMNL}}
 set tail [column {MPTAIL MTAIL}]
 set half 0.9
@@ -281,8 +285,17 @@ set ring_vdd [expr {$ring_vss + 1.0}]
 set slice  [centres $axis 0.9 $slice_columns]
 set core_p [centres $axis [expr {$tail / 2.0 + $gap}] $core_columns]
 set trunk   [expr {[lindex $core_p 0] - [column {MIP MIN}] / 2.0 - $gap / 2.0}]
-set p_trunk [expr {[lindex $slice 2] + [column {MPPH MNPH}] / 2.0 + $gap / 2.0}]
-set p_jump  [expr {[lindex $slice 0] - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
+set p_trunk [expr {[lindex $slice 1] + [column {MPPH MNPH}] / 2.0 + $gap / 2.0}]
+
+# pass gates in this quadrant's quarter of the hole
+set y_pq    [expr {-0.5 - [row_height {PASSP}]}]
+set y_nq    [expr {$y_pq - 1.4 - [row_height {PASSN}]}]
+set p_axis  [expr {-$hole / 2.0}]
+set pass    [lindex [centres $p_axis 0.9 {{PASSP PASSN}}] 0]
+set p_jump  [expr {$pass - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
+set y_track {-0.6 -1.4}
+set x_vdd   3.3
+set x_vss   2.7
 
 # shared tail devices on the axis
 fet mtail  MTAIL  $axis $y_nl
@@ -301,14 +314,12 @@ foreach side {0 1} {
     fet mnq$s   MNQ   [lindex $core_p 1] $y_nl
     fet mip$s   MIP   [lindex $core_p 0] $y_pl
     fet mpq$s   MPQ   [lindex $core_p 1] $y_pl
-    fet passp$s PASSP [lindex $slice 0] $y_po
-    fet tapp$s  TAPP  [lindex $slice 1] $y_po
-    fet mpph$s  MPPH  [lindex $slice 2] $y_po
-    fet passn$s PASSN [lindex $slice 0] $y_no
-    fet tapn$s  TAPN  [lindex $slice 1] $y_no
-    fet mnph$s  MNPH  [lindex $slice 2] $y_no
-    fet dno$s   DUMNO [lindex $slice 3] $y_no
-    fet dpo$s   DUMPO [lindex $slice 3] $y_po
+    fet tapp$s  TAPP  [lindex $slice 0] $y_po
+    fet mpph$s  MPPH  [lindex $slice 1] $y_po
+    fet tapn$s  TAPN  [lindex $slice 0] $y_no
+    fet mnph$s  MNPH  [lindex $slice 1] $y_no
+    fet dno$s   DUMNO [lindex $slice 2] $y_no
+    fet dpo$s   DUMPO [lindex $slice 2] $y_po
     fet dpl$s   DUMPL [lindex $core_p 2] $y_pl
     fet dnl$s   DUMNL [lindex $core_p 2] $y_nl
     dummy dno$s $y_no
@@ -381,8 +392,8 @@ foreach side {0 1} {
     via2 $ax [expr {$by + 0.5}]
     run metal3 $ax [expr {$by + 0.5}] $ax $y_ch
 
-    # phase net: inverter drains and tap gates on the trunk, pass gate
-    # sources on the jump, both joined over the tap
+    # phase net: inverter drains and tap gates on the trunk, which runs down
+    # to its track to the pass gate
     set ph_po [high mpph$s]
     set ph_no [high mnph$s]
     strap mpph$s 1 $ph_po {} $p_trunk
@@ -393,20 +404,9 @@ foreach side {0 1} {
     lassign [gate tapn$s top] ux uy
     run metal2 $tx $ty $p_trunk $ty
     run metal2 $ux $uy $p_trunk $uy
-    set y_pp [high passp$s]
-    set y_pn [expr {$y_no + 1.2}]
     foreach y [list $ph_po $ph_no $ty $uy] { via2 $p_trunk $y }
-    set trunk_top [expr {max($ph_po, $ty, $y_pp)}]
-    run metal3 $p_trunk [expr {min($ph_no, $uy)}] $p_trunk $trunk_top
-    shape metal3 [expr {$p_trunk - 0.19}] [expr {$y_pp - 0.15}] [expr {$p_trunk + 0.19}] [expr {max($ph_po, $ty)}]
-    run metal3 $p_trunk $y_pp $p_jump $y_pp
-    strap passp$s 0 $y_pp $p_jump
-    via2 $p_jump $y_pp
-    set xa [lindex [dv passn$s cols] 0]
-    via1 $xa $y_pn
-    run metal2 $p_jump $y_pn $xa $y_pn
-    via2 $p_jump $y_pn
-    run metal3 $p_jump $y_pn $p_jump $y_pp
+    set trunk_top [expr {max($ph_po, $ty)}]
+    run metal3 $p_trunk [lindex $y_track $side] $p_trunk $trunk_top
     set trunk_at($side) [list $p_trunk [expr {$y_po - 0.7}]]
 
     # tap output
@@ -426,7 +426,32 @@ foreach side {0 1} {
     run metal3 $xo $yt $xo $yu
     set tap_at($side) [list $xo [expr {($yt + $yu) / 2.0}]]
 
-    # pass gate onto the mux node
+}
+set mirror 0
+
+# ---------------------------------------------------------------------------
+# Pass gates in the quadrant's quarter of the hole, mirrored about their own
+# axis, with the mux node between them and a short arm to the centre
+# ---------------------------------------------------------------------------
+
+set core_axis $axis
+set axis $p_axis
+set y_pn [expr {$y_nq + 1.2}]
+foreach side {0 1} {
+    set mirror $side
+    set s [expr {$side ? "b" : "a"}]
+    fet passp$s PASSP $pass $y_pq
+    fet passn$s PASSN $pass $y_nq
+    set y_pp [high passp$s]
+    strap passp$s 0 $y_pp $p_jump
+    via2 $p_jump $y_pp
+    set xa [lindex [dv passn$s cols] 0]
+    via1 $xa $y_pn
+    run metal2 $p_jump $y_pn $xa $y_pn
+    via2 $p_jump $y_pn
+    run metal3 $p_jump $y_pn $p_jump [lindex $y_track $side]
+    set entry($side) [mx $p_jump]
+
     strap passp$s 1 [low passp$s] {} $axis
     set xb [lindex [dv passn$s cols] 1]
     set yy [dv passn$s cy]
@@ -436,14 +461,44 @@ foreach side {0 1} {
     lassign [gate passn$s top] nx ny
     run metal2 $sx $sy $sx [expr {$sy + 0.4}]
     run metal2 $nx $ny $nx [expr {$ny + 0.4}]
-    set select_b($side) [list $sx [expr {$sy + 0.2}]]
-    set select($side) [list $nx [expr {$ny + 0.2}]]
+    set select_b($side) [list [mx $sx] [expr {$sy + 0.2}]]
+    set select($side) [list [mx $nx] [expr {$ny + 0.2}]]
 }
 set mirror 0
+set axis $core_axis
+set y_arm [expr {$x_ring - $hole}]
+run metal2 $p_axis [low passpa] $p_axis $y_arm
+run metal2 $p_axis $y_arm [expr {-$x_ring - $hole}] $y_arm
 
-# mux node down to the ring round the hole
-run metal2 $axis [low passpa] $axis -1.0 0.4
-run metal2 $axis -1.0 [expr {1.0 - 2 * $hole}] -1.0 0.4
+# rails of the pass gates up to the quadrant rails
+rail $y_pq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
+rail $y_nq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
+via1 $x_vdd $y_pq
+via1 $x_vss $y_nq
+run metal2 $x_vdd $y_pq $x_vdd $y_po
+run metal2 $x_vss $y_nq $x_vss $y_no
+via1 $x_vdd $y_po
+via1 $x_vss $y_no
+shape nwell [expr {$p_jump - 0.6}] [expr {$y_pq - 0.4}] [expr {2 * $p_axis - $p_jump + 0.6}] -0.1
+
+# Phase tracks from the trunks to the pass gates. The inverted phase has the
+# shorter way, so its track runs on past its drop by the difference.
+set xa [expr {$p_trunk}]
+set xb [expr {2 * $axis - $p_trunk}]
+set ya [lindex $y_track 0]
+set yb [lindex $y_track 1]
+set stub_phase [expr {($xa - $entry(0)) - ($xb - $entry(1)) + ($ya - $yb) + $trim_phase}]
+
+# The tracks pass under the clock hub on metal2, because in the turned
+# quadrants its line at the first clock pin is metal3.
+set x_under [lindex $clock_a 0]
+foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $yb] {
+    run metal3 $x1 $y [expr {$x_under - 1.0}] $y
+    run metal2 [expr {$x_under - 1.0}] $y [expr {$x_under + 1.0}] $y
+    run metal3 [expr {$x_under + 1.0}] $y $x2 $y
+    via2w [expr {$x_under - 1.0}] $y
+    via2w [expr {$x_under + 1.0}] $y
+}
 
 # output links leave on the bottom edge, inputs arrive on the left edge
 set q_trunk [expr {2 * $axis - $trunk}]
@@ -483,15 +538,25 @@ via3 $bx $y_tail
 run metal3 $bx $y_tail $bx $by
 via3 $bx $by
 
+# This quadrant's half of the two hub lines that pass its pins. The line
+# through the first pin drops to metal3 where it crosses the other, which
+# keeps all four corners alike.
+run metal4 $ax [expr {-$hole}] $ax [expr {$by - 0.9}]
+via3 $ax [expr {$by - 0.9}]
+run metal3 $ax [expr {$by - 0.9}] $ax [expr {$by + 0.9}]
+via3 $ax [expr {$by + 0.9}]
+run metal4 $ax [expr {$by + 0.9}] $ax $ay
+run metal4 [expr {-$hole}] $by $bx $by
+
 # rails out to the supply rings
 foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
-    rail $y [expr {$row_start - 0.3}] [expr {$r + 0.3}]
+    rail $y [expr {$x_vss - 0.3}] [expr {$r + 0.3}]
     via1 $r $y
 }
 shape nwell [expr {$row_start - 0.6}] [expr {$y_po - 0.4}] [expr {$row_end + 0.6}] [expr {$y_nl - 1.0}]
 
 # ---------------------------------------------------------------------------
-# Output and feedback buffers in the hole
+# Output and feedback buffers beside the hole
 # ---------------------------------------------------------------------------
 
 load outbuf -force
@@ -505,10 +570,11 @@ foreach n $names x $xs kp {OUTP2 OUTP1 FBP1 FBP2} kn {OUTN2 OUTN1 FBN1 FBN2} {
     fet o${n}n $kn $x $y_n
 }
 set left [expr {[dv of2 left] - 0.6}]
-rail $y_top_p $left [expr {$ring_vdd + $hole + 0.3}]
-rail $y_n $left [expr {$ring_vss + $hole + 0.3}]
-via1 [expr {$ring_vdd + $hole}] $y_top_p
-via1 [expr {$ring_vss + $hole}] $y_n
+set x_buf [expr {$hole + $x_vdd + 2.4 - $left}]
+rail $y_top_p $left [expr {$ring_vdd + $hole + 0.3 - $x_buf}]
+rail $y_n $left [expr {$ring_vss + $hole + 0.3 - $x_buf}]
+via1 [expr {$ring_vdd + $hole - $x_buf}] $y_top_p
+via1 [expr {$ring_vss + $hole - $x_buf}] $y_n
 shape nwell [expr {$left - 0.2}] 0.6 [expr {[dv op2 right] + 0.6}] [expr {$y_top_p + 0.6}]
 # Drains face the stage they drive, so the feedback stages are strapped the
 # other way round.
@@ -537,10 +603,12 @@ foreach first {p1 f1} second {p2 f2} dir {1 -1} {
 }
 set fx [lindex [dv of1 bottom] 0]
 set gx [lindex [dv op1 bottom] 0]
-run metal2 $fx 1.0 $gx 1.0
-via2 $fx 1.0
-run metal3 $fx 1.0 $fx [expr {$hole - 1.0}]
-via2 $fx [expr {$hole - 1.0}]
+run metal2 $fx $x_ring $gx $x_ring
+via2 $fx $x_ring
+set x_feed [expr {$left - 0.8}]
+run metal3 $x_feed $x_ring $fx $x_ring
+via2 $x_feed $x_ring
+run metal2 [expr {$hole + $p_axis - $x_buf}] $x_ring $x_feed $x_ring
 
 # second stages to the pins
 foreach second {p2 f2} dir {1 -1} {
@@ -588,7 +656,7 @@ foreach k {0 1 2 3} orient {0 90 180 270} {
     }
 }
 box 0 0 0 0
-getcell outbuf child 0 0 parent 0 0
+getcell outbuf child 0 0 parent ${x_buf}um 0
 
 # links across the gaps, the last one swapping the pair
 foreach k {0 1 2} {
@@ -602,7 +670,7 @@ set ya [expr {$hole + $link_a}]
 set yb [expr {$hole + $link_b}]
 set h $hole
 run metal4 [expr {-$h}] $ya 0 $ya
-run metal4 0 $ya 0 $yb
+run metal4 0 [expr {$ya - $trim_wrap}] 0 $yb
 run metal4 0 $yb $h $yb
 run metal4 [expr {-$h}] $yb [expr {1.5 - $h}] $yb
 via3 [expr {1.5 - $h}] $yb
@@ -612,16 +680,13 @@ run metal3 1.5 $ya [expr {$h - 1.5}] $ya
 via3 [expr {$h - 1.5}] $ya
 run metal4 [expr {$h - 1.5}] $ya $h $ya
 
-# clock hub: CK on the verticals, CKB on the horizontals
+# clock hub crossbars: CK joins the vertical lines, CKB the horizontal ones
 set ca [expr {$hole + [lindex $clock_a 0]}]
-set cb [expr {$hole + [lindex $clock_a 1]}]
-foreach s {1 -1} {
-    run metal4 [expr {$s * $ca}] [expr {-$cb}] [expr {$s * $ca}] $cb
-    via3 [expr {$s * $ca}] 0
-    run metal3 [expr {-$cb}] [expr {$s * $ca}] $cb [expr {$s * $ca}]
-    via3 0 [expr {$s * $ca}]
-}
-run metal3 [expr {-$ca}] 0 $ca 0
+run metal4 [expr {-$ca}] 0 -0.9 0
+via3 -0.9 0
+run metal3 -0.9 0 0.9 0
+via3 0.9 0
+run metal4 0.9 0 $ca 0
 run metal4 0 [expr {-$ca}] 0 $ca
 
 # phase wires drawn longer than the rest go straight up from their trunk
@@ -650,20 +715,22 @@ foreach r [list $ring_vss $ring_vdd] {
 
 label_at CK  metal4 $ca 5.0 0.3 0.8
 label_at CKB metal4 0 5.0 0.3 0.8
-label_at X   metal2 0 [expr {$hole - 1.0}] 0.5 0.4
+label_at X   metal2 0 $x_ring 0.5 0.3
 label_at VSS metal2 [expr {$ring_vss + $hole}] 0 0.6 0.6
 label_at VDD metal2 [expr {$ring_vdd + $hole}] 0 0.6 0.6
-label_at OUT  metal2 {*}$pin(p2)
-label_at OUTT metal2 {*}$pin(f2)
+label_at OUT  metal2 [expr {[lindex $pin(p2) 0] + $x_buf}] 0
+label_at OUTT metal2 [expr {[lindex $pin(f2) 0] + $x_buf}] 0
 foreach k {0 1 2 3} {
     foreach side {0 1} {
         set j [expr {$k + 4 * $side}]
         set t [expr {($j + 4) % 8}]
         set mirror $side
-        foreach what {trunk_at tap_at select select_b storage} {
+        foreach what {trunk_at tap_at storage} {
             lassign [set ${what}($side)] x y
             set at($what) [list [mx $x] $y]
         }
+        set at(select) $select($side)
+        set at(select_b) $select_b($side)
         set mirror 0
         lassign $at(storage) x y
         label_at xdiv4/S$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
