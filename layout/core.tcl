@@ -39,11 +39,14 @@ set row_start 3.5
 set clock_a   {1.0 2.5}
 set clock_b   {2.5 1.0}
 set x_ring    1.0
+set x_vdd     3.3
+set x_vss     2.7
 
-# Extra length of the true latch output and input wires, set from the
-# extracted table so that each storage node matches its complement
-set trim_out  1.0
-set trim_in   0.0
+# Extra wire that evens out matched nets, set from the extracted table of
+# tools/core_caps.py: true latch outputs and inputs, the inverted phases and
+# the swapped link
+set trim_out   1.0
+set trim_in    0.0
 set trim_phase 2.0
 set trim_wrap  10.0
 
@@ -294,8 +297,6 @@ set p_axis  [expr {-$hole / 2.0}]
 set pass    [lindex [centres $p_axis 0.9 {{PASSP PASSN}}] 0]
 set p_jump  [expr {$pass - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
 set y_track {-0.6 -1.4}
-set x_vdd   3.3
-set x_vss   2.7
 
 # shared tail devices on the axis
 fet mtail  MTAIL  $axis $y_nl
@@ -489,8 +490,8 @@ set ya [lindex $y_track 0]
 set yb [lindex $y_track 1]
 set stub_phase [expr {($xa - $entry(0)) - ($xb - $entry(1)) + ($ya - $yb) + $trim_phase}]
 
-# The tracks pass under the clock hub on metal2, because in the turned
-# quadrants its line at the first clock pin is metal3.
+# The tracks pass under the hub line at the first clock pin on metal2, clear
+# of its metal3 crossing just above.
 set x_under [lindex $clock_a 0]
 foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $yb] {
     run metal3 $x1 $y [expr {$x_under - 1.0}] $y
