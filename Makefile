@@ -12,7 +12,11 @@ XHOME    := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all schematics netlists sim demo cycles signoff test clean
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := build/netlists/latch.spice build/netlists/tap.spice build/netlists/pass_gate.spice \
+               build/netlists/output_driver.spice build/netlists/feedback_driver.spice
+
+.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles signoff test clean
 
 all: netlists
 
@@ -22,16 +26,40 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# The retimer and select driver are written from device lists; the other leaves are edited in xschem.
-schematics:
-	$(PYTHON) tools/logic_schematics.py
-
 # A private HOME with .xschem keeps xschem from exiting without a netlist.
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+layout: build/layout/core.gds build/netlists/core_lvs.spice
+
+# The generator reuses cell files it finds, so every run starts from an empty folder.
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'magic drc' build/layout/magic.log
+	@test -s $@
+
+lvs-netlist: build/netlists/core_lvs.spice
+
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) tools/core_plot.py build/layout/core.gds doc/img/core_layout.png
+
+# The estimated wire loads of core.spice stay out of the LVS schematic.
+build/netlists/core_lvs.spice: spice/core.spice spice/div4.spice spice/mux8.spice spice/outbuf.spice $(CORE_LEAVES)
+	@mkdir -p build/netlists
+	{ echo "* core_lvs.spice: core schematic for LVS, without estimated wire loads"; \
+	  for f in $(CORE_LEAVES) spice/div4.spice spice/mux8.spice spice/outbuf.spice; do \
+	      grep -v '^\*\*\|^\.PININFO\|^\*\.PININFO' $$f; done; \
+	  grep -iv '^c[w]' spice/core.spice; } >$@
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

@@ -1,0 +1,760 @@
+# ---------------------------------------------------------------------------
+# core.tcl            drawn core: divider, taps, multiplexer, buffers
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Device sizes (W per finger times nf, L in um)
+# ---------------------------------------------------------------------------
+
+array set size {
+    MTAIL   {n 2.0  0.15 4}
+    MIN     {n 2.0  0.15 2}
+    MNQ     {n 0.8  0.15 1}
+    MPTAIL  {p 3.0  0.15 8}
+    MIP     {p 3.0  0.15 4}
+    MPQ     {p 2.0  0.15 1}
+    MPPH    {p 3.0  0.15 10}
+    MNPH    {n 3.25 0.15 4}
+    TAPP    {p 2.0  0.15 1}
+    TAPN    {n 1.0  0.15 1}
+    PASSP   {p 2.0  0.15 4}
+    PASSN   {n 2.0  0.30 1}
+    OUTP1   {p 2.0  0.15 4}
+    OUTN1   {n 2.0  0.15 2}
+    OUTP2   {p 3.0  0.15 4}
+    OUTN2   {n 2.0  0.15 3}
+    FBP1    {p 1.0  0.15 1}
+    FBN1    {n 0.5  0.15 1}
+    FBP2    {p 1.5  0.15 2}
+    FBN2    {n 1.5  0.15 1}
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+set hole      12.0
+set gap       1.2
+set row_start 3.5
+set clock_a   {1.0 2.5}
+set clock_b   {2.5 1.0}
+set x_ring    1.0
+set x_vdd     3.3
+set x_vss     2.7
+
+# Extra wire that evens out matched nets, set from the extracted table of
+# tools/core_caps.py: true latch outputs and inputs, the inverted phases and
+# the swapped link
+set trim_out   1.0
+set trim_in    0.0
+set trim_phase 2.0
+set trim_wrap  10.0
+
+# Extra length of each phase wire, zero for a matched core
+array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+set mirror 0
+set axis   0.0
+
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc mx {x} {
+    global mirror axis
+    return [expr {$mirror ? 2.0 * $axis - $x : $x}]
+}
+
+proc shape {layer x1 y1 x2 y2} {
+    set a [on_grid [mx $x1]]; set b [on_grid [mx $x2]]
+    if {$a > $b} { set t $a; set a $b; set b $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box ${a}um [on_grid $y1]um ${b}um [on_grid $y2]um
+    paint $layer
+}
+
+proc run {layer x1 y1 x2 y2 {w 0.3}} {
+    if {$layer eq "metal2" && $w == 0.3} { set w 0.32 }
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        shape $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    } else {
+        shape $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    }
+}
+
+proc square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    shape $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc tall {layer x y} { shape $layer [expr {$x - 0.19}] [expr {$y - 0.325}] [expr {$x + 0.19}] [expr {$y + 0.325}] }
+proc patch {layer x y w h} {
+    shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.26 0.32; square m2contact $x $y 0.26 }
+proc via2 {x y} { patch metal2 $x $y 0.41 0.32; tall metal3 $x $y; square m3contact $x $y 0.32 }
+proc via2w {x y} { patch metal2 $x $y 0.41 0.32; patch metal3 $x $y 0.65 0.38; square m3contact $x $y 0.32 }
+proc via3 {x y} { tall metal3 $x $y; tall metal4 $x $y; square via3 $x $y 0.32 }
+
+# ---------------------------------------------------------------------------
+# Devices from the kit generator
+# ---------------------------------------------------------------------------
+
+# Place a device by centre x and bottom y. The generator interleaves the gate
+# contacts of short multi-finger devices, so poly bars join every finger at
+# both ends and either pad row can take the gate.
+proc fet {name key cx yb} {
+    global size dev mirror
+    lassign $size($key) type w l nf
+    set pitch [expr {$nf == 1 ? $l + 0.29 : $l + 0.33}]
+    set gpad  [expr {$type eq "n" ? 0.275 : 0.32}]
+    set fw    [expr {$nf * $pitch + 1.14}]
+    set fh    [expr {$w + 2 * $gpad + 1.02}]
+    set x0    [on_grid [expr {[mx $cx] - $fw / 2.0}]]
+    set cy    [expr {$yb + $fh / 2.0}]
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+
+    # The generator names its cells by a hash that two sizes can share
+    # (pfet 3/8 and 2/4 do), so each size gets a cell named after it.
+    set def [string map {. p} "${type}fet_w${w}_l${l}_nf${nf}"]
+    if {[lsearch -exact [cellname list allcells] $def] >= 0} {
+        box 0 0 0 0
+        getcell $def child 0 0 parent [on_grid [mx $cx]]um [on_grid $cy]um
+        identify $name
+    } else {
+        set before [cellname list allcells]
+        box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
+        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100
+        foreach cell [cellname list allcells] {
+            if {[lsearch -exact $before $cell] < 0} { cellname rename $cell $def }
+        }
+    }
+    if {$mirror} { select cell $name; sideways; select clear }
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend cols [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    if {$nf > 1} {
+        set f0 [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
+        set f1 [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
+        foreach s {1 -1} {
+            set ya [expr {$cy + $s * ($w / 2.0 + 0.11)}]
+            set yb2 [expr {$cy + $s * ($w / 2.0 + $gpad + 0.165)}]
+            shape poly [expr {$f0 - 0.165}] $ya [expr {$f1 + 0.165}] $yb2
+        }
+    }
+    # metal1 over each pad row, wide enough for the minimum area
+    foreach s {1 -1} first [expr {$nf == 1 ? {0 0} : {1 0}}] {
+        set xs {}
+        for {set j $first} {$j < $nf} {incr j 2} {
+            lappend xs [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+        }
+        set a [expr {min([lindex $xs 0] - 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.2)}]
+        set b [expr {max([lindex $xs end] + 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.2)}]
+        set yp [expr {$cy + $s * ($w / 2.0 + $gpad)}]
+        shape metal1 $a [expr {$yp - 0.115}] $b [expr {$yp + 0.115}]
+    }
+    set top [expr {2 * int(($nf - 1) / 4.0) + 1}]
+    if {$nf == 1} { set top 0 }
+    set bottom [expr {2 * int(($nf - 1) / 4.0 + 0.5)}]
+    if {$bottom > $nf - 1} { set bottom [expr {$nf - 1}] }
+    set dev($name) [dict create cx $cx cy $cy w $w fw $fw fh $fh yb $yb cols $cols \
+        left [expr {$cx - $fw / 2.0}] right [expr {$cx + $fw / 2.0}] \
+        top [list [expr {$cx + ($top - ($nf - 1) / 2.0) * $pitch}] [expr {$cy + $w / 2.0 + $gpad}]] \
+        bottom [list [expr {$cx + ($bottom - ($nf - 1) / 2.0) * $pitch}] [expr {$cy - $w / 2.0 - $gpad}]]]
+}
+
+proc dv {name key} { global dev; return [dict get $dev($name) $key] }
+
+# Strap the even (0) or odd (1) columns on metal2 at height y.
+proc strap {name parity y {from {}} {to {}}} {
+    set xs {}
+    set i 0
+    foreach x [dv $name cols] {
+        if {$i % 2 == $parity} { via1 $x $y; lappend xs $x }
+        incr i
+    }
+    set ends [concat $xs $from $to]
+    shape metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.13}] [expr {$y - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.13}] [expr {$y + 0.16}]
+    return $xs
+}
+
+# Strap heights near the bottom and the top of the channel.
+proc low  {name} { return [expr {[dv $name cy] - [dv $name w] / 2.0 + 0.2}] }
+proc high {name} { return [expr {[dv $name cy] + [dv $name w] / 2.0 - 0.2}] }
+
+proc gate {name side} {
+    lassign [dv $name $side] x y
+    patch metal1 $x $y 0.32 0.26
+    patch metal2 $x $y 0.32 0.32
+    square m2contact $x $y 0.26
+    return [list $x $y]
+}
+
+proc tie {name parity y rail} {
+    set xs [strap $name $parity $y]
+    set x [lindex $xs 0]
+    run metal2 $x $y $x $rail 0.2
+    via1 $x $rail
+}
+
+proc rail {y x1 x2} { run metal1 $x1 $y $x2 $y 0.48 }
+
+# Gate, source and drain of a dummy all go to its rail.
+proc dummy {name rail} {
+    foreach parity {0 1} { tie $name $parity [low $name] $rail }
+    lassign [dv $name bottom] x y
+    shape metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $y
+}
+
+# ---------------------------------------------------------------------------
+# Quadrant: one latch with its two phase slices
+# ---------------------------------------------------------------------------
+
+proc row_height {keys} {
+    global size
+    set h 0
+    foreach k $keys {
+        lassign $size($k) type w l nf
+        set g [expr {$type eq "n" ? 0.275 : 0.32}]
+        set h [expr {max($h, $w + 2 * $g + 1.02)}]
+    }
+    return $h
+}
+
+proc span {key} {
+    global size
+    lassign $size($key) type w l nf
+    return [expr {$nf * ($nf == 1 ? $l + 0.29 : $l + 0.33) + 1.14}]
+}
+
+# Walk from the axis outwards and return column centres. A column holds the
+# devices of one list, stacked in rows, and is as wide as the widest.
+proc centres {axis first columns} {
+    global gap
+    set x [expr {$axis - $first}]
+    set out {}
+    foreach keys $columns {
+        set w [column $keys]
+        lappend out [expr {$x - $w / 2.0}]
+        set x [expr {$x - $w - $gap}]
+    }
+    return $out
+}
+
+proc column {keys} {
+    set w 0
+    foreach k $keys { set w [expr {max($w, [span $k])}] }
+    return $w
+}
+
+cd $out
+load quadrant -force
+
+set y_no 1.0
+set y_po [expr {$y_no + [row_height {MNPH TAPN PASSN}] + 1.4}]
+set y_pl [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 3.0}]
+set y_nl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}] + 2.2}]
+set top_pl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}]}]
+set top_nl [expr {$y_nl + [row_height {MTAIL MIN MNQ}]}]
+set y_ch     [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 1.5}]
+set y_clock  [expr {$top_nl + 1.0}]
+set y_out_q  [expr {$top_nl + 2.0}]
+set y_out_qb [expr {$top_nl + 3.0}]
+
+# Row-end dummies take the size of one finger of their neighbour.
+foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
+    set size($dummy) [lreplace $size($key) 3 3 1]
+}
+
+set slice_columns {{TAPP TAPN} {MPPH MNPH} {DUMPO DUMNO}}
+set core_columns  {{MIP MIN} {MPQ MNQ} {DUMPL DUMNL}}
+set tail [column {MPTAIL MTAIL}]
+set half 0.9
+foreach keys $slice_columns { set half [expr {$half + [column $keys] + $gap}] }
+set half [expr {$half - $gap}]
+set axis [expr {$row_start + $half}]
+set row_end [expr {2 * $axis - $row_start}]
+set link_a   [expr {$row_end + 1.5}]
+set link_b   [expr {$link_a + 1.0}]
+set ring_vss [expr {$link_b + 1.5}]
+set ring_vdd [expr {$ring_vss + 1.0}]
+set slice  [centres $axis 0.9 $slice_columns]
+set core_p [centres $axis [expr {$tail / 2.0 + $gap}] $core_columns]
+set trunk   [expr {[lindex $core_p 0] - [column {MIP MIN}] / 2.0 - $gap / 2.0}]
+set p_trunk [expr {[lindex $slice 1] + [column {MPPH MNPH}] / 2.0 + $gap / 2.0}]
+
+# pass gates in this quadrant's quarter of the hole
+set y_pq    [expr {-0.5 - [row_height {PASSP}]}]
+set y_nq    [expr {$y_pq - 1.4 - [row_height {PASSN}]}]
+set p_axis  [expr {-$hole / 2.0}]
+set pass    [lindex [centres $p_axis 0.9 {{PASSP PASSN}}] 0]
+set p_jump  [expr {$pass - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
+set y_track {-0.6 -1.4}
+
+# shared tail devices on the axis
+fet mtail  MTAIL  $axis $y_nl
+fet mptail MPTAIL $axis $y_pl
+tie mtail 0 [low mtail] $y_nl
+tie mptail 0 [low mptail] $y_pl
+strap mtail 1 [high mtail]
+strap mptail 1 [high mptail]
+
+foreach side {0 1} {
+    set mirror $side
+    set s [expr {$side ? "b" : "a"}]
+
+    # devices
+    fet min$s   MIN   [lindex $core_p 0] $y_nl
+    fet mnq$s   MNQ   [lindex $core_p 1] $y_nl
+    fet mip$s   MIP   [lindex $core_p 0] $y_pl
+    fet mpq$s   MPQ   [lindex $core_p 1] $y_pl
+    fet tapp$s  TAPP  [lindex $slice 0] $y_po
+    fet mpph$s  MPPH  [lindex $slice 1] $y_po
+    fet tapn$s  TAPN  [lindex $slice 0] $y_no
+    fet mnph$s  MNPH  [lindex $slice 1] $y_no
+    fet dno$s   DUMNO [lindex $slice 2] $y_no
+    fet dpo$s   DUMPO [lindex $slice 2] $y_po
+    fet dpl$s   DUMPL [lindex $core_p 2] $y_pl
+    fet dnl$s   DUMNL [lindex $core_p 2] $y_nl
+    dummy dno$s $y_no
+    dummy dpo$s $y_po
+    dummy dpl$s $y_pl
+    dummy dnl$s $y_nl
+
+    # tail nodes
+    strap min$s 1 [high min$s] {} $axis
+    strap mip$s 1 [high mip$s] {} $axis
+
+    # storage node, QB on side a and Q on side b
+    set yq [low min$s]
+    set xj [expr {$trunk - 0.5}]
+    strap min$s 0 $yq $xj
+    set xq [lindex [dv mnq$s cols] 1]
+    via1 $xq [high mnq$s]
+    run metal2 $xq [high mnq$s] $xj [high mnq$s]
+    run metal2 $xj [high mnq$s] $xj $yq
+    tie mnq$s 0 $yq $y_nl
+    via2 $trunk $yq
+    strap mip$s 0 [low mip$s] $trunk
+    via2 $trunk [low mip$s]
+    strap mpq$s 1 [high mpq$s] {} $trunk
+    via2 $trunk [high mpq$s]
+    tie mpq$s 0 [low mpq$s] $y_pl
+    run metal3 $trunk $y_ch $trunk [expr {$side ? $y_out_q : $y_out_qb}]
+    set storage($side) [list $trunk [expr {$y_ch + 1.2}]]
+
+    # cross-coupled gates over the gap between the latch rows
+    set y_g [expr {$top_pl + ($side ? 1.4 : 0.8)}]
+    set other [expr {2 * $axis - $trunk}]
+    lassign [gate mpq$s top] gx gy
+    lassign [gate mnq$s top] hx hy
+    if {!$side} {
+        run metal2 $gx $gy $gx $y_g
+    } else {
+        run metal2 $gx $gy [expr {$gx + 0.6}] $gy
+        via2 [expr {$gx + 0.6}] $gy
+        run metal3 [expr {$gx + 0.6}] $gy [expr {$gx + 0.6}] $y_g
+        via2 [expr {$gx + 0.6}] $y_g
+    }
+    run metal2 $hx $hy [expr {$hx + 0.6}] $hy
+    via2 [expr {$hx + 0.6}] $hy
+    run metal3 [expr {$hx + 0.6}] $hy [expr {$hx + 0.6}] $y_g
+    via2 [expr {$hx + 0.6}] $y_g
+    run metal2 [expr {min($gx, $hx + 0.6)}] $y_g $other $y_g
+    via2 $other $y_g
+
+    # data inputs from the link
+    lassign [gate min$s top] dx dy
+    lassign [gate mip$s top] ex ey
+    run metal2 $dx $dy $dx [expr {$dy + 0.45}]
+    via2 $dx [expr {$dy + 0.45}]
+    run metal2 $ex $ey $ex [expr {$ey + 0.45}]
+    run metal2 $ex [expr {$ey + 0.45}] $dx [expr {$ey + 0.45}]
+    via2 $dx [expr {$ey + 0.45}]
+    run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_b : $link_a}]
+    via3 $dx [expr {$side ? $link_b : $link_a}]
+
+    # phase inverter gates from the storage node
+    lassign [gate mpph$s top] ax ay
+    run metal2 $ax $ay $ax $y_ch
+    run metal2 $ax $y_ch $trunk $y_ch
+    via2 $ax $y_ch
+    via2 $trunk $y_ch
+    lassign [gate mnph$s top] bx by
+    run metal2 $bx $by $bx [expr {$by + 0.5}]
+    run metal2 $bx [expr {$by + 0.5}] $ax [expr {$by + 0.5}]
+    via2 $ax [expr {$by + 0.5}]
+    run metal3 $ax [expr {$by + 0.5}] $ax $y_ch
+
+    # phase net: inverter drains and tap gates on the trunk, which runs down
+    # to its track to the pass gate
+    set ph_po [high mpph$s]
+    set ph_no [high mnph$s]
+    strap mpph$s 1 $ph_po {} $p_trunk
+    strap mnph$s 1 $ph_no {} $p_trunk
+    tie mpph$s 0 [low mpph$s] $y_po
+    tie mnph$s 0 [low mnph$s] $y_no
+    lassign [gate tapp$s top] tx ty
+    lassign [gate tapn$s top] ux uy
+    run metal2 $tx $ty $p_trunk $ty
+    run metal2 $ux $uy $p_trunk $uy
+    foreach y [list $ph_po $ph_no $ty $uy] { via2 $p_trunk $y }
+    set trunk_top [expr {max($ph_po, $ty)}]
+    run metal3 $p_trunk [lindex $y_track $side] $p_trunk $trunk_top
+    set trunk_at($side) [list $p_trunk [expr {$y_po - 0.7}]]
+
+    # tap output
+    tie tapp$s 0 [expr {[low tapp$s] + 0.55}] $y_po
+    tie tapn$s 0 [low tapn$s] $y_no
+    set xt [lindex [dv tapp$s cols] 1]
+    set xu [lindex [dv tapn$s cols] 1]
+    set xo [expr {[dv tapp$s cx] + 0.6}]
+    set yt [low tapp$s]
+    set yu [high tapn$s]
+    via1 $xt $yt
+    via1 $xu $yu
+    run metal2 $xt $yt $xo $yt
+    run metal2 $xu $yu $xo $yu
+    via2 $xo $yt
+    via2 $xo $yu
+    run metal3 $xo $yt $xo $yu
+    set tap_at($side) [list $xo [expr {($yt + $yu) / 2.0}]]
+
+}
+set mirror 0
+
+# ---------------------------------------------------------------------------
+# Pass gates in the quadrant's quarter of the hole, mirrored about their own
+# axis, with the mux node between them and a short arm to the centre
+# ---------------------------------------------------------------------------
+
+set core_axis $axis
+set axis $p_axis
+set y_pn [expr {$y_nq + 1.2}]
+foreach side {0 1} {
+    set mirror $side
+    set s [expr {$side ? "b" : "a"}]
+    fet passp$s PASSP $pass $y_pq
+    fet passn$s PASSN $pass $y_nq
+    set y_pp [high passp$s]
+    strap passp$s 0 $y_pp $p_jump
+    via2 $p_jump $y_pp
+    set xa [lindex [dv passn$s cols] 0]
+    via1 $xa $y_pn
+    run metal2 $p_jump $y_pn $xa $y_pn
+    via2 $p_jump $y_pn
+    run metal3 $p_jump $y_pn $p_jump [lindex $y_track $side]
+    set entry($side) [mx $p_jump]
+
+    strap passp$s 1 [low passp$s] {} $axis
+    set xb [lindex [dv passn$s cols] 1]
+    set yy [dv passn$s cy]
+    via1 $xb $yy
+    run metal2 $xb $yy $axis $yy
+    lassign [gate passp$s top] sx sy
+    lassign [gate passn$s top] nx ny
+    run metal2 $sx $sy $sx [expr {$sy + 0.4}]
+    run metal2 $nx $ny $nx [expr {$ny + 0.4}]
+    set select_b($side) [list [mx $sx] [expr {$sy + 0.2}]]
+    set select($side) [list [mx $nx] [expr {$ny + 0.2}]]
+}
+set mirror 0
+set axis $core_axis
+set y_arm [expr {$x_ring - $hole}]
+run metal2 $p_axis [low passpa] $p_axis $y_arm
+run metal2 $p_axis $y_arm [expr {-$x_ring - $hole}] $y_arm
+
+# rails of the pass gates up to the quadrant rails
+rail $y_pq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
+rail $y_nq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
+via1 $x_vdd $y_pq
+via1 $x_vss $y_nq
+run metal2 $x_vdd $y_pq $x_vdd $y_po
+run metal2 $x_vss $y_nq $x_vss $y_no
+via1 $x_vdd $y_po
+via1 $x_vss $y_no
+shape nwell [expr {$p_jump - 0.6}] [expr {$y_pq - 0.4}] [expr {2 * $p_axis - $p_jump + 0.6}] -0.1
+
+# Phase tracks from the trunks to the pass gates. The inverted phase has the
+# shorter way, so its track runs on past its drop by the difference.
+set xa [expr {$p_trunk}]
+set xb [expr {2 * $axis - $p_trunk}]
+set ya [lindex $y_track 0]
+set yb [lindex $y_track 1]
+set stub_phase [expr {($xa - $entry(0)) - ($xb - $entry(1)) + ($ya - $yb) + $trim_phase}]
+
+# The tracks pass under the hub line at the first clock pin on metal2, clear
+# of its metal3 crossing just above.
+set x_under [lindex $clock_a 0]
+foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $yb] {
+    run metal3 $x1 $y [expr {$x_under - 1.0}] $y
+    run metal2 [expr {$x_under - 1.0}] $y [expr {$x_under + 1.0}] $y
+    run metal3 [expr {$x_under + 1.0}] $y $x2 $y
+    via2w [expr {$x_under - 1.0}] $y
+    via2w [expr {$x_under + 1.0}] $y
+}
+
+# output links leave on the bottom edge, inputs arrive on the left edge
+set q_trunk [expr {2 * $axis - $trunk}]
+via3 $q_trunk $y_out_q
+via3 $trunk $y_out_qb
+run metal4 $q_trunk $y_out_q $link_a $y_out_q
+run metal4 $link_a $y_out_q $link_a 0.0
+run metal4 $trunk $y_out_qb $link_b $y_out_qb
+run metal4 $link_b $y_out_qb $link_b 0.0
+# The true output and input sit nearer their edges than the inverted ones,
+# so their wires run on past the via by the difference to keep the pair equal.
+set xd [lindex [dv mina top] 0]
+set stub_out [expr {2 * $axis - 2 * $trunk + 2 * ($link_b - $link_a) + $trim_out}]
+set stub_in  [expr {2 * $axis - 2 * $xd + ($link_b - $link_a) + $trim_in}]
+run metal4 [expr {$q_trunk - $stub_out}] $y_out_q $q_trunk $y_out_q
+run metal4 0.0 $link_a [expr {$xd + $stub_in}] $link_a
+run metal4 0.0 $link_b [expr {2 * $axis - $xd}] $link_b
+
+# clocks: tail nMOS to the first pin, tail pMOS to the second
+lassign $clock_a ax ay
+lassign $clock_b bx by
+lassign [gate mtail top] cx cy
+run metal2 $cx $cy [expr {$cx + 0.6}] $cy
+via2 [expr {$cx + 0.6}] $cy
+run metal3 [expr {$cx + 0.6}] $cy [expr {$cx + 0.6}] $y_clock
+via3 [expr {$cx + 0.6}] $y_clock
+run metal4 [expr {$cx + 0.6}] $y_clock $ax $y_clock
+run metal4 $ax $y_clock $ax $ay
+via3 $ax $ay
+lassign [gate mptail top] px py
+set y_tail [expr {$top_pl + 0.2}]
+run metal2 $px $py $px $y_tail
+via2 $px $y_tail
+via3 [expr {$px + 0.38}] $y_tail
+run metal4 [expr {$px + 0.38}] $y_tail $bx $y_tail
+via3 $bx $y_tail
+run metal3 $bx $y_tail $bx $by
+via3 $bx $by
+
+# This quadrant's half of the two hub lines that pass its pins. The line
+# through the first pin drops to metal3 where it crosses the other, which
+# keeps all four corners alike.
+run metal4 $ax [expr {-$hole}] $ax [expr {$by - 0.9}]
+via3 $ax [expr {$by - 0.9}]
+run metal3 $ax [expr {$by - 0.9}] $ax [expr {$by + 0.9}]
+via3 $ax [expr {$by + 0.9}]
+run metal4 $ax [expr {$by + 0.9}] $ax $ay
+run metal4 [expr {-$hole}] $by $bx $by
+
+# rails out to the supply rings
+foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
+    rail $y [expr {$x_vss - 0.3}] [expr {$r + 0.3}]
+    via1 $r $y
+}
+shape nwell [expr {$row_start - 0.6}] [expr {$y_po - 0.4}] [expr {$row_end + 0.6}] [expr {$y_nl - 1.0}]
+
+# ---------------------------------------------------------------------------
+# Output and feedback buffers beside the hole
+# ---------------------------------------------------------------------------
+
+load outbuf -force
+set y_top_p [expr {1.2 + [row_height {OUTP1 OUTP2 FBP1 FBP2}]}]
+set y_n [expr {-1.2 - [row_height {OUTN1 OUTN2 FBN1 FBN2}]}]
+set names {p2 p1 f1 f2}
+set xs [centres 6.8 0 {{OUTP2 OUTN2} {OUTP1 OUTN1} {FBP1 FBN1} {FBP2 FBN2}}]
+foreach n $names x $xs kp {OUTP2 OUTP1 FBP1 FBP2} kn {OUTN2 OUTN1 FBN1 FBN2} {
+    lassign $size($kp) type w l nf
+    fet o$n $kp $x [expr {$y_top_p - $w - 1.66}]
+    fet o${n}n $kn $x $y_n
+}
+set left [expr {[dv of2 left] - 0.6}]
+set x_buf [expr {$hole + $x_vdd + 2.4 - $left}]
+rail $y_top_p $left [expr {$ring_vdd + $hole + 0.3 - $x_buf}]
+rail $y_n $left [expr {$ring_vss + $hole + 0.3 - $x_buf}]
+via1 [expr {$ring_vdd + $hole - $x_buf}] $y_top_p
+via1 [expr {$ring_vss + $hole - $x_buf}] $y_n
+shape nwell [expr {$left - 0.2}] 0.6 [expr {[dv op2 right] + 0.6}] [expr {$y_top_p + 0.6}]
+# Drains face the stage they drive, so the feedback stages are strapped the
+# other way round.
+array set drain {p2 1 p1 1 f1 0 f2 0}
+foreach n $names {
+    tie o$n [expr {1 - $drain($n)}] [high o$n] $y_top_p
+    tie o${n}n [expr {1 - $drain($n)}] [low o${n}n] $y_n
+}
+
+# first stages: gates on the mux node, drains to the second stages
+foreach first {p1 f1} second {p2 f2} dir {1 -1} {
+    lassign [gate o$first bottom] gx gy
+    lassign [gate o${first}n top] hx hy
+    run metal2 $gx $gy $gx $hy
+    run metal2 $hx $hy $gx $hy
+    set mid [expr {($dir > 0 ? [dv o$first right] : [dv o$first left]) + $dir * $gap / 2.0}]
+    strap o$first $drain($first) [low o$first] $mid
+    strap o${first}n $drain($first) [high o${first}n] $mid
+    run metal2 $mid [low o$first] $mid [high o${first}n]
+    lassign [gate o$second bottom] kx ky
+    lassign [gate o${second}n top] jx jy
+    run metal2 $mid 1.4 $kx 1.4
+    run metal2 $kx 1.4 $kx $ky
+    run metal2 $mid -0.9 $jx -0.9
+    run metal2 $jx -0.9 $jx $jy
+}
+set fx [lindex [dv of1 bottom] 0]
+set gx [lindex [dv op1 bottom] 0]
+run metal2 $fx $x_ring $gx $x_ring
+via2 $fx $x_ring
+set x_feed [expr {$left - 0.8}]
+run metal3 $x_feed $x_ring $fx $x_ring
+via2 $x_feed $x_ring
+run metal2 [expr {$hole + $p_axis - $x_buf}] $x_ring $x_feed $x_ring
+
+# second stages to the pins
+foreach second {p2 f2} dir {1 -1} {
+    set edge [expr {($dir > 0 ? [dv o$second right] : [dv o$second left]) + $dir * $gap / 2.0}]
+    set yo [low o$second]
+    set yn [high o${second}n]
+    strap o$second $drain($second) $yo $edge
+    strap o${second}n $drain($second) $yn $edge
+    run metal2 $edge $yo $edge $yn
+    set pin($second) [list $edge 0.0]
+}
+
+# ---------------------------------------------------------------------------
+# Core: four quadrants turned about the centre
+# ---------------------------------------------------------------------------
+
+load core -force
+
+proc turn {k x y} {
+    switch $k {
+        0 { return [list $x $y] }
+        1 { return [list $y [expr {-$x}]] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list [expr {-$y}] $x] }
+    }
+}
+proc qpoint {k x y} {
+    global hole
+    return [turn $k [expr {$x + $hole}] [expr {$y + $hole}]]
+}
+# A pin label needs its own shape in the top cell.
+proc label_at {name layer x y {w 0.32} {h 0.5}} {
+    shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name c $layer
+}
+
+foreach k {0 1 2 3} orient {0 90 180 270} {
+    lassign [qpoint $k 0 0] ox oy
+    box 0 0 0 0
+    if {$k == 0} {
+        getcell quadrant child 0 0 parent ${ox}um ${oy}um
+    } else {
+        getcell quadrant $orient child 0 0 parent ${ox}um ${oy}um
+    }
+}
+box 0 0 0 0
+getcell outbuf child 0 0 parent ${x_buf}um 0
+
+# links across the gaps, the last one swapping the pair
+foreach k {0 1 2} {
+    foreach a [list $link_a $link_b] {
+        lassign [qpoint $k $a 0] x1 y1
+        lassign [qpoint $k $a [expr {-2 * $hole}]] x2 y2
+        run metal4 $x1 $y1 $x2 $y2
+    }
+}
+set ya [expr {$hole + $link_a}]
+set yb [expr {$hole + $link_b}]
+set h $hole
+run metal4 [expr {-$h}] $ya 0 $ya
+run metal4 0 [expr {$ya - $trim_wrap}] 0 $yb
+run metal4 0 $yb $h $yb
+run metal4 [expr {-$h}] $yb [expr {1.5 - $h}] $yb
+via3 [expr {1.5 - $h}] $yb
+run metal3 [expr {1.5 - $h}] $yb 1.5 $yb
+run metal3 1.5 $yb 1.5 $ya
+run metal3 1.5 $ya [expr {$h - 1.5}] $ya
+via3 [expr {$h - 1.5}] $ya
+run metal4 [expr {$h - 1.5}] $ya $h $ya
+
+# clock hub crossbars: CK joins the vertical lines, CKB the horizontal ones
+set ca [expr {$hole + [lindex $clock_a 0]}]
+run metal4 [expr {-$ca}] 0 -0.9 0
+via3 -0.9 0
+run metal3 -0.9 0 0.9 0
+via3 0.9 0
+run metal4 0.9 0 $ca 0
+run metal4 0 [expr {-$ca}] 0 $ca
+
+# phase wires drawn longer than the rest go straight up from their trunk
+foreach j {0 1 2 3 4 5 6 7} {
+    if {$phase_extra($j) == 0} { continue }
+    set mirror [expr {$j / 4}]
+    set x [mx $p_trunk]
+    set mirror 0
+    lassign [qpoint [expr {$j % 4}] $x $trunk_top] x1 y1
+    lassign [qpoint [expr {$j % 4}] $x [expr {$trunk_top + $phase_extra($j)}]] x2 y2
+    run metal3 $x1 $y1 $x2 $y2
+}
+
+# supply rings
+foreach r [list $ring_vss $ring_vdd] {
+    set e [expr {$r + $hole}]
+    run metal2 [expr {-$e}] [expr {-$e}] $e [expr {-$e}] 0.6
+    run metal2 [expr {-$e}] $e $e $e 0.6
+    run metal2 [expr {-$e}] [expr {-$e}] [expr {-$e}] $e 0.6
+    run metal2 $e [expr {-$e}] $e $e 0.6
+}
+
+# ---------------------------------------------------------------------------
+# Labels
+# ---------------------------------------------------------------------------
+
+label_at CK  metal4 $ca 5.0 0.3 0.8
+label_at CKB metal4 0 5.0 0.3 0.8
+label_at X   metal2 0 $x_ring 0.5 0.3
+label_at VSS metal2 [expr {$ring_vss + $hole}] 0 0.6 0.6
+label_at VDD metal2 [expr {$ring_vdd + $hole}] 0 0.6 0.6
+label_at OUT  metal2 [expr {[lindex $pin(p2) 0] + $x_buf}] 0
+label_at OUTT metal2 [expr {[lindex $pin(f2) 0] + $x_buf}] 0
+foreach k {0 1 2 3} {
+    foreach side {0 1} {
+        set j [expr {$k + 4 * $side}]
+        set t [expr {($j + 4) % 8}]
+        set mirror $side
+        foreach what {trunk_at tap_at storage} {
+            lassign [set ${what}($side)] x y
+            set at($what) [list [mx $x] $y]
+        }
+        set at(select) $select($side)
+        set at(select_b) $select_b($side)
+        set mirror 0
+        lassign $at(storage) x y
+        label_at xdiv4/S$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        lassign $at(trunk_at) x y
+        label_at P$j metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        lassign $at(tap_at) x y
+        label_at Q$t metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        lassign $at(select) x y
+        label_at S$j metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+        lassign $at(select_b) x y
+        label_at S${j}B metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+    }
+}
+set mirror 0
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write core.gds
+drc catchup
+set count [drc list count total]
+puts "magic drc: $count"
+quit -noprompt
