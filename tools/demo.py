@@ -25,8 +25,9 @@ def main(out):
     time, out = table["time"], table["out"]
 
     rising = measure.rising_edges(time, out, vdd / 2)
+    falling = measure.falling_edges(time, out, vdd / 2)
     judged = measure.rotation_edges(rising, settle, cycles)
-    spurs = measure.spur_figures(time, out, vdd, fin, ratio, settle, cycles)
+    spurs = measure.spur_figures(rising, falling, fin, ratio, settle, cycles)
     current = measure.supply_current(time, table["i(vdd)"], rising, fin, ratio, settle, cycles)
 
     periods = np.diff(judged) * fin
