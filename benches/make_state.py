@@ -28,8 +28,7 @@ def lines():
     # divider: latches 0 and 1 high, 2 and 3 low, so P0 is high at t = 0
     out.append("* divider latches")
     for k, value in enumerate(["1", "1", "0", "0"]):
-        latch = f"{top}.xcore.xdiv4"
-        out.append(node_pair(f"{latch}.s{k}", f"{latch}.s{k}b", value))
+        out.append(node_pair(f"{top}.xcore.d{k}", f"{top}.xcore.d{k}b", value))
 
     out.append("* retimers follow the ring")
     for k in range(8):

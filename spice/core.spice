@@ -6,7 +6,7 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OUT OUTT VDD VSS
 
 * divider
-xdiv4 CK CKB P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS div4
+xdiv4 CK CKB P0 P1 P2 P3 P4 P5 P6 P7 D0 D1 D2 D3 D0B D1B D2B D3B VDD VSS div4
 
 * taps
 xtap0 P4 Q0 VDD VSS tap
