@@ -56,28 +56,20 @@ rheld5 held5_src held5 50
 rheld6 held6_src held6 50
 rheld7 held7_src held7 50
 
-xdrive0 held0 s0 s0b vdd 0 select_driver
-xdrive1 held1 s1 s1b vdd 0 select_driver
-xdrive2 held2 s2 s2b vdd 0 select_driver
-xdrive3 held3 s3 s3b vdd 0 select_driver
-xdrive4 held4 s4 s4b vdd 0 select_driver
-xdrive5 held5 s5 s5b vdd 0 select_driver
-xdrive6 held6 s6 s6b vdd 0 select_driver
-xdrive7 held7 s7 s7b vdd 0 select_driver
+* Each select is held by its own retimer, fed a bench level on D and clocked
+* by its tap as in the macro, so the taps carry their real load.
+xflop0 held0 q5 s0 s0b vdd 0 retimer
+xflop1 held1 q6 s1 s1b vdd 0 retimer
+xflop2 held2 q7 s2 s2b vdd 0 retimer
+xflop3 held3 q0 s3 s3b vdd 0 retimer
+xflop4 held4 q1 s4 s4b vdd 0 retimer
+xflop5 held5 q2 s5 s5b vdd 0 retimer
+xflop6 held6 q3 s6 s6b vdd 0 retimer
+xflop7 held7 q4 s7 s7b vdd 0 retimer
 
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-
-* one retimer clock on every tap, as in the macro
-xflop0 0 q5 held_out0 vdd 0 retimer
-xflop1 0 q6 held_out1 vdd 0 retimer
-xflop2 0 q7 held_out2 vdd 0 retimer
-xflop3 0 q0 held_out3 vdd 0 retimer
-xflop4 0 q1 held_out4 vdd 0 retimer
-xflop5 0 q2 held_out5 vdd 0 retimer
-xflop6 0 q3 held_out6 vdd 0 retimer
-xflop7 0 q4 held_out7 vdd 0 retimer
 
 cload out 0 50f
 * ring and mode flip-flop clocks with their wire
