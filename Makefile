@@ -6,6 +6,7 @@ PYTHON   ?= python3
 CONFIG   ?= signoff/awarot.toml
 BENCH    ?= count
 CORNER   ?= tt
+JOBS     ?= 4
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME    := $(CURDIR)/build/xschem_home
 
@@ -16,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/netlists/latch.spice build/netlists/tap.spice build/netlists/pass_gate.spice \
                build/netlists/output_driver.spice build/netlists/feedback_driver.spice
 
-.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles signoff test clean
+.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed signoff test clean
 
 all: netlists
 
@@ -77,6 +78,10 @@ demo: netlists
 cycles: netlists
 	signoff sim $(CONFIG) spur --corner tt --samples 2 --at cycles=2 -j 2 --out build/cycles
 	$(PYTHON) tools/cycle_agreement.py build/cycles/spec/spur/*
+
+# Short block benches at crossed corners, outside CI
+crossed: netlists layout
+	signoff sim sweeps/crossed.toml phases periods startup -j $(JOBS) --out build/crossed
 
 signoff: netlists
 	signoff run $(CONFIG)
