@@ -18,7 +18,7 @@ array set size {
     TAPP    {p 2.0  0.15 1}
     TAPN    {n 1.0  0.15 1}
     PASSP   {p 2.0  0.15 4}
-    PASSN   {n 2.0  0.30 1}
+    PASSN   {n 4.0  0.15 1}
     OUTP1   {p 2.0  0.15 4}
     OUTN1   {n 2.0  0.15 2}
     OUTP2   {p 3.0  0.15 4}
@@ -33,7 +33,6 @@ array set size {
 # Floorplan (um)
 # ---------------------------------------------------------------------------
 
-set hole      12.0
 set gap       1.2
 set row_start 3.5
 set clock_a   {1.0 2.5}
@@ -254,16 +253,19 @@ proc column {keys} {
     return $w
 }
 
+# The hole holds the two pass-gate rows with room below them for the arm to X.
+set hole [expr {ceil(2.0 * (0.5 + [row_height {PASSP}] + 1.4 + [row_height {PASSN}] + 2.85)) / 2.0}]
+
 cd $out
 load quadrant -force
 
 set y_no 1.0
-set y_po [expr {$y_no + [row_height {MNPH TAPN PASSN}] + 1.4}]
-set y_pl [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 3.0}]
+set y_po [expr {$y_no + [row_height {MNPH TAPN}] + 1.4}]
+set y_pl [expr {$y_po + [row_height {MPPH TAPP}] + 3.0}]
 set y_nl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}] + 2.2}]
 set top_pl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}]}]
 set top_nl [expr {$y_nl + [row_height {MTAIL MIN MNQ}]}]
-set y_ch     [expr {$y_po + [row_height {MPPH TAPP PASSP}] + 1.5}]
+set y_ch     [expr {$y_po + [row_height {MPPH TAPP}] + 1.5}]
 set y_clock  [expr {$top_nl + 1.0}]
 set y_out_q  [expr {$top_nl + 2.0}]
 set y_out_qb [expr {$top_nl + 3.0}]
@@ -734,7 +736,7 @@ foreach k {0 1 2 3} {
         set at(select_b) $select_b($side)
         set mirror 0
         lassign $at(storage) x y
-        label_at xdiv4/S$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        label_at D$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
         lassign $at(trunk_at) x y
         label_at P$j metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
         lassign $at(tap_at) x y

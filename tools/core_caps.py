@@ -7,8 +7,8 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 # Matched groups: schematic name, extracted name
 GROUPS = [
-    ("latch outputs", [(f"xdiv4.S{k}", f"xdiv4_s{k}") for k in range(4)]
-                      + [(f"xdiv4.S{k}B", f"xdiv4_s{k}b") for k in range(4)]),
+    ("latch outputs", [(f"D{k}", f"d{k}") for k in range(4)]
+                      + [(f"D{k}B", f"d{k}b") for k in range(4)]),
     ("clocks", [("CK", "ck"), ("CKB", "ckb")]),
     ("phases", [(f"P{k}", f"p{k}") for k in range(8)]),
     ("taps", [(f"Q{k}", f"q{k}") for k in range(8)]),
