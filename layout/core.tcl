@@ -38,16 +38,25 @@ set row_start 3.5
 set clock_a   {1.0 2.5}
 set clock_b   {2.5 1.0}
 set x_ring    1.0
+set x_arm     2.2
+set clock_arm 0.9
+set clock_hub 1.8
 set x_vdd     3.3
 set x_vss     2.7
 
 # Extra wire that evens out matched nets, set from the extracted table of
-# tools/core_caps.py: true latch outputs and inputs, the inverted phases and
-# the swapped link
-set trim_out   1.0
-set trim_in    0.0
+# tools/core_caps.py: the inverted phases, CK against CKB, and the true and
+# inverted wire of each kind of ring link
 set trim_phase 2.0
-set trim_wrap  10.0
+set trim_clock 0.0
+array set trim_link {
+    down_q    0.0
+    down_qb   0.0
+    across_q  0.0
+    across_qb 0.0
+    wrap_q    0.0
+    wrap_qb   0.0
+}
 
 # Extra length of each phase wire, zero for a matched core
 array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
@@ -469,9 +478,9 @@ foreach side {0 1} {
 }
 set mirror 0
 set axis $core_axis
-set y_arm [expr {$x_ring - $hole}]
+set y_arm [expr {$x_arm - $hole}]
 run metal2 $p_axis [low passpa] $p_axis $y_arm
-run metal2 $p_axis $y_arm [expr {-$x_ring - $hole}] $y_arm
+run metal2 $p_axis $y_arm [expr {-$hole}] $y_arm
 
 # rails of the pass gates up to the quadrant rails
 rail $y_pq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
@@ -503,22 +512,12 @@ foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $
     via2w [expr {$x_under + 1.0}] $y
 }
 
-# output links leave on the bottom edge, inputs arrive on the left edge
+# latch outputs on metal4, wired to the next latch in the core
 set q_trunk [expr {2 * $axis - $trunk}]
+set xd  [lindex [dv mina top] 0]
+set xdb [expr {2 * $axis - $xd}]
 via3 $q_trunk $y_out_q
 via3 $trunk $y_out_qb
-run metal4 $q_trunk $y_out_q $link_a $y_out_q
-run metal4 $link_a $y_out_q $link_a 0.0
-run metal4 $trunk $y_out_qb $link_b $y_out_qb
-run metal4 $link_b $y_out_qb $link_b 0.0
-# The true output and input sit nearer their edges than the inverted ones,
-# so their wires run on past the via by the difference to keep the pair equal.
-set xd [lindex [dv mina top] 0]
-set stub_out [expr {2 * $axis - 2 * $trunk + 2 * ($link_b - $link_a) + $trim_out}]
-set stub_in  [expr {2 * $axis - 2 * $xd + ($link_b - $link_a) + $trim_in}]
-run metal4 [expr {$q_trunk - $stub_out}] $y_out_q $q_trunk $y_out_q
-run metal4 0.0 $link_a [expr {$xd + $stub_in}] $link_a
-run metal4 0.0 $link_b [expr {2 * $axis - $xd}] $link_b
 
 # clocks: tail nMOS to the first pin, tail pMOS to the second
 lassign $clock_a ax ay
@@ -541,15 +540,15 @@ via3 $bx $y_tail
 run metal3 $bx $y_tail $bx $by
 via3 $bx $by
 
-# This quadrant's half of the two hub lines that pass its pins. The line
-# through the first pin drops to metal3 where it crosses the other, which
-# keeps all four corners alike.
-run metal4 $ax [expr {-$hole}] $ax [expr {$by - 0.9}]
+# Hub lines from both pins towards the core's axes, stopping short of the
+# mirrored neighbour's lines. The line through the first pin drops to metal3
+# where it crosses the other.
+run metal4 $ax [expr {$clock_arm - $hole}] $ax [expr {$by - 0.9}]
 via3 $ax [expr {$by - 0.9}]
 run metal3 $ax [expr {$by - 0.9}] $ax [expr {$by + 0.9}]
 via3 $ax [expr {$by + 0.9}]
 run metal4 $ax [expr {$by + 0.9}] $ax $ay
-run metal4 [expr {-$hole}] $by $bx $by
+run metal4 [expr {$clock_arm - $hole}] $by $bx $by
 
 # rails out to the supply rings
 foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
@@ -611,7 +610,6 @@ via2 $fx $x_ring
 set x_feed [expr {$left - 0.8}]
 run metal3 $x_feed $x_ring $fx $x_ring
 via2 $x_feed $x_ring
-run metal2 [expr {$hole + $p_axis - $x_buf}] $x_ring $x_feed $x_ring
 
 # second stages to the pins
 foreach second {p2 f2} dir {1 -1} {
@@ -625,23 +623,29 @@ foreach second {p2 f2} dir {1 -1} {
 }
 
 # ---------------------------------------------------------------------------
-# Core: four quadrants turned about the centre
+# Core: four mirror images of the quadrant about the centre
 # ---------------------------------------------------------------------------
 
 load core -force
 
-proc turn {k x y} {
-    switch $k {
-        0 { return [list $x $y] }
-        1 { return [list $y [expr {-$x}]] }
-        2 { return [list [expr {-$x}] [expr {-$y}]] }
-        3 { return [list [expr {-$y}] $x] }
+# Latch k sits in the corner with signs corner_x(k), corner_y(k). Mirror images keep every
+# gate in one direction, and latches 1 and 3 turn the ring the other way.
+array set corner_x {0 1 1 1 2 -1 3 -1}
+array set corner_y {0 1 1 -1 2 -1 3 1}
+array set flip {0 {} 1 v 2 180 3 h}
+
+proc qpoint {k x y} {
+    global hole corner_x corner_y
+    return [list [expr {$corner_x($k) * ($x + $hole)}] [expr {$corner_y($k) * ($y + $hole)}]]
+}
+proc qpath {k layer points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} { break }
+        run $layer {*}[qpoint $k $x1 $y1] {*}[qpoint $k $x2 $y2]
     }
 }
-proc qpoint {k x y} {
-    global hole
-    return [turn $k [expr {$x + $hole}] [expr {$y + $hole}]]
-}
+proc qvia3 {k x y} { via3 {*}[qpoint $k $x $y] }
+
 # A pin label needs its own shape in the top cell.
 proc label_at {name layer x y {w 0.32} {h 0.5}} {
     shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
@@ -649,48 +653,124 @@ proc label_at {name layer x y {w 0.32} {h 0.5}} {
     label $name c $layer
 }
 
-foreach k {0 1 2 3} orient {0 90 180 270} {
+foreach k {0 1 2 3} {
     lassign [qpoint $k 0 0] ox oy
     box 0 0 0 0
-    if {$k == 0} {
-        getcell quadrant child 0 0 parent ${ox}um ${oy}um
-    } else {
-        getcell quadrant $orient child 0 0 parent ${ox}um ${oy}um
-    }
+    getcell quadrant {*}$flip($k) child 0 0 parent ${ox}um ${oy}um
 }
 box 0 0 0 0
 getcell outbuf child 0 0 parent ${x_buf}um 0
 
-# links across the gaps, the last one swapping the pair
-foreach k {0 1 2} {
-    foreach a [list $link_a $link_b] {
-        lassign [qpoint $k $a 0] x1 y1
-        lassign [qpoint $k $a [expr {-2 * $hole}]] x2 y2
-        run metal4 $x1 $y1 $x2 $y2
+# ---------------------------------------------------------------------------
+# Ring links
+# ---------------------------------------------------------------------------
+
+# Links 0-1 and 2-3 run down the outer column of their source and up that of
+# their sink, drawn in the source's frame. Links 1-2 and 3-0 cross the gap
+# between the mirrored latches near the top edge, drawn in the source's frame,
+# and the wrap swaps the pair with a metal3 jumper. Each wire ends in a
+# dangling trim that evens out the three kinds.
+set h $hole
+set far [expr {-2 * $h}]
+foreach source {0 2} {
+    set q  [expr {$far - $link_a}]
+    set qb [expr {$far - $link_b}]
+    qpath $source metal4 [list $q_trunk $y_out_q $link_a $y_out_q $link_a $q $xd $q \
+        [expr {$xd - $trim_link(down_q)}] $q]
+    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $xdb $qb \
+        [expr {$xdb - $trim_link(down_qb)}] $qb]
+}
+
+set x_jog_q  [expr {-$h - 1.0}]
+set x_jog_qb [expr {-$h + 1.0}]
+foreach source {1 3} kind {across wrap} {
+    set end_a [expr {$far - $xd}]
+    set end_b [expr {$far - $xdb}]
+    if {$kind eq "across"} {
+        qpath $source metal4 [list $q_trunk $y_out_q $x_jog_q $y_out_q $x_jog_q $link_a $end_a $link_a]
+        qpath $source metal4 [list $trunk $y_out_qb $x_jog_qb $y_out_qb $x_jog_qb $link_b $end_b $link_b]
+    } else {
+        qpath $source metal4 [list $q_trunk $y_out_q $x_jog_q $y_out_q $x_jog_q $link_b $end_b $link_b]
+        qpath $source metal4 [list $trunk $y_out_qb $x_jog_qb $y_out_qb $x_jog_qb $link_a \
+            [expr {$x_jog_q + 0.8}] $link_a]
+        qvia3 $source [expr {$x_jog_q + 0.8}] $link_a
+        qpath $source metal3 [list [expr {$x_jog_q + 0.8}] $link_a [expr {$x_jog_q - 0.8}] $link_a]
+        qvia3 $source [expr {$x_jog_q - 0.8}] $link_a
+        qpath $source metal4 [list [expr {$x_jog_q - 0.8}] $link_a $end_a $link_a]
+    }
+    # trims: the true wire folds down into the gap, the inverted one runs out
+    # over the supply rings and along the edge
+    set length $trim_link(${kind}_q)
+    set drop [expr {min($length, $y_out_q - 3.0)}]
+    if {$length > 0} {
+        qpath $source metal4 [list $x_jog_q $y_out_q $x_jog_q [expr {$y_out_q - $drop}]]
+    }
+    set rest [expr {$length - $drop}]
+    if {$rest > 0} {
+        set y_low [expr {$y_out_q - $drop}]
+        qpath $source metal4 [list $x_jog_q $y_low [expr {$x_jog_q - min($rest, 11.0)}] $y_low]
+        set rest [expr {$rest - min($rest, 11.0)}]
+        if {$rest > 0} {
+            set x_end [expr {$x_jog_q - 11.0}]
+            qpath $source metal4 [list $x_end $y_low $x_end [expr {$y_low + $rest}]]
+        }
+    }
+    set length $trim_link(${kind}_qb)
+    set y_edge [expr {$ring_vdd + 1.5}]
+    set top [expr {$kind eq "across" ? $link_b : $link_a}]
+    set up [expr {min($length, $y_edge - $top)}]
+    if {$length > 0} {
+        qpath $source metal4 [list $x_jog_qb $top $x_jog_qb [expr {$top + $up}]]
+    }
+    set rest [expr {$length - $up}]
+    if {$rest > 0} {
+        qpath $source metal4 [list $x_jog_qb $y_edge [expr {$x_jog_qb + $rest}] $y_edge]
     }
 }
-set ya [expr {$hole + $link_a}]
-set yb [expr {$hole + $link_b}]
-set h $hole
-run metal4 [expr {-$h}] $ya 0 $ya
-run metal4 0 [expr {$ya - $trim_wrap}] 0 $yb
-run metal4 0 $yb $h $yb
-run metal4 [expr {-$h}] $yb [expr {1.5 - $h}] $yb
-via3 [expr {1.5 - $h}] $yb
-run metal3 [expr {1.5 - $h}] $yb 1.5 $yb
-run metal3 1.5 $yb 1.5 $ya
-run metal3 1.5 $ya [expr {$h - 1.5}] $ya
-via3 [expr {$h - 1.5}] $ya
-run metal4 [expr {$h - 1.5}] $ya $h $ya
 
-# clock hub crossbars: CK joins the vertical lines, CKB the horizontal ones
-set ca [expr {$hole + [lindex $clock_a 0]}]
-run metal4 [expr {-$ca}] 0 -0.9 0
-via3 -0.9 0
-run metal3 -0.9 0 0.9 0
-via3 0.9 0
-run metal4 0.9 0 $ca 0
-run metal4 0 [expr {-$ca}] 0 $ca
+# ---------------------------------------------------------------------------
+# Clock hub
+# ---------------------------------------------------------------------------
+
+# The hub lines end near the axes, CK above the x axis where CKB is below it.
+# Both trees are pinwheels of four equal branches that meet in the centre,
+# CK on metal4 throughout and CKB on metal3 inside the hub.
+set ca  [expr {$hole + [lindex $clock_a 0]}]
+set e   $clock_arm
+set c   $clock_hub
+proc spin {k x y} {
+    switch $k {
+        0 { return [list $x $y] }
+        1 { return [list [expr {-$y}] $x] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list $y [expr {-$x}]] }
+    }
+}
+proc spin_run {k layer x1 y1 x2 y2} { run $layer {*}[spin $k $x1 $y1] {*}[spin $k $x2 $y2] }
+foreach k {0 1 2 3} {
+    spin_run $k metal4 $ca $e $c $e
+    spin_run $k metal4 $c $e $c 0
+    spin_run $k metal4 $c 0 0 0
+    spin_run $k metal4 $ca [expr {-$e}] $c [expr {-$e}]
+    via3 {*}[spin $k $c [expr {-$e}]]
+    spin_run $k metal3 $c [expr {-$e}] $c 0
+    spin_run $k metal3 $c 0 0 0
+}
+if {$trim_clock > 0} {
+    run metal4 $ca $e $ca [expr {$e + $trim_clock}]
+}
+
+# ---------------------------------------------------------------------------
+# Multiplexer node and feed to the output buffer
+# ---------------------------------------------------------------------------
+
+set xp [expr {$hole + $p_axis}]
+foreach x [list $xp [expr {-$xp}]] {
+    run metal2 $x $x_arm $x [expr {-$x_arm}]
+}
+set xf [expr {$x_feed + $x_buf}]
+run metal2 $xp 0 $xf 0
+run metal2 $xf 0 $xf $x_ring
 
 # phase wires drawn longer than the rest go straight up from their trunk
 foreach j {0 1 2 3 4 5 6 7} {
@@ -698,9 +778,7 @@ foreach j {0 1 2 3 4 5 6 7} {
     set mirror [expr {$j / 4}]
     set x [mx $p_trunk]
     set mirror 0
-    lassign [qpoint [expr {$j % 4}] $x $trunk_top] x1 y1
-    lassign [qpoint [expr {$j % 4}] $x [expr {$trunk_top + $phase_extra($j)}]] x2 y2
-    run metal3 $x1 $y1 $x2 $y2
+    qpath [expr {$j % 4}] metal3 [list $x $trunk_top $x [expr {$trunk_top + $phase_extra($j)}]]
 }
 
 # supply rings
@@ -717,8 +795,8 @@ foreach r [list $ring_vss $ring_vdd] {
 # ---------------------------------------------------------------------------
 
 label_at CK  metal4 $ca 5.0 0.3 0.8
-label_at CKB metal4 0 5.0 0.3 0.8
-label_at X   metal2 0 $x_ring 0.5 0.3
+label_at CKB metal4 $clock_arm 5.0 0.3 0.8
+label_at X   metal2 0 $x_arm 0.5 0.3
 label_at VSS metal2 [expr {$ring_vss + $hole}] 0 0.6 0.6
 label_at VDD metal2 [expr {$ring_vdd + $hole}] 0 0.6 0.6
 label_at OUT  metal2 [expr {[lindex $pin(p2) 0] + $x_buf}] 0
@@ -736,15 +814,15 @@ foreach k {0 1 2 3} {
         set at(select_b) $select_b($side)
         set mirror 0
         lassign $at(storage) x y
-        label_at D$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        label_at D$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] 0.3 0.8
         lassign $at(trunk_at) x y
-        label_at P$j metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        label_at P$j metal3 {*}[qpoint $k $x $y] 0.3 0.8
         lassign $at(tap_at) x y
-        label_at Q$t metal3 {*}[qpoint $k $x $y] {*}[lindex {{0.3 0.8} {0.8 0.3}} [expr {$k % 2}]]
+        label_at Q$t metal3 {*}[qpoint $k $x $y] 0.3 0.8
         lassign $at(select) x y
-        label_at S$j metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+        label_at S$j metal2 {*}[qpoint $k $x $y] 0.32 0.4
         lassign $at(select_b) x y
-        label_at S${j}B metal2 {*}[qpoint $k $x $y] {*}[lindex {{0.32 0.4} {0.4 0.32}} [expr {$k % 2}]]
+        label_at S${j}B metal2 {*}[qpoint $k $x $y] 0.32 0.4
     }
 }
 set mirror 0
