@@ -48,14 +48,14 @@ set x_vss     2.7
 # tools/core_caps.py: the inverted phases, CK against CKB, and the true and
 # inverted wire of each kind of ring link
 set trim_phase 2.0
-set trim_clock 0.0
+set trim_clock 3.4
 array set trim_link {
-    down_q    0.0
+    down_q    16.5
     down_qb   0.0
-    across_q  0.0
-    across_qb 0.0
-    wrap_q    0.0
-    wrap_qb   0.0
+    across_q  9.46
+    across_qb 10.16
+    wrap_q    7.26
+    wrap_qb   11.37
 }
 
 # Extra length of each phase wire, zero for a matched core
@@ -638,12 +638,13 @@ proc qpoint {k x y} {
     global hole corner_x corner_y
     return [list [expr {$corner_x($k) * ($x + $hole)}] [expr {$corner_y($k) * ($y + $hole)}]]
 }
-proc qpath {k layer points} {
+proc qpath {k layer points {w 0.3}} {
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
         if {$x2 eq ""} { break }
-        run $layer {*}[qpoint $k $x1 $y1] {*}[qpoint $k $x2 $y2]
+        run $layer {*}[qpoint $k $x1 $y1] {*}[qpoint $k $x2 $y2] $w
     }
 }
+proc qvia1 {k x y} { via1 {*}[qpoint $k $x $y] }
 proc qvia3 {k x y} { via3 {*}[qpoint $k $x $y] }
 
 # A pin label needs its own shape in the top cell.
@@ -683,6 +684,21 @@ foreach source {0 2} {
 
 set x_jog_q  [expr {-$h - 1.0}]
 set x_jog_qb [expr {-$h + 1.0}]
+set plate_top  [expr {$y_out_q - 2.3}]
+set plate_low  5.5
+set plate_edge 1.5
+set strip      4.0
+
+# Trim plate: a metal3 strip of the given length over the gap's VSS plate
+proc trim_strip {k x length} {
+    global plate_top strip
+    if {$length <= 0} { return }
+    set top [expr {$plate_top - 0.5}]
+    lassign [qpoint $k [expr {$x - $strip / 2.0}] $top] x1 y1
+    lassign [qpoint $k [expr {$x + $strip / 2.0}] [expr {$top - $length}]] x2 y2
+    shape metal3 $x1 $y1 $x2 $y2
+}
+
 foreach source {1 3} kind {across wrap} {
     set end_a [expr {$far - $xd}]
     set end_b [expr {$far - $xdb}]
@@ -698,33 +714,28 @@ foreach source {1 3} kind {across wrap} {
         qvia3 $source [expr {$x_jog_q - 0.8}] $link_a
         qpath $source metal4 [list [expr {$x_jog_q - 0.8}] $link_a $end_a $link_a]
     }
-    # trims: the true wire folds down into the gap, the inverted one runs out
-    # over the supply rings and along the edge
-    set length $trim_link(${kind}_q)
-    set drop [expr {min($length, $y_out_q - 3.0)}]
-    if {$length > 0} {
-        qpath $source metal4 [list $x_jog_q $y_out_q $x_jog_q [expr {$y_out_q - $drop}]]
+    # The gap under the link holds a VSS plate on metal2, tied to the ring,
+    # and each wire's trim is a metal3 strip over it. The inverted wire
+    # reaches its strip under the true wire.
+    qpath $source metal2 [list [expr {$far + $plate_edge}] $plate_low [expr {-$plate_edge}] $plate_low \
+        [expr {-$plate_edge}] $plate_top [expr {$far + $plate_edge}] $plate_top]
+    lassign [qpoint $source [expr {$far + $plate_edge}] $plate_low] x1 y1
+    lassign [qpoint $source [expr {-$plate_edge}] $plate_top] x2 y2
+    shape metal2 $x1 $y1 $x2 $y2
+    qpath $source metal2 [list -$h $plate_top -$h $ring_vss] 1.0
+    qvia1 $source -$h $ring_vss
+    set x_strip_q  [expr {-1.5 * $h}]
+    set x_strip_qb [expr {-0.5 * $h}]
+    set y_feed [expr {$plate_top - 0.5}]
+    if {$trim_link(${kind}_q) > 0} {
+        qvia3 $source $x_jog_q $y_out_q
+        qpath $source metal3 [list $x_jog_q $y_out_q $x_jog_q $y_feed $x_strip_q $y_feed]
+        trim_strip $source $x_strip_q $trim_link(${kind}_q)
     }
-    set rest [expr {$length - $drop}]
-    if {$rest > 0} {
-        set y_low [expr {$y_out_q - $drop}]
-        qpath $source metal4 [list $x_jog_q $y_low [expr {$x_jog_q - min($rest, 11.0)}] $y_low]
-        set rest [expr {$rest - min($rest, 11.0)}]
-        if {$rest > 0} {
-            set x_end [expr {$x_jog_q - 11.0}]
-            qpath $source metal4 [list $x_end $y_low $x_end [expr {$y_low + $rest}]]
-        }
-    }
-    set length $trim_link(${kind}_qb)
-    set y_edge [expr {$ring_vdd + 1.5}]
-    set top [expr {$kind eq "across" ? $link_b : $link_a}]
-    set up [expr {min($length, $y_edge - $top)}]
-    if {$length > 0} {
-        qpath $source metal4 [list $x_jog_qb $top $x_jog_qb [expr {$top + $up}]]
-    }
-    set rest [expr {$length - $up}]
-    if {$rest > 0} {
-        qpath $source metal4 [list $x_jog_qb $y_edge [expr {$x_jog_qb + $rest}] $y_edge]
+    if {$trim_link(${kind}_qb) > 0} {
+        qvia3 $source $x_jog_qb $y_out_qb
+        qpath $source metal3 [list $x_jog_qb $y_out_qb $x_jog_qb $y_feed $x_strip_qb $y_feed]
+        trim_strip $source $x_strip_qb $trim_link(${kind}_qb)
     }
 }
 
@@ -746,7 +757,7 @@ proc spin {k x y} {
         3 { return [list $y [expr {-$x}]] }
     }
 }
-proc spin_run {k layer x1 y1 x2 y2} { run $layer {*}[spin $k $x1 $y1] {*}[spin $k $x2 $y2] }
+proc spin_run {k layer x1 y1 x2 y2 {w 0.3}} { run $layer {*}[spin $k $x1 $y1] {*}[spin $k $x2 $y2] $w }
 foreach k {0 1 2 3} {
     spin_run $k metal4 $ca $e $c $e
     spin_run $k metal4 $c $e $c 0
@@ -756,8 +767,10 @@ foreach k {0 1 2 3} {
     spin_run $k metal3 $c [expr {-$e}] $c 0
     spin_run $k metal3 $c 0 0 0
 }
-if {$trim_clock > 0} {
-    run metal4 $ca $e $ca [expr {$e + $trim_clock}]
+# CK trims run on past each hub line's end, wide because the output
+# buffer's feed leaves little room
+foreach k {0 1 2 3} {
+    if {$trim_clock > 0} { spin_run $k metal4 $ca $e [expr {$ca + $trim_clock}] $e 0.6 }
 }
 
 # ---------------------------------------------------------------------------
