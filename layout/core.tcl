@@ -628,8 +628,9 @@ foreach second {p2 f2} dir {1 -1} {
 
 load core -force
 
-# Latch k sits in the corner with signs corner_x(k), corner_y(k). Mirror images keep every
-# gate in one direction, and latches 1 and 3 turn the ring the other way.
+# Latch k sits in the corner with signs corner_x(k), corner_y(k). Mirror
+# images keep every gate in one direction, at the cost of latches 1 and 3
+# facing their neighbours with the same edge.
 array set corner_x {0 1 1 1 2 -1 3 -1}
 array set corner_y {0 1 1 -1 2 -1 3 1}
 array set flip {0 {} 1 v 2 180 3 h}
@@ -644,7 +645,6 @@ proc qpath {k layer points {w 0.3}} {
         run $layer {*}[qpoint $k $x1 $y1] {*}[qpoint $k $x2 $y2] $w
     }
 }
-proc qvia1 {k x y} { via1 {*}[qpoint $k $x $y] }
 proc qvia3 {k x y} { via3 {*}[qpoint $k $x $y] }
 
 # A pin label needs its own shape in the top cell.
@@ -667,10 +667,11 @@ getcell outbuf child 0 0 parent ${x_buf}um 0
 # ---------------------------------------------------------------------------
 
 # Links 0-1 and 2-3 run down the outer column of their source and up that of
-# their sink, drawn in the source's frame. Links 1-2 and 3-0 cross the gap
-# between the mirrored latches near the top edge, drawn in the source's frame,
-# and the wrap swaps the pair with a metal3 jumper. Each wire ends in a
-# dangling trim that evens out the three kinds.
+# their sink. Links 1-2 and 3-0 cross the gap between the mirrored latches
+# near the outer edge, and the wrap swaps the pair with a metal3 jumper. Both
+# are drawn in the source's frame. The gap links are much shorter, so their
+# trims are metal3 strips over a VSS plate, while the column links only run
+# on past the sink's input.
 set h $hole
 set far [expr {-2 * $h}]
 foreach source {0 2} {
@@ -689,7 +690,6 @@ set plate_low  5.5
 set plate_edge 1.5
 set strip      4.0
 
-# Trim plate: a metal3 strip of the given length over the gap's VSS plate
 proc trim_strip {k x length} {
     global plate_top strip
     if {$length <= 0} { return }
@@ -717,13 +717,10 @@ foreach source {1 3} kind {across wrap} {
     # The gap under the link holds a VSS plate on metal2, tied to the ring,
     # and each wire's trim is a metal3 strip over it. The inverted wire
     # reaches its strip under the true wire.
-    qpath $source metal2 [list [expr {$far + $plate_edge}] $plate_low [expr {-$plate_edge}] $plate_low \
-        [expr {-$plate_edge}] $plate_top [expr {$far + $plate_edge}] $plate_top]
     lassign [qpoint $source [expr {$far + $plate_edge}] $plate_low] x1 y1
     lassign [qpoint $source [expr {-$plate_edge}] $plate_top] x2 y2
     shape metal2 $x1 $y1 $x2 $y2
     qpath $source metal2 [list -$h $plate_top -$h $ring_vss] 1.0
-    qvia1 $source -$h $ring_vss
     set x_strip_q  [expr {-1.5 * $h}]
     set x_strip_qb [expr {-0.5 * $h}]
     set y_feed [expr {$plate_top - 0.5}]
