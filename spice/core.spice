@@ -23,28 +23,4 @@ xmux8 P0 P1 P2 P3 P4 P5 P6 P7 S0 S1 S2 S3 S4 S5 S6 S7
 + S0B S1B S2B S3B S4B S5B S6B S7B X VDD VSS mux8
 xoutbuf X OUT OUTT VDD VSS outbuf
 
-* wire loads
-* Estimated wire load of a clock trunk.
-Cwck  CK  VSS 10f
-* Estimated wire load of a clock trunk.
-Cwckb CKB VSS 10f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp0  P0  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp1  P1  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp2  P2  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp3  P3  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp4  P4  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp5  P5  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp6  P6  VSS 5f
-* Estimated wire load of a phase wire to its pass gate and tap.
-Cwp7  P7  VSS 5f
-* Estimated wire load of the multiplexer node.
-Cwx   X   VSS 5f
-
 .ends core
