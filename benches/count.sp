@@ -10,7 +10,7 @@ AWAROT count bench
 .options klu
 
 .param fin=1.6e9
-.param ramp=0 tramp=10p
+.param ramp=0 tramp=10p stuck=0
 .param tedge=25p
 .param latency=3 settle=8
 .param tc1=1u tc2=2u tc3=3u

@@ -3,8 +3,9 @@
 # make_state.py       writes state.spice, the benches' start state
 # ---------------------------------------------------------------------------
 """Writes benches/state.spice: .ic lines that set every state element of the
-macro from deck parameters rb0..rb7 (ring bits), mode0, mode1 (mode register)
-and ramp (1: supply ramp, every node starts at 0 V)."""
+macro from deck parameters rb0..rb7 (ring bits), mode0, mode1 (mode register),
+stuck (1: each divider latch starts with both outputs equal) and ramp (1:
+supply ramp, every node starts at 0 V)."""
 
 from pathlib import Path
 
@@ -25,10 +26,15 @@ def lines():
     top = "xdut"
     out = []
 
-    # divider: latches 0 and 1 high, 2 and 3 low, so P0 is high at t = 0
+    # divider: latches 0 and 1 high, 2 and 3 low, so P0 is high at t = 0.
+    # The stuck start holds both outputs of each latch equal, high and low in
+    # turn round the ring, which the complementary latch can hold.
     out.append("* divider latches")
     for k, value in enumerate(["1", "1", "0", "0"]):
-        out.append(node_pair(f"{top}.xcore.d{k}", f"{top}.xcore.d{k}b", value))
+        equal = "1" if k % 2 == 0 else "0"
+        true = f"(1-stuck)*{value}+stuck*{equal}"
+        inverse = f"(1-stuck)*(1-{value})+stuck*{equal}"
+        out.append(f".ic v({top}.xcore.d{k})={HIGH % true} v({top}.xcore.d{k}b)={HIGH % inverse}")
 
     out.append("* retimers follow the ring")
     for k in range(8):

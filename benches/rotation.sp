@@ -10,7 +10,7 @@ AWAROT rotation bench
 .options klu
 
 .param fin=1.6e9 ratio=4.5
-.param ramp=0 tramp=10p
+.param ramp=0 tramp=10p stuck=0
 .param settle=3 cycles=1
 
 * initial state: R0 selected, mode already taken

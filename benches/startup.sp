@@ -13,10 +13,12 @@ AWAROT startup bench
 .param tramp=10n
 
 * start: 0 ramp /4, 1 ramp /4.5, 2 all-zero /3.5, 3 all-one /4.5,
-* 4 R0+R4 /4, 5 R0+R1 /3.5, 6 R4+R5 /4
+* 4 R0+R4 /4, 5 R0+R1 /3.5, 6 R4+R5 /4, 7 divider latches stuck with both
+* outputs equal, ring at R0, /4.5
 .param ramp={start <= 1 ? 1 : 0}
-.param ratio={(start == 1 || start == 3) ? 4.5 : ((start == 2 || start == 5) ? 3.5 : 4)}
-.param rb0={(start == 3 || start == 4 || start == 5) ? 1 : 0}
+.param stuck={start == 7 ? 1 : 0}
+.param ratio={(start == 1 || start == 3 || start == 7) ? 4.5 : ((start == 2 || start == 5) ? 3.5 : 4)}
+.param rb0={(start == 3 || start == 4 || start == 5 || start == 7) ? 1 : 0}
 .param rb1={(start == 3 || start == 5) ? 1 : 0}
 .param rb2={start == 3 ? 1 : 0}
 .param rb3={start == 3 ? 1 : 0}

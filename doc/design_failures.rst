@@ -56,3 +56,55 @@ With input inverters near 4/8 um, the spread of CK/CKB skew over mismatch was es
 devices' sensitivities at about 1.9 ps sigma, against a budget of 1.0 ps. The receiver's
 inverters are now n 10/0.3 and p 12, which gave 0.72 ps sigma at tt and 1.08 ps at ss_cold over
 ten seeds, at a cost of 0.45 mA in inbuf. The 1.0 ps budget is still missed at ss_cold.
+
+7. Slow, poorly matched falling phase edges
+============================================
+
+The first latch pulled one output down through its tail and let the other rise through a 3 um
+cross-coupled pMOS. Every phase therefore rose on a tail pull-down but fell on that pMOS pulling
+up against the latch, so the falling edges' position errors were 2.3 to 2.9 times the rising
+ones. The spur figure, which then used rising edges only, did not show it. The latch is now a
+complementary clocked latch: a pMOS input pair on a pMOS tail clocked by the opposite clock pulls
+the other output up on every transparent phase. The spur figure is taken from both edges of OUT.
+
+8. Complementary latch stuck with equal outputs
+===============================================
+
+The first sizing of the complementary latch (pMOS tail and inputs 32 and 16 um, keeper 1 and
+0.5 um) stuck at tt on two of four mismatch seeds after a normal start, in a state where both
+outputs of each latch are equal, high and low in turn round the ring. Each latch's input pairs
+then hold the next latch in the same pattern. A stronger keeper (pMOS 2, nMOS 0.8 um) and input
+pair (pMOS 12 um on a 24 um tail) now resolve the state within about 2 ns. The own row
+startup_stuck_divider starts every corner from it.
+
+9. Watchdog firing after a short clear
+======================================
+
+With a weak slave keeper in the shared flip-flop, a short watchdog clear at ss_cold in /3.5 did
+not always complete, so the watchdog fired in normal operation and a shift was missed. The slave
+keeper is now a full-strength clocked inverter, so a clear of 0.2 ns completes at ss_cold.
+
+10. Even and odd phases apart in the extracted core
+===================================================
+
+The first drawn core matched the total capacitance of every phase net and latch output within
+0.1 %, yet at nominal devices the phases of the CK latches rose 2 ps and fell 4 ps later than
+those of the CKB latches, a -49 dBc spur at f_out/2 with no mismatch at all. The two wires of
+the long ring links ran side by side and coupled 10.8 fF, against 7.0 fF on the short links,
+and the trims had made up the totals with ground capacitance. Two wires that switch in opposite
+directions load each other with about twice their mutual capacitance, so the CK latches carried
+4.5 fF more switching load. Every ring link now has a grounded shield between its two wires, and
+tools/core_caps.py prints each latch's pair and clock coupling beside the totals.
+
+11. Supply current of the extracted core
+========================================
+
+The drawn core's wiring, about 40 fF on each latch output and on each clock, raised the supply
+current at tt in /4.5 from 2.21 mA on the schematic to 2.81 mA, against the limit of 3 mA.
+
+12. Device generator reusing a cell name
+========================================
+
+Magic's device generator gave one cell name to two different multi-finger pFETs (3 um by 8
+fingers and 2 um by 4), so the second placed the first's geometry. The layout script names each
+device cell after its type, width, length and finger count.
