@@ -48,14 +48,14 @@ set x_vss     2.7
 # tools/core_caps.py: the inverted phases, CK against CKB, and the true and
 # inverted wire of each kind of ring link
 set trim_phase 2.0
-set trim_clock 3.4
+set trim_clock 1.71
 array set trim_link {
-    down_q    16.5
+    down_q    20.0
     down_qb   0.0
-    across_q  9.46
-    across_qb 10.16
-    wrap_q    7.26
-    wrap_qb   11.37
+    across_q  13.10
+    across_qb 12.09
+    wrap_q    9.62
+    wrap_qb   15.05
 }
 
 # Extra length of each phase wire, zero for a matched core
@@ -275,9 +275,10 @@ set y_nl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}] + 2.2}]
 set top_pl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}]}]
 set top_nl [expr {$y_nl + [row_height {MTAIL MIN MNQ}]}]
 set y_ch     [expr {$y_po + [row_height {MPPH TAPP}] + 1.5}]
-set y_clock  [expr {$top_nl + 1.0}]
+set y_clock  [expr {$top_nl - 2.0}]
 set y_out_q  [expr {$top_nl + 2.0}]
-set y_out_qb [expr {$top_nl + 3.0}]
+set y_out_qb [expr {$top_nl + 3.6}]
+set y_out_s  [expr {($y_out_q + $y_out_qb) / 2.0}]
 
 # Row-end dummies take the size of one finger of their neighbour.
 foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
@@ -292,8 +293,9 @@ foreach keys $slice_columns { set half [expr {$half + [column $keys] + $gap}] }
 set half [expr {$half - $gap}]
 set axis [expr {$row_start + $half}]
 set row_end [expr {2 * $axis - $row_start}]
-set link_a   [expr {$row_end + 1.5}]
-set link_b   [expr {$link_a + 1.0}]
+set link_a   [expr {$row_end + 2.5}]
+set link_b   [expr {$link_a + 1.6}]
+set link_s   [expr {($link_a + $link_b) / 2.0}]
 set ring_vss [expr {$link_b + 1.5}]
 set ring_vdd [expr {$ring_vss + 1.0}]
 set slice  [centres $axis 0.9 $slice_columns]
@@ -512,14 +514,15 @@ foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $
     via2w [expr {$x_under + 1.0}] $y
 }
 
-# latch outputs on metal4, wired to the next latch in the core
+# storage trunks and data input columns
 set q_trunk [expr {2 * $axis - $trunk}]
 set xd  [lindex [dv mina top] 0]
 set xdb [expr {2 * $axis - $xd}]
-via3 $q_trunk $y_out_q
-via3 $trunk $y_out_qb
 
 # clocks: tail nMOS to the first pin, tail pMOS to the second
+# The first clock runs over the latch row, well below the output lanes. Above
+# the row it would sit under the lanes of the gap links only, and load the
+# latches of one clock more than the other.
 lassign $clock_a ax ay
 lassign $clock_b bx by
 lassign [gate mtail top] cx cy
@@ -668,34 +671,50 @@ getcell outbuf child 0 0 parent ${x_buf}um 0
 
 # Links 0-1 and 2-3 run down the outer column of their source and up that of
 # their sink. Links 1-2 and 3-0 cross the gap between the mirrored latches
-# near the outer edge, and the wrap swaps the pair with a metal3 jumper. Both
-# are drawn in the source's frame. The gap links are much shorter, so their
-# trims are metal3 strips over a VSS plate, while the column links only run
-# on past the sink's input.
+# near the outer edge. Every link is drawn in its source's frame as an inner
+# and an outer wire with a VSS shield between them. The true and inverted
+# outputs switch in opposite directions, so any coupling left between them
+# loads a latch by twice its value, and the column links are twice as long as
+# the gap links.
 set h $hole
 set far [expr {-2 * $h}]
+
+proc shield_tie {k x1 y1 x2 y2} {
+    qvia3 $k $x1 $y1
+    qpath $k metal3 [list $x1 $y1 $x2 $y2]
+    via2 {*}[qpoint $k $x2 $y2]
+}
+
 foreach source {0 2} {
     set q  [expr {$far - $link_a}]
     set qb [expr {$far - $link_b}]
-    qpath $source metal4 [list $q_trunk $y_out_q $link_a $y_out_q $link_a $q $xd $q \
-        [expr {$xd - $trim_link(down_q)}] $q]
-    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $xdb $qb \
-        [expr {$xdb - $trim_link(down_qb)}] $qb]
+    set qs [expr {$far - $link_s}]
+    set q_end  [expr {$xd - $trim_link(down_q)}]
+    set qb_end [expr {$xdb - $trim_link(down_qb)}]
+    qvia3 $source $q_trunk $y_out_q
+    qvia3 $source $trunk $y_out_qb
+    qpath $source metal4 [list $q_trunk $y_out_q $link_a $y_out_q $link_a $q $q_end $q]
+    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $qb_end $qb]
+    qpath $source metal4 [list [expr {$q_trunk + 0.7}] $y_out_s $link_s $y_out_s $link_s $qs \
+        [expr {max($q_end, $qb_end)}] $qs]
+    set y_tie [expr {$y_out_s - 2.0}]
+    shield_tie $source $link_s $y_tie $ring_vss $y_tie
 }
 
-set x_jog_q  [expr {-$h - 1.0}]
-set x_jog_qb [expr {-$h + 1.0}]
+# The wrap swaps the pair at its source. The inverted output takes the inner
+# lane from the trunk, and the true output climbs to the outer lane.
+set x_jog_in   [expr {-$h - 1.0}]
+set x_jog_out  [expr {-$h + 1.0}]
 set plate_top  [expr {$y_out_q - 2.3}]
 set plate_low  5.5
 set plate_edge 1.5
 set strip      4.0
+set y_feed     [expr {$plate_top - 0.5}]
 
 proc trim_strip {k x length} {
-    global plate_top strip
-    if {$length <= 0} { return }
-    set top [expr {$plate_top - 0.5}]
-    lassign [qpoint $k [expr {$x - $strip / 2.0}] $top] x1 y1
-    lassign [qpoint $k [expr {$x + $strip / 2.0}] [expr {$top - $length}]] x2 y2
+    global y_feed strip
+    lassign [qpoint $k [expr {$x - $strip / 2.0}] $y_feed] x1 y1
+    lassign [qpoint $k [expr {$x + $strip / 2.0}] [expr {$y_feed - $length}]] x2 y2
     shape metal3 $x1 $y1 $x2 $y2
 }
 
@@ -703,36 +722,36 @@ foreach source {1 3} kind {across wrap} {
     set end_a [expr {$far - $xd}]
     set end_b [expr {$far - $xdb}]
     if {$kind eq "across"} {
-        qpath $source metal4 [list $q_trunk $y_out_q $x_jog_q $y_out_q $x_jog_q $link_a $end_a $link_a]
-        qpath $source metal4 [list $trunk $y_out_qb $x_jog_qb $y_out_qb $x_jog_qb $link_b $end_b $link_b]
+        set inner [list q  $q_trunk $y_out_q]
+        set outer [list qb $trunk   $y_out_qb]
     } else {
-        qpath $source metal4 [list $q_trunk $y_out_q $x_jog_q $y_out_q $x_jog_q $link_b $end_b $link_b]
-        qpath $source metal4 [list $trunk $y_out_qb $x_jog_qb $y_out_qb $x_jog_qb $link_a \
-            [expr {$x_jog_q + 0.8}] $link_a]
-        qvia3 $source [expr {$x_jog_q + 0.8}] $link_a
-        qpath $source metal3 [list [expr {$x_jog_q + 0.8}] $link_a [expr {$x_jog_q - 0.8}] $link_a]
-        qvia3 $source [expr {$x_jog_q - 0.8}] $link_a
-        qpath $source metal4 [list [expr {$x_jog_q - 0.8}] $link_a $end_a $link_a]
+        qpath $source metal3 [list $q_trunk $y_out_q $q_trunk $y_out_qb]
+        set inner [list qb $trunk   $y_out_q]
+        set outer [list q  $q_trunk $y_out_qb]
     }
+    lassign $inner in_net in_x in_y
+    lassign $outer out_net out_x out_y
+    qvia3 $source $in_x $in_y
+    qvia3 $source $out_x $out_y
+    qpath $source metal4 [list $in_x $y_out_q $x_jog_in $y_out_q $x_jog_in $link_a $end_a $link_a]
+    qpath $source metal4 [list $out_x $y_out_qb $x_jog_out $y_out_qb $x_jog_out $link_b $end_b $link_b]
+    qpath $source metal4 [list [expr {$trunk - 0.7}] $y_out_s -$h $y_out_s -$h $link_s $end_a $link_s]
+
     # The gap under the link holds a VSS plate on metal2, tied to the ring,
-    # and each wire's trim is a metal3 strip over it. The inverted wire
-    # reaches its strip under the true wire.
+    # and each wire's trim is a metal3 strip over it. The plate's strap to
+    # the ring also takes the shield.
     lassign [qpoint $source [expr {$far + $plate_edge}] $plate_low] x1 y1
     lassign [qpoint $source [expr {-$plate_edge}] $plate_top] x2 y2
     shape metal2 $x1 $y1 $x2 $y2
     qpath $source metal2 [list -$h $plate_top -$h $ring_vss] 1.0
-    set x_strip_q  [expr {-1.5 * $h}]
-    set x_strip_qb [expr {-0.5 * $h}]
-    set y_feed [expr {$plate_top - 0.5}]
-    if {$trim_link(${kind}_q) > 0} {
-        qvia3 $source $x_jog_q $y_out_q
-        qpath $source metal3 [list $x_jog_q $y_out_q $x_jog_q $y_feed $x_strip_q $y_feed]
-        trim_strip $source $x_strip_q $trim_link(${kind}_q)
-    }
-    if {$trim_link(${kind}_qb) > 0} {
-        qvia3 $source $x_jog_qb $y_out_qb
-        qpath $source metal3 [list $x_jog_qb $y_out_qb $x_jog_qb $y_feed $x_strip_qb $y_feed]
-        trim_strip $source $x_strip_qb $trim_link(${kind}_qb)
+    shield_tie $source -$h [expr {$link_s - 0.4}] -$h [expr {$link_s - 1.4}]
+    foreach net [list $in_net $out_net] x_jog [list $x_jog_in $x_jog_out] y [list $y_out_q $y_out_qb] \
+            x_strip [list [expr {-1.5 * $h}] [expr {-0.5 * $h}]] {
+        set length $trim_link(${kind}_$net)
+        if {$length <= 0} { continue }
+        qvia3 $source $x_jog $y
+        qpath $source metal3 [list $x_jog $y $x_jog $y_feed $x_strip $y_feed]
+        trim_strip $source $x_strip $length
     }
 }
 

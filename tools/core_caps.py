@@ -23,22 +23,38 @@ def value(text):
     return float(text)
 
 
-def net_caps(path):
-    """Total capacitance of each net in farads: ground and coupling capacitors summed."""
+def capacitors(path):
+    """Every capacitor of the netlist as (net, net, farads), continuation lines joined."""
     lines = []
     for raw in open(path):
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
             lines.append(raw.strip())
-    caps = {}
     for line in lines:
         if not line or line[0] not in "cC":
             continue
         name, a, b, c = line.split()[:4]
-        for net in (a.lower(), b.lower()):
-            caps[net] = caps.get(net, 0.0) + value(c)
+        yield a.lower(), b.lower(), value(c)
+
+
+def net_caps(path):
+    """Total capacitance of each net in farads: ground and coupling capacitors summed."""
+    caps = {}
+    for a, b, c in capacitors(path):
+        for net in (a, b):
+            caps[net] = caps.get(net, 0.0) + c
     return caps
+
+
+def pair_caps(path):
+    """Coupling between each pair of nets in farads, keyed by the sorted pair."""
+    pairs = {}
+    for a, b, c in capacitors(path):
+        if a != b:
+            key = tuple(sorted((a, b)))
+            pairs[key] = pairs.get(key, 0.0) + c
+    return pairs
 
 
 def spread_pct(values):
@@ -60,6 +76,21 @@ def main():
         print(f"-- {group}, mean {mean * 1e15:.3f} fF, spread {spread_pct(values):.2f} %")
         for (label, net), v in zip(pairs, values):
             print(f"{label:<12} {v * 1e15:8.3f} {(v - mean) / mean * 100:+9.2f} %")
+
+    # coupling that switches with each latch
+    pairs = pair_caps(path)
+
+    def coupling(a, b):
+        return pairs.get(tuple(sorted((a, b))), 0.0) * 1e15
+
+    print()
+    print("Coupling of each latch's outputs (fF)")
+    print(f"{'Latch':<6} {'D-DB':>6} {'D-CK':>6} {'D-CKB':>6} {'DB-CK':>6} {'DB-CKB':>6}")
+    for k in range(4):
+        d, db = f"d{k}", f"d{k}b"
+        row = [coupling(d, db), coupling(d, "ck"), coupling(d, "ckb"),
+               coupling(db, "ck"), coupling(db, "ckb")]
+        print(f"{k:<6} " + " ".join(f"{v:6.2f}" for v in row))
     return 0
 
 
