@@ -48,14 +48,14 @@ set x_vss     2.7
 # tools/core_caps.py: the inverted phases, CK against CKB, and the true and
 # inverted wire of each kind of ring link
 set trim_phase 2.0
-set trim_clock 1.71
+set trim_clock 1.40
 array set trim_link {
     down_q    20.0
     down_qb   0.0
-    across_q  13.10
-    across_qb 12.09
-    wrap_q    9.62
-    wrap_qb   15.05
+    across_q  11.83
+    across_qb 12.31
+    wrap_q    9.65
+    wrap_qb   14.70
 }
 
 # Extra length of each phase wire, zero for a matched core
@@ -279,6 +279,7 @@ set y_clock  [expr {$top_nl - 2.0}]
 set y_out_q  [expr {$top_nl + 2.0}]
 set y_out_qb [expr {$top_nl + 3.6}]
 set y_out_s  [expr {($y_out_q + $y_out_qb) / 2.0}]
+set y_guard  [expr {$top_nl + 0.8}]
 
 # Row-end dummies take the size of one finger of their neighbour.
 foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
@@ -697,8 +698,16 @@ foreach source {0 2} {
     qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $qb_end $qb]
     qpath $source metal4 [list [expr {$q_trunk + 0.7}] $y_out_s $link_s $y_out_s $link_s $qs \
         [expr {max($q_end, $qb_end)}] $qs]
-    set y_tie [expr {$y_out_s - 2.0}]
-    shield_tie $source $link_s $y_tie $ring_vss $y_tie
+}
+
+# A VSS guard on metal4 keeps the output lanes off the first clock, which the
+# lanes of the gap links cross and those of the column links do not. Its tie
+# to the ring also takes the column link shield.
+foreach k {0 1 2 3} {
+    set x_tie [expr {$row_end + 0.5}]
+    qpath $k metal4 [list -0.5 $y_guard $x_tie $y_guard]
+    shield_tie $k $x_tie $y_guard $ring_vss $y_guard
+    qvia3 $k $link_s $y_guard
 }
 
 # The wrap swaps the pair at its source. The inverted output takes the inner
