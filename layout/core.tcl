@@ -50,12 +50,11 @@ set x_vss     2.7
 set trim_phase 2.0
 set trim_clock 1.40
 array set trim_link {
-    down_q    20.0
-    down_qb   0.0
-    across_q  11.83
-    across_qb 12.31
-    wrap_q    9.65
-    wrap_qb   14.70
+    column_q  15.75
+    across_q  12.86
+    across_qb 14.03
+    wrap_q    10.53
+    wrap_qb   15.88
 }
 
 # Extra length of each phase wire, zero for a matched core
@@ -690,24 +689,26 @@ foreach source {0 2} {
     set q  [expr {$far - $link_a}]
     set qb [expr {$far - $link_b}]
     set qs [expr {$far - $link_s}]
-    set q_end  [expr {$xd - $trim_link(down_q)}]
-    set qb_end [expr {$xdb - $trim_link(down_qb)}]
+    set q_start [expr {$q_trunk - $trim_link(column_q)}]
     qvia3 $source $q_trunk $y_out_q
     qvia3 $source $trunk $y_out_qb
-    qpath $source metal4 [list $q_trunk $y_out_q $link_a $y_out_q $link_a $q $q_end $q]
-    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $qb_end $qb]
-    qpath $source metal4 [list [expr {$q_trunk + 0.7}] $y_out_s $link_s $y_out_s $link_s $qs \
-        [expr {max($q_end, $qb_end)}] $qs]
+    qpath $source metal4 [list $q_start $y_out_q $link_a $y_out_q $link_a $q $xd $q]
+    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $xdb $qb]
+    qpath $source metal4 [list [expr {min($q_start, $trunk)}] $y_out_s $link_s $y_out_s $link_s $qs $xdb $qs]
 }
 
-# A VSS guard on metal4 keeps the output lanes off the first clock, which the
-# lanes of the gap links cross and those of the column links do not. Its tie
-# to the ring also takes the column link shield.
+# VSS guards on metal4 keep the output lanes off the first clock below them
+# and off the lanes of the incoming link above them. The gap links cross the
+# clock and run beside the incoming lanes for other lengths than the column
+# links. The lower guard's tie to the ring also takes the column link shield.
+set y_guard_top [expr {($y_out_qb + $link_a) / 2.0}]
 foreach k {0 1 2 3} {
     set x_tie [expr {$row_end + 0.5}]
     qpath $k metal4 [list -0.5 $y_guard $x_tie $y_guard]
     shield_tie $k $x_tie $y_guard $ring_vss $y_guard
     qvia3 $k $link_s $y_guard
+    qpath $k metal4 [list [expr {-$h + 2.0}] $y_guard_top $x_tie $y_guard_top]
+    shield_tie $k $x_tie $y_guard_top $ring_vss $y_guard_top
 }
 
 # The wrap swaps the pair at its source. The inverted output takes the inner
