@@ -50,11 +50,11 @@ set x_vss     2.7
 set trim_phase 2.0
 set trim_clock 1.40
 array set trim_link {
-    column_q  15.75
+    column_q  16.1
     across_q  12.86
     across_qb 14.03
     wrap_q    10.53
-    wrap_qb   15.88
+    wrap_qb   15.76
 }
 
 # Extra length of each phase wire, zero for a matched core
@@ -755,6 +755,15 @@ foreach source {1 3} kind {across wrap} {
     shape metal2 $x1 $y1 $x2 $y2
     qpath $source metal2 [list -$h $plate_top -$h $ring_vss] 1.0
     shield_tie $source -$h [expr {$link_s - 0.4}] -$h [expr {$link_s - 1.4}]
+
+    # Magic couples wires up to 8 um apart, and the strips are closer than
+    # that to the clock risers of both quadrants, so VSS guards on metal3
+    # stand between them.
+    foreach x [list [expr {-$plate_edge - 1.5}] [expr {$far + $plate_edge + 1.5}]] {
+        qpath $source metal3 [list $x [expr {$plate_low + 0.5}] $x $y_feed]
+        via2 {*}[qpoint $source $x [expr {$plate_low + 0.5}]]
+        via2 {*}[qpoint $source $x $y_feed]
+    }
     foreach net [list $in_net $out_net] x_jog [list $x_jog_in $x_jog_out] y [list $y_out_q $y_out_qb] \
             x_strip [list [expr {-1.5 * $h}] [expr {-0.5 * $h}]] {
         set length $trim_link(${kind}_$net)
