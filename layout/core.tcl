@@ -45,10 +45,10 @@ set x_vdd     3.3
 set x_vss     2.7
 
 # Extra wire that evens out matched nets, set from the extracted table of
-# tools/core_caps.py: the inverted phases, CK against CKB, and the true and
-# inverted wire of each kind of ring link
+# tools/core_caps.py: the inverted phases, CK against CKB, the true wire of
+# the column links and both wires of each gap link
 set trim_phase 2.0
-set trim_clock 1.40
+set trim_clock 1.4
 array set trim_link {
     column_q  16.1
     across_q  12.86
@@ -685,6 +685,8 @@ proc shield_tie {k x1 y1 x2 y2} {
     via2 {*}[qpoint $k $x2 $y2]
 }
 
+# A column link's true wire starts back along its inner lane by its trim,
+# where it runs beside nothing but VSS.
 foreach source {0 2} {
     set q  [expr {$far - $link_a}]
     set qb [expr {$far - $link_b}]
