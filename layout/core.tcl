@@ -57,9 +57,6 @@ array set trim_link {
     wrap_qb   15.76
 }
 
-# Extra length of each phase wire, zero for a matched core
-array set phase_extra {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
-
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 
@@ -821,15 +818,6 @@ foreach x [list $xp [expr {-$xp}]] {
 set xf [expr {$x_feed + $x_buf}]
 run metal2 $xp 0 $xf 0
 run metal2 $xf 0 $xf $x_ring
-
-# phase wires drawn longer than the rest go straight up from their trunk
-foreach j {0 1 2 3 4 5 6 7} {
-    if {$phase_extra($j) == 0} { continue }
-    set mirror [expr {$j / 4}]
-    set x [mx $p_trunk]
-    set mirror 0
-    qpath [expr {$j % 4}] metal3 [list $x $trunk_top $x [expr {$trunk_top + $phase_extra($j)}]]
-}
 
 # supply rings
 foreach r [list $ring_vss $ring_vdd] {
