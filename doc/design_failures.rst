@@ -108,3 +108,53 @@ current at tt in /4.5 from 2.21 mA on the schematic to 2.81 mA, against the limi
 Magic's device generator gave one cell name to two different multi-finger pFETs (3 um by 8
 fingers and 2 um by 4), so the second placed the first's geometry. The layout script names each
 device cell after its type, width, length and finger count.
+
+13. Phase steps at ss_cold with the extracted core
+==================================================
+
+With the extracted core, the RMS phase step at ss_cold in /3.5 read 2.5 to 6.3 ps over the ten
+mismatch seeds (five over the 4 ps limit), where the same core without wiring gave 1.4 to 3.2
+ps. The core's wiring, about 44 fF on each latch output, 39 fF on each clock and 33 fF on X,
+slows every phase edge by about 200 ps at ss_cold (latch outputs 150 to 175 ps and X 130 to 185
+ps from 20 to 80 %), and each device's mismatch moves its edge in proportion. Both the even and
+odd pattern of CK against CKB and the per-latch part grew.
+
+Five changes were tried, each with the phases bench at ss_cold over ten seeds, and the supply
+current at tt in /4.5 from the power bench. The table gives the rising-edge step RMS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Step RMS (ps)
+     - Seeds over 4 ps
+     - Supply current (mA)
+   * - none (as drawn)
+     - 2.53 to 6.14
+     - 5
+     - 2.80
+   * - clock drivers n 12, p 24
+     - 3.35 to 6.16
+     - 6
+     - not run
+   * - pass gates n 6, p 16
+     - 1.22 to 7.14
+     - 3
+     - not run
+   * - latch nMOS tail 16 and pair 8, pMOS tail 48 and pair 24
+     - 1.28 to 5.70
+     - 1
+     - 3.56
+   * - the same with clock drivers n 12, p 24
+     - 0.86 to 3.61
+     - 0
+     - 3.81
+   * - latch nMOS tail 16 and pair 8 only
+     - 1.05 to 4.02
+     - 1
+     - 3.03
+
+A latch strong enough to drive its wiring passes the supply limit of 3 mA, so the row stays
+pending with the design as drawn. The next step is a more compact core, whose shorter links and
+clock branches cut the wiring that both the matching and the current pay for, and then the
+stronger nMOS side of the latch.
