@@ -287,6 +287,21 @@ def ring_margin(time, outt, ring, taps, level, start, stop, t_in):
     return min(margins)
 
 
+def outt_lag(out_edges, outt_edges, t_in):
+    """Median delay of each OUTT rising edge after the OUT rising edge nearest to it."""
+    if len(outt_edges) == 0:
+        raise MeasureError("OUTT has no rising edge")
+    right = np.clip(np.searchsorted(outt_edges, out_edges), 1, len(outt_edges) - 1) if len(outt_edges) > 1 else np.zeros(len(out_edges), dtype=int)
+    left = np.maximum(right - 1, 0)
+    nearest = np.where(np.abs(outt_edges[left] - out_edges) <= np.abs(outt_edges[right] - out_edges),
+                       outt_edges[left], outt_edges[right])
+    lags = nearest - out_edges
+    lags = lags[np.abs(lags) < t_in / 2]
+    if len(lags) == 0:
+        raise MeasureError("no OUTT edge lies within half an input period of an OUT edge")
+    return float(np.median(lags))
+
+
 def count_figures(table, fin, vdd, modes, changes, near, latency, settle):
     # Plan consistency
     if len(modes) != len(changes) + 1 or len(near) != len(changes):
@@ -304,6 +319,11 @@ def count_figures(table, fin, vdd, modes, changes, near, latency, settle):
         raise MeasureError(f"OUT has {len(edges)} rising edges, fewer than settle + 1")
     anchor = edges[settle]
     t_stop = time[-1] - t_in
+
+    # The mode pins are sampled on OUTT, so each change is moved by OUTT's lag
+    # behind OUT before it is placed among OUT's edges.
+    lag = outt_lag(edges, rising_edges(time, table["outt"], level), t_in)
+    changes = [change - lag for change in changes]
 
     # Expected train, near-edge changes taken at s or s + 1
     choices = [(0, 1) if flag else (0,) for flag in near]

@@ -158,3 +158,14 @@ A latch strong enough to drive its wiring passes the supply limit of 3 mA, so th
 pending with the design as drawn. The next step is a more compact core, whose shorter links and
 clock branches cut the wiring that both the matching and the current pay for, and then the
 stronger nMOS side of the latch.
+
+14. Count bench placing a change by the wrong clock
+===================================================
+
+The count post script found the edge s that first samples a mode change among OUT's edges,
+while the mode pins are sampled on OUTT. The drawn core's OUTT lags OUT by 113 ps at ff_cold to
+184 ps at ss_cold, so the /4.5 to /3.5 change, placed 150 ps before an OUTT edge, fell after the
+OUT edge of the same number. At ss_hot the macro took the change on that OUTT edge, exactly as
+defined, and the script, counting from the next edge, read 149 wrong periods. The script now
+moves each change by OUTT's measured lag behind OUT before placing it, and unit tests cover
+OUTT leading and lagging OUT by 200 ps.

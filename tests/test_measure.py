@@ -80,7 +80,8 @@ def write_plan(path, plan):
 
 
 def divider(modes=(4, 4.5, 3.5, 4), change_edges=(24, 40, 56), near=(0, 1, 0), late=(0, 0, 0),
-            latency=2, periods=72, settle=8, high=None, drop=(), select_shift=None, ring_shift=None, override=None):
+            latency=2, periods=72, settle=8, high=None, drop=(), select_shift=None, ring_shift=None, override=None,
+            outt_lead=OUTT_LEAD):
     """Count-bench waveforms of an ideal rotating divider, with its plan."""
     high = high or {}
     select_shift = select_shift or {}
@@ -102,14 +103,14 @@ def divider(modes=(4, 4.5, 3.5, 4), change_edges=(24, 40, 56), near=(0, 1, 0), l
     changes = []
     for edge, flag in zip(change_edges, near):
         if flag:
-            changes.append(edges[edge] - OUTT_LEAD - 150e-12)
+            changes.append(edges[edge] - outt_lead - 150e-12)
         else:
             changes.append(edges[edge] - ratios[edge - 1] * T_IN / 2)
 
     waves = {}
     kept = [n for n in range(periods + 1) if n not in drop]
     waves["out"] = square([edges[n] for n in kept], [edges[n] + high.get(n, 2 * T_IN) for n in kept], t_end)
-    waves["outt"] = square(edges - OUTT_LEAD, edges - OUTT_LEAD + 2 * T_IN, t_end)
+    waves["outt"] = square(edges - outt_lead, edges - outt_lead + 2 * T_IN, t_end)
 
     # Phases and taps
     cycles = int(t_end / (4 * T_IN)) + 1
@@ -127,7 +128,7 @@ def divider(modes=(4, 4.5, 3.5, 4), change_edges=(24, 40, 56), near=(0, 1, 0), l
         shift = select_shift.get(n, 0.0)
         select_events[phase[n]].append((sources[n] + 2.5 * T_IN + SELECT_DELAY + shift, 0.0))
         select_events[phase[n + 1]].append((sources[n + 1] - 1.5 * T_IN + SELECT_DELAY + shift, VDD))
-        moved = edges[n] - OUTT_LEAD + RING_DELAY + ring_shift.get(n, 0.0)
+        moved = edges[n] - outt_lead + RING_DELAY + ring_shift.get(n, 0.0)
         ring_events[phase[n]].append((moved, 0.0))
         ring_events[phase[n + 1]].append((moved, VDD))
     for k in range(8):
@@ -412,6 +413,17 @@ def test_near_edge_change_taken_at_either_edge(late):
 
 def test_near_edge_change_two_late_fails():
     table, plan = divider(late=(0, 2, 0))
+    assert count(table, plan)["period_errors"] > 0
+
+
+@pytest.mark.parametrize("lead", [200e-12, -200e-12])
+def test_near_edge_change_placed_by_outt_whichever_side_of_out(lead):
+    table, plan = divider(outt_lead=lead)
+    assert count(table, plan)["period_errors"] == 0
+
+
+def test_near_edge_change_one_edge_early_with_lagging_outt_fails():
+    table, plan = divider(outt_lead=-200e-12, late=(0, -1, 0))
     assert count(table, plan)["period_errors"] > 0
 
 
