@@ -133,25 +133,25 @@ marked pending stand in signoff/pending with their reason.
 
 | Row              | Limit            | Typical          | Worst            | Status   |
 |:-----------------|:-----------------|:-----------------|:-----------------|:---------|
-| function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | tt only       | met      |
-| edge_count       | 0 edges          | 0                | 0                | met      |
-| defined_change   | 0 periods        | 0                | 0                | met      |
-| min_pulse        | at least 0.4     | 2.91             | 2.82 (ss_cold, 1.0 GHz) | met |
-| startup          | 0 periods        | 0                | 0 (48 runs)      | met      |
-| spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met |
-| spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed (stretch, gates nothing) |
-| phase_steps      | at most 4 ps     | 3.37 (seed 3)    | 6.30 (ss_cold, seed 3, /3.5) | pending |
-| noise_floor      | at most -145 dBc/Hz (estimate) | -154.6 | -149.5 (ss_cold) | met (schematic path) |
-| supply_current   | at most 3 mA     | 2.80 mA          | tt only          | met      |
+| function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | tt only       | met, extracted core |
+| edge_count       | 0 edges          | 0                | 0                | met, extracted core |
+| defined_change   | 0 periods        | 0                | 0                | met, extracted core |
+| min_pulse        | at least 0.4     | 2.91             | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
+| startup          | 0 periods        | 0                | 0 (48 runs)      | met, extracted core |
+| spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met, extracted core |
+| spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed, extracted core (stretch, gates nothing) |
+| phase_steps      | at most 4 ps     | 3.37 (seed 3)    | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -154.6 | -149.5 (ss_cold) | met, schematic path |
+| supply_current   | at most 3 mA     | 2.80 mA          | tt only          | met, extracted core |
 | model_agreement  | within 3 dB      | none             | none             | pending, the model is not built |
 | test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
 | test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
-| startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met      |
-| startup_stuck_divider (own) | 0 periods | 0              | 0 (8 runs)       | met      |
-| phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met      |
-| fall_steps_nominal (own)  | at most 1 ps | 0.08          | 0.28 (ss_hot)    | met      |
-| rotation_periods (own)    | 0 periods | 0                | 0 (8 runs)       | met      |
-| phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met  |
+| startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
+| startup_stuck_divider (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
+| phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met, extracted core |
+| fall_steps_nominal (own)  | at most 1 ps | 0.08          | 0.28 (ss_hot)    | met, extracted core |
+| rotation_periods (own)    | 0 periods | 0                | 0 (8 runs)       | met, extracted core |
+| phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met, extracted |
 
 The phase-step row is missed at two corners. Over the ten seeds it reads 2.50 to 6.30 ps at
 ss_cold (five seeds over 4 ps in each ratio) and 1.88 to 5.41 ps at ss_hot (two over), against
