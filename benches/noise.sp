@@ -1,225 +1,168 @@
 noise: output noise floor of the multiplexer and buffer path (estimate)
 
 * ---------------------------------------------------------------------------
-* noise.sp            noise floor estimate of the output path
+* noise.sp            noise floor estimate of the output path, drawn core
 * ---------------------------------------------------------------------------
 
 * ngspice has no periodic noise analysis, so the floor is an estimate. Each
-* stage is held at its switching threshold for .op and .noise, and its noise
-* is turned into timing noise over the slew of a real edge of the same path.
+* stage of the path from a divider latch to OUT is held at its switching
+* threshold inside a copy of the core for .op and .noise, and its noise is
+* turned into timing noise over the slew of a real edge of the same core
+* (noise_post.py). Under sign-off the core is the extracted layout, so every
+* stage carries its drawn wiring: P0, X and the buffer's inner node.
+*
+* stage 1  phase driver of latch 0 and pass gate 0 onto X, D0B forced
+* stage 2  first inverter of the output buffer onto its inner node, X forced
+* stage 3  last inverter onto OUT, the inner node forced
+
+.include spice/inbuf.spice
+.include spice/core.spice
 
 .param fin=1.6e9
 .csparam fout={fin/4.5}
 .csparam supply={vdd}
+.csparam tin={1/fin}
 
 * KLU breaks .noise
 .options sparse
 
-.include spice/mux8.spice
-.include spice/outbuf.spice
-
 vdd vdd 0 {vdd}
 
-* retimer clock input
+* retimer clock input, the load of each tap in the macro
 .subckt clock_load A VDD VSS
 xp y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clock_load
 
-* phase driver, multiplexer and buffer, as in the core
-.subckt path QB Q CK CKB D DB X OUT VDD VSS
-xlatch D DB CK CKB Q QB P0 P4 VDD VSS latch
-xtap4  P0 Q4 VDD VSS tap
-xtap0  P4 Q0 VDD VSS tap
-xload4 Q4 VDD VSS clock_load
-xload0 Q0 VDD VSS clock_load
-* other phases at their levels while P0 rises
-xmux8  P0 VSS VSS VSS P4 VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS
-+      VSS VDD VDD VDD VDD VDD VDD VDD X VDD VSS mux8
-xoutbuf X OUT OUTT VDD VSS outbuf
-cwp0  P0   VSS 5f
-cwp4  P4   VSS 5f
-cwx   X    VSS 5f
+* taps and outputs loaded as in the macro
+.subckt loads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 OUT OUTT VDD VSS
+xl0 Q0 VDD VSS clock_load
+xl1 Q1 VDD VSS clock_load
+xl2 Q2 VDD VSS clock_load
+xl3 Q3 VDD VSS clock_load
+xl4 Q4 VDD VSS clock_load
+xl5 Q5 VDD VSS clock_load
+xl6 Q6 VDD VSS clock_load
+xl7 Q7 VDD VSS clock_load
 cout  OUT  VSS 50f
 coutt OUTT VSS 40f
-.ends path
+.ends loads
 
 * ---------------------------------------------------------------------------
-* Edge for the slews
+* Edge for the slews: the input buffer and the core dividing by 4
 * ---------------------------------------------------------------------------
 
-* The latch flips on a clock edge shaped like the inbuf drivers' (about 50 ps).
-vck  ck  0 pwl(0 {vdd} 1.0n {vdd} 1.06n 0 2.0n 0 2.06n {vdd})
-vckb ckb 0 pwl(0 0 1.0n 0 1.06n {vdd} 2.0n {vdd} 2.06n 0)
-vd  d  0 pwl(0 0 1.3n 0 1.36n {vdd})
-vdb db 0 pwl(0 {vdd} 1.3n {vdd} 1.36n 0)
-xedge qe q ck ckb d db xe oute vdd 0 path
+* The DC values hold CK still for the thresholds and .noise.
+vinp inp_src 0 dc 1.4 sin(0.9 0.5 {fin} 0 0 0)
+vinn inn_src 0 dc 0.4 sin(0.9 0.5 {fin} 0 0 180)
+rinp inp_src inp 50
+rinn inn_src inn 50
+xinbuf inp inn ck ckb vdd 0 inbuf
+xedge ck ckb vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ q0_e q1_e q2_e q3_e q4_e q5_e q6_e q7_e out_e outt_e vdd 0 core
+xloads_e q0_e q1_e q2_e q3_e q4_e q5_e q6_e q7_e out_e outt_e vdd 0 loads
+* latches 0 and 1 high, 2 and 3 low, so the divider starts in step
+.ic v(xedge.d0)={vdd} v(xedge.d0b)=0 v(xedge.d1)={vdd} v(xedge.d1b)=0
+.ic v(xedge.d2)=0 v(xedge.d2b)={vdd} v(xedge.d3)=0 v(xedge.d3b)={vdd}
 
 * ---------------------------------------------------------------------------
-* Stages at threshold
+* Stages at threshold, clocks held with the tails of latch 0 off
 * ---------------------------------------------------------------------------
 
-* phase driver and pass gate onto X, its input held at threshold, both tails off
-vqb1 qb1 0 dc 0.9 ac 1
-vq1  q1  0 dc 0
-xstage1 qb1 q1 0 vdd 0 0 x1 out1 vdd 0 path
+vd1 d1 0 dc 0.9 ac 1
+xstage1 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ q0_1 q1_1 q2_1 q3_1 q4_1 q5_1 q6_1 q7_1 out_1 outt_1 vdd 0 core
+xloads_1 q0_1 q1_1 q2_1 q3_1 q4_1 q5_1 q6_1 q7_1 out_1 outt_1 vdd 0 loads
+vf1 xstage1.d0b d1 0
 
-* first buffer inverter onto its inner node
 vx2 x2 0 dc 0.9 ac 1
-xbuf2 x2 out2 outt2 vdd 0 outbuf
-cout2  out2  0 50f
-coutt2 outt2 0 40f
+xstage2 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ q0_2 q1_2 q2_2 q3_2 q4_2 q5_2 q6_2 q7_2 out_2 outt_2 vdd 0 core
+xloads_2 q0_2 q1_2 q2_2 q3_2 q4_2 q5_2 q6_2 q7_2 out_2 outt_2 vdd 0 loads
+vf2 xstage2.x x2 0
 
-* last buffer inverter onto OUT
-vx3 x3 0 dc 0.9 ac 1
-xbuf3 x3 out3 outt3 vdd 0 outbuf
-cout3  out3  0 50f
-coutt3 outt3 0 40f
+vm3 m3 0 dc 0.9 ac 1
+xstage3 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 core
+xloads_3 q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 loads
+vf3 xstage3.xoutbuf.xoutput.mid m3 0
 
 .control
 let half = supply/2
 set half = "$&half"
+set filetype = ascii
 
-* thresholds, coarse then fine
-dc vqb1 0.4 1.4 2m
-meas dc trip1 when v(xstage1.p0)=v(qb1)
-let low1 = trip1 - 4m
-let high1 = trip1 + 4m
+* thresholds, coarse then fine: stage 1 where X equals D0B, stage 2 where
+* the inner node equals X, stage 3 where OUT equals the inner node
+dc vd1 0.4 1.4 10m
+meas dc trip1 when v(xstage1.x)=v(d1)
+let low1 = trip1 - 20m
+let high1 = trip1 + 20m
 set range1 = "$&low1 $&high1"
-dc vx2 0.4 1.4 2m
-meas dc trip2 when v(xbuf2.xoutput.mid)=v(x2)
-let low2 = trip2 - 4m
-let high2 = trip2 + 4m
-let low3 = trip2 - 20m
-let high3 = trip2 + 20m
+dc vx2 0.4 1.4 10m
+meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
+let low2 = trip2 - 20m
+let high2 = trip2 + 20m
 set range2 = "$&low2 $&high2"
-set range3 = "$&low3 $&high3"
-dc vx3 $range3 0.1m
-meas dc trip3 when v(xbuf3.xoutput.mid)=v(out3)
-let low3 = trip3 - 0.4m
-let high3 = trip3 + 0.4m
+dc vm3 0.4 1.4 10m
+meas dc trip3 when v(out_3)=v(m3)
+let low3 = trip3 - 20m
+let high3 = trip3 + 20m
 set range3 = "$&low3 $&high3"
 
-dc vqb1 $range1 20u
-meas dc trip1 when v(xstage1.p0)=v(qb1)
+dc vd1 $range1 0.2m
+meas dc trip1 when v(xstage1.x)=v(d1)
 set trip1 = "$&trip1"
-dc vx2 $range2 20u
-meas dc trip2 when v(xbuf2.xoutput.mid)=v(x2)
+dc vx2 $range2 0.2m
+meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
 set trip2 = "$&trip2"
-dc vx3 $range3 2u
-meas dc trip3 when v(xbuf3.xoutput.mid)=v(out3)
+dc vm3 $range3 0.2m
+meas dc trip3 when v(out_3)=v(m3)
 set trip3 = "$&trip3"
 
 * bias at threshold
-alter vqb1 dc = $trip1
+alter vd1 dc = $trip1
 alter vx2 dc = $trip2
-alter vx3 dc = $trip3
+alter vm3 dc = $trip3
 op
-let bias_error = abs(v(x1) - v(qb1)) + abs(v(xbuf2.xoutput.mid) - v(x2)) + abs(v(out3) - v(xbuf3.xoutput.mid))
-let mid_level = v(out3)
-set mid_level = "$&mid_level"
-set bias_error = "$&bias_error"
-echo "thresholds: phase driver $trip1 V, X $trip2 V, buffer node $mid_level V"
+let bias_error = abs(v(xstage1.x) - v(d1)) + abs(v(xstage2.xoutbuf.xoutput.mid) - v(x2)) + abs(v(out_3) - v(m3))
+echo "trip1 = $trip1"
+echo "trip2 = $trip2"
+echo "trip3 = $trip3"
+echo "bias_error = $&bias_error"
 
-* slews where the next stage switches
-tran 0.5p 2.6n 0 0.5p
-let rate_x = deriv(v(xe))
+* slews where the next stage switches, on the third rising edge of X
+save xedge.x xedge.xoutbuf.xoutput.mid out_e
+tran 2p 6n 0 2p
+save all
+let rate_x = deriv(v(xedge.x))
 let rate_mid = -deriv(v(xedge.xoutbuf.xoutput.mid))
-let rate_out = deriv(v(oute))
-meas tran slope_x find rate_x when v(xe)=$trip2 rise=1 from=2n
-meas tran slope_mid find rate_mid when v(xedge.xoutbuf.xoutput.mid)=$mid_level fall=1 from=2n
-meas tran slope_out find rate_out when v(oute)=$half rise=1 from=2n
-set slope1 = "$&slope_x"
-set slope2 = "$&slope_mid"
-set slope3 = "$&slope_out"
-echo "slews: X $slope1, buffer node $slope2, OUT $slope3 V/s"
+let rate_out = deriv(v(out_e))
+meas tran t_x when v(xedge.x)=$trip2 rise=2
+meas tran slope_x find rate_x when v(xedge.x)=$trip2 rise=2
+meas tran slope_mid find rate_mid when v(xedge.xoutbuf.xoutput.mid)=$trip3 fall=1 from=$&t_x
+meas tran slope_out find rate_out when v(out_e)=$half rise=1 from=$&t_x
+echo "slope1 = $&slope_x"
+echo "slope2 = $&slope_mid"
+echo "slope3 = $&slope_out"
+echo "fout = $&fout"
 
-* stage noise at threshold, 1 MHz to 100 GHz
-foreach stage 1 2 3
-  if $stage = 1
-    noise v(x1) vqb1 dec 20 1e6 1e11 1
-    set nfets = ( xstage1.xlatch.xmnph xstage1.xmux8.xpass0.xmn )
-    set pfets = ( xstage1.xlatch.xmpph xstage1.xmux8.xpass0.xmp )
-  end
-  if $stage = 2
-    noise v(xbuf2.xoutput.mid) vx2 dec 20 1e6 1e11 1
-    set nfets = ( xbuf2.xoutput.xmn1 xbuf2.xoutput.xmn2 )
-    set pfets = ( xbuf2.xoutput.xmp1 xbuf2.xoutput.xmp2 )
-  end
-
-  * The OUT node also carries the first inverter's noise times the gain of
-  * the second, which stage 2 already counts, so only the last inverter is kept.
-  if $stage = 3
-    noise v(out3) vx3 dec 20 1e6 1e11 1
-    set nfets = ( xbuf3.xoutput.xmn2 )
-    set pfets = ( xbuf3.xoutput.xmp2 )
-  end
-
-  * spot density at 10 MHz (point 20 of the sweep)
-  setplot previous
-  let spot = 0
-  foreach dev $nfets
-    let spot = spot + onoise.m.{$dev}.msky130_fd_pr__nfet_01v8[20]^2
-  end
-  foreach dev $pfets
-    let spot = spot + onoise.m.{$dev}.msky130_fd_pr__pfet_01v8[20]^2
-  end
-  let spot_at = frequency[20]
-  set spot$stage = "$&spot"
-  set spot_at = "$&spot_at"
-
-  * white part, the total less each device's flicker part
-  setplot next
-  let white = 0
-  foreach dev $nfets
-    let white = white + onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8^2 - onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8.1overf^2
-  end
-  foreach dev $pfets
-    let white = white + onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8^2 - onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8.1overf^2
-  end
-  set white$stage = "$&white"
-end
-
-* timing noise, one edge per output period
-let slope = vector(3)
-let slope[0] = $slope1
-let slope[1] = $slope2
-let slope[2] = $slope3
-let white = vector(3)
-let white[0] = $white1
-let white[1] = $white2
-let white[2] = $white3
-let spot = vector(3)
-let spot[0] = $spot1
-let spot[1] = $spot2
-let spot[2] = $spot3
-let fo = $&fout
-let white_part = (2*pi*fo)^2*white/slope^2/fo
-let spot_part = (2*pi*fo)^2*spot/slope^2
-let stage_white = 10*log10(white_part)
-let stage_spot = 10*log10(spot_part)
-echo "white part by stage: $&stage_white dBc/Hz"
-echo "spot part by stage: $&stage_spot dBc/Hz"
-let floor = 3*mean(white_part) + 3*mean(spot_part)
-let floor_dbc_hz = 10*log10(floor)
-let jitter_fs = sqrt(3*mean(white/slope^2))*1e15
-
-* A wrong bias, a missing edge or a shifted spot point gives no figure.
-let valid = 1
-if $bias_error > 1e-3
-  let valid = 0
-end
-if vecmin(slope) <= 0
-  let valid = 0
-end
-if abs($spot_at - 1e7) > 1
-  let valid = 0
-end
-if valid = 1
-  echo "jitter_fs = $&jitter_fs"
-  echo "floor_dbc_hz = $&floor_dbc_hz"
-else
-  echo "no floor: bias error $bias_error V, slews $slope1 $slope2 $slope3, spot point $spot_at Hz"
-end
+* stage noise at threshold, 1 MHz to 100 GHz, for the post script: the
+* spectrum, and every device's integrated noise
+noise v(xstage1.x) vd1 dec 20 1e6 1e11 1
+setplot previous
+write noise1_spot.raw frequency onoise_spectrum
+setplot next
+write noise1_total.raw
+noise v(xstage2.xoutbuf.xoutput.mid) vx2 dec 20 1e6 1e11 1
+setplot previous
+write noise2_spot.raw frequency onoise_spectrum
+setplot next
+write noise2_total.raw
+noise v(out_3) vm3 dec 20 1e6 1e11 1
+setplot previous
+write noise3_spot.raw frequency onoise_spectrum
+setplot next
+write noise3_total.raw
 .endc
 .end
