@@ -11,7 +11,9 @@ vinn inn_src 0 sin(0.9 0.5 {fin} 0 0 180)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* mode pins, 50 ohm sources
+* mode pins, 50 ohm sources, and TEST held low
+vtest test_src 0 0
+rtest test_src test 50
 rdiv4 div4_src div4 50
 rup up_src up 50
 rdn dn_src dn 50
@@ -19,4 +21,5 @@ rdn dn_src dn 50
 * output load
 cload out 0 50f
 
-xdut inp inn div4 up dn out vdd 0 awarot
+xdut inp inn div4 up dn test out
++ tcnt0 tcnt1 tcnt2 tcnt3 tcnt4 tcnt5 tcnt6 tcnt7 tcnt8 tcnt9 tpass tdone vdd 0 awarot

@@ -11,7 +11,8 @@
 .include spice/ring8.spice
 .include spice/modectl.spice
 
-.subckt awarot INP INN DIV4 UP DN OUT VDD VSS
+.subckt awarot INP INN DIV4 UP DN TEST OUT
++ TCNT0 TCNT1 TCNT2 TCNT3 TCNT4 TCNT5 TCNT6 TCNT7 TCNT8 TCNT9 TPASS TDONE VDD VSS
 
 * input buffer
 xinbuf INP INN CK CKB VDD VSS inbuf
@@ -27,6 +28,24 @@ xretime R0 R1 R2 R3 R4 R5 R6 R7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 * ring counter and mode control
 xring OUTT Q0 SHIFT DIR R0 R1 R2 R3 R4 R5 R6 R7 VDD VSS ring8
 xmode DIV4 UP DN OUTT SHIFT DIR MODE0 MODE1 VDD VSS modectl
+
+* feeds of the test logic
+* The test logic (rtl/testmode.sv, placed and routed as a digital block) is
+* not simulated here. With TEST low it is held in reset, so the benches load
+* its feeds with its routed input pins and leave TCNT, TPASS and TDONE open.
+xtq0a   Q0    q0_n    VDD VSS inv
+xtq0b   q0_n  TQ0     VDD VSS inv_drive
+xtouta  OUTT  outt_n  VDD VSS inv
+xtoutb  outt_n TOUTT  VDD VSS inv_drive
+xtm0a   MODE0 mode0_n VDD VSS inv
+xtm0b   mode0_n TMODE0 VDD VSS inv_drive
+xtm1a   MODE1 mode1_n VDD VSS inv
+xtm1b   mode1_n TMODE1 VDD VSS inv_drive
+ctq0    TQ0    VSS 8f
+ctoutt  TOUTT  VSS 8f
+ctm0    TMODE0 VSS 8f
+ctm1    TMODE1 VSS 8f
+cttest  TEST   VSS 8f
 
 * estimated wire loads, feedback side
 * ring outputs run about 60 um to the retimers; OUTT and SHIFT/DIR about 100 um
