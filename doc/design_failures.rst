@@ -169,3 +169,15 @@ OUT edge of the same number. At ss_hot the macro took the change on that OUTT ed
 defined, and the script, counting from the next edge, read 149 wrong periods. The script now
 moves each change by OUTT's measured lag behind OUT before placing it, and unit tests cover
 OUTT leading and lagging OUT by 200 ps.
+
+15. Noise floor estimated on guessed wiring
+===========================================
+
+The noise bench built its path from the leaf schematics of the latch, multiplexer and output
+buffer, with 5 fF guessed for each of P0 and X. The drawn core puts 20.5 fF on P0 and 40.2 fF on
+X (extracted, tt), so the slew at X was about twice too fast and the floor read -149.5 dBc/Hz at
+ss_cold. The bench now holds each stage at its threshold inside a copy of the core, which under
+sign-off is the extracted layout, and takes the slews from the same core dividing by 4. The
+floor reads -151.3 dBc/Hz at tt and -146.7 dBc/Hz at ss_cold in single runs of the noise bench
+(build/noise_tt, build/noise_ss of commit 566a592), against the limit of -145 dBc/Hz. The margin
+at ss_cold is 1.7 dB, and the large X is the place to win it back.
