@@ -179,5 +179,5 @@ X (extracted, tt), so the slew at X was about twice too fast and the floor read 
 ss_cold. The bench now holds each stage at its threshold inside a copy of the core, which under
 sign-off is the extracted layout, and takes the slews from the same core dividing by 4. The
 floor reads -151.3 dBc/Hz at tt and -146.7 dBc/Hz at ss_cold in single runs of the noise bench
-(build/noise_tt, build/noise_ss of commit 566a592), against the limit of -145 dBc/Hz. The margin
+(`signoff sim` at each corner on commit 566a592), against the limit of -145 dBc/Hz. The margin
 at ss_cold is 1.7 dB, and the large X is the place to win it back.
