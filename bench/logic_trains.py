@@ -1,0 +1,296 @@
+# ---------------------------------------------------------------------------
+# logic_trains.py     edge trains and checks for the test-mode testbench
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import awarot_model  # noqa: E402
+
+FIN = 1.0e9
+T_IN = 1 / FIN
+Q0_PERIOD = 4 * T_IN
+WINDOW_CYCLES = 504
+OPEN_CYCLES = 8
+EXACT = {4.0: 504, 3.5: 576, 4.5: 448}
+MODE_BITS = {4.0: (0, 0), 4.5: (1, 0), 3.5: (0, 1)}
+MODE_TAG = {4.0: 0, 3.5: 1, 4.5: 2}
+NO_TAG = 3
+DONT_CARE = 2
+COUNT_MAX = 1023
+
+# OUTT lags OUT by 113 ps (ff_cold) to 184 ps (ss_cold) in the extracted core
+LAGS = (113e-12, 148e-12, 184e-12)
+
+# Per-phase delays of a few ps, about the spread of the worst mismatch seed,
+# and edge jitter of 1 ps RMS
+RISE_DELAYS = np.array([0.0, 1.8, -1.2, 2.5, -0.6, 1.1, -2.2, 0.4]) * 1e-12
+FALL_DELAYS = np.array([0.3, -1.5, 2.1, -0.9, 1.4, -2.6, 0.8, -0.2]) * 1e-12
+JITTER_RMS = 1e-12
+
+# Decoded mode bits change 2 output periods before the first period of the
+# new length, 100 ps after the OUTT edge that clocks modectl.
+MODE_LEAD_PERIODS = 2
+MODE_CLOCK_TO_Q = 100e-12
+
+# A TEST episode is judged 530 Q0 cycles after TEST rises and released at 540,
+# which leaves 18 cycles for the synchronisers after the 512 of the window.
+DONE_BY_CYCLES = 530
+NOT_DONE_CYCLES = 510
+HIGH_CYCLES = 540
+LOW_TIME = 60e-9
+
+# Window starts the reference accepts, Q0 edges after TEST rises
+FIRST_EDGE = OPEN_CYCLES
+LAST_EDGE = OPEN_CYCLES + 8
+
+# Event kinds of the train files
+Q0, OUTT, TEST, MODE, CHECK = 0, 1, 2, 3, 4
+
+
+class CaseError(Exception):
+    """A case whose trains cannot be built as asked."""
+
+
+# ---------------------------------------------------------------------------
+# Trains
+# ---------------------------------------------------------------------------
+
+def ratio_list(segments, start):
+    """One ratio per output period from (ratio, until) segments in seconds."""
+    ratios, firsts = [], []
+    time = start
+    for ratio, until in segments:
+        firsts.append(len(ratios))
+        while time < until:
+            ratios.append(ratio)
+            time += ratio * T_IN
+    return ratios, firsts
+
+
+def build_trains(segments, seed, step=0, lag=LAGS[1], start=1e-9):
+    """Q0 and OUTT edges, OUTT started step phases late and lagging OUT by lag.
+
+    The model starts OUT on phase 0, so a later start phase is a shift of
+    OUT, with the per-phase delays rolled to follow the phase.
+    """
+    ratios, firsts = ratio_list(segments, start)
+    train = awarot_model.edge_train(ratios, FIN,
+                                    rise_delays=np.roll(RISE_DELAYS, -step),
+                                    fall_delays=np.roll(FALL_DELAYS, -step),
+                                    jitter_rms=JITTER_RMS, seed=seed, start=start)
+    shift = step * T_IN / 2 + lag
+    rise = train["out_rise"] + shift
+    fall = train["out_fall"] + shift
+    if not np.all(fall > rise) or not np.all(rise[1:] > fall[:-1]):
+        raise CaseError("OUT edges out of order")
+    return {
+        "ratios": np.array(ratios),
+        "firsts": firsts,
+        "q0_rise": train["q0_rise"],
+        "q0_fall": train["q0_fall"],
+        "outt_rise": rise,
+        "outt_fall": fall,
+    }
+
+
+def drop_edge(trains, time):
+    """Remove the first OUTT rising edge after time, and the fall before it."""
+    index = int(np.searchsorted(trains["outt_rise"], time))
+    trains["outt_rise"] = np.delete(trains["outt_rise"], index)
+    trains["outt_fall"] = np.delete(trains["outt_fall"], index - 1)
+
+
+def add_edge(trains, time):
+    """Insert a 400 ps pulse into the low time after the first fall after time."""
+    index = int(np.searchsorted(trains["outt_fall"], time))
+    fall = trains["outt_fall"][index]
+    trains["outt_rise"] = np.sort(np.append(trains["outt_rise"], fall + 0.5e-9))
+    trains["outt_fall"] = np.sort(np.append(trains["outt_fall"], fall + 0.9e-9))
+
+
+def mode_events(trains, segments):
+    """Decoded mode changes as (time, ratio)."""
+    events = [(0.0, segments[0][0])]
+    for (ratio, _), first in zip(segments[1:], trains["firsts"][1:]):
+        if first < MODE_LEAD_PERIODS:
+            raise CaseError("mode change too close to the start")
+        edge = trains["outt_rise"][first - MODE_LEAD_PERIODS]
+        events.append((edge + MODE_CLOCK_TO_Q, ratio))
+    return events
+
+
+# ---------------------------------------------------------------------------
+# Reference window
+# ---------------------------------------------------------------------------
+
+def reference(trains, modes, rise):
+    """Counts over every window the test mode may open after TEST rises at rise.
+
+    A window starts on any Q0 edge (either direction) from the 8th to the 16th
+    rising edge after TEST and lasts 504 Q0 cycles. Returns the lowest and
+    highest count, the expected TPASS and the mode tag of the check.
+    """
+    q0 = np.sort(np.concatenate([trains["q0_rise"], trains["q0_fall"]]))
+    rises = trains["q0_rise"][trains["q0_rise"] > rise]
+    if len(rises) < LAST_EDGE:
+        raise CaseError("Q0 train ends before the window opens")
+    starts = q0[(q0 >= rises[FIRST_EDGE - 1]) & (q0 <= rises[LAST_EDGE - 1])]
+    ends = starts + WINDOW_CYCLES * Q0_PERIOD
+    if ends[-1] > trains["q0_rise"][-1]:
+        raise CaseError("Q0 train ends before the window closes")
+    outt = trains["outt_rise"]
+    counts = np.searchsorted(outt, ends, side="right") - np.searchsorted(outt, starts, side="right")
+    low, high = int(counts.min()), int(counts.max())
+
+    held = [ratio for time, ratio in modes if starts[0] < time <= ends[-1]]
+    before = [ratio for time, ratio in modes if time <= starts[0]]
+    present = set(held + before[-1:])
+    exact = {EXACT[ratio] for ratio in present}
+    if len(present) == 1 and low == high == EXACT[before[-1]]:
+        return low, high, 1, MODE_TAG[before[-1]]
+    if exact & set(range(low, high + 1)):
+        return low, high, DONT_CARE, NO_TAG
+    return low, high, 0, NO_TAG
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def episode_checks(trains, modes, rise, fall):
+    """Checks of one TEST episode as (time, done, pass, low, high, tag)."""
+    if fall - rise < HIGH_CYCLES * Q0_PERIOD:
+        raise CaseError("TEST falls before the result is due")
+    low, high, passed, tag = reference(trains, modes, rise)
+    return [
+        (rise + NOT_DONE_CYCLES * Q0_PERIOD, 0, DONT_CARE, 0, COUNT_MAX, NO_TAG),
+        (rise + DONE_BY_CYCLES * Q0_PERIOD, 1, passed, low, high, tag),
+        (fall - 1e-9, 1, passed, low, high, tag),
+        (fall + 1e-9, 0, 0, 0, 0, NO_TAG),
+    ]
+
+
+def write_case(path, trains, modes, episodes):
+    """One event a line: time in fs, kind, then five integer fields."""
+    events = [(0.0, Q0, 0), (0.0, OUTT, 0), (0.0, TEST, 0)]
+    events += [(time, Q0, 1) for time in trains["q0_rise"]]
+    events += [(time, Q0, 0) for time in trains["q0_fall"]]
+    events += [(time, OUTT, 1) for time in trains["outt_rise"]]
+    events += [(time, OUTT, 0) for time in trains["outt_fall"]]
+    lines = [(time, kind, (value, 0, 0, 0, 0)) for time, kind, value in events]
+    lines += [(time, MODE, (*MODE_BITS[ratio], 0, 0, 0)) for time, ratio in modes]
+    for rise, fall in episodes:
+        lines += [(rise, TEST, (1, 0, 0, 0, 0)), (fall, TEST, (0, 0, 0, 0, 0))]
+        lines += [(time, CHECK, fields)
+                  for time, *fields in episode_checks(trains, modes, rise, fall)]
+    lines.sort(key=lambda line: (line[0], line[1]))
+
+    with open(path, "w") as handle:
+        for time, kind, fields in lines:
+            handle.write(f"{int(round(time * 1e15))} {kind} {' '.join(map(str, fields))}\n")
+
+
+def single_episode(ratio_plan, rise, seed, step=0, lag=LAGS[1], fault=None):
+    """Trains and modes for one TEST episode starting at rise."""
+    fall = rise + HIGH_CYCLES * Q0_PERIOD
+    segments = [(ratio, until) for ratio, until in ratio_plan]
+    segments[-1] = (segments[-1][0], fall + 40e-9)
+    trains = build_trains(segments, seed, step, lag)
+    if fault == "drop":
+        drop_edge(trains, rise + 1000e-9)
+    elif fault == "add":
+        add_edge(trains, rise + 1000e-9)
+    elif fault == "drop_early":
+        drop_edge(trains, rise + 10e-9)
+    return trains, mode_events(trains, segments), [(rise, fall)]
+
+
+def cases():
+    """Every case as (name, trains, modes, episodes)."""
+    names = {4.0: "div4", 3.5: "div3p5", 4.5: "div4p5"}
+    seed = 1
+
+    # Modes back to back, TEST low between them
+    segments, episodes = [], []
+    time = 40.37e-9
+    for ratio in (4.0, 3.5, 4.5):
+        fall = time + HIGH_CYCLES * Q0_PERIOD
+        episodes.append((time, fall))
+        segments.append((ratio, fall + LOW_TIME / 2))
+        time = fall + LOW_TIME + 0.29e-9
+    segments[-1] = (4.5, episodes[-1][1] + 40e-9)
+    trains = build_trains(segments, seed)
+    yield "modes_back_to_back", trains, mode_events(trains, segments), episodes
+
+    # Q0 to OUTT phase over a whole Q0 period, at each lag
+    for ratio in (4.0, 3.5, 4.5):
+        for step in range(8):
+            for lag in LAGS:
+                seed += 1
+                name = f"phase_{names[ratio]}_step{step}_lag{round(lag * 1e12)}"
+                yield (name, *single_episode([(ratio, None)], 20.11e-9 + step * 0.37e-9,
+                                             seed, step, lag))
+
+    # TEST high before the clocks start
+    for ratio in (4.0, 3.5, 4.5):
+        seed += 1
+        yield (f"test_before_clocks_{names[ratio]}",
+               *single_episode([(ratio, None)], 0.4e-9, seed))
+
+    # Mode change inside the window
+    for old, new in ((4.0, 4.5), (4.5, 3.5), (3.5, 4.0)):
+        seed += 1
+        rise = 30.53e-9
+        yield (f"change_in_window_{names[old]}_to_{names[new]}",
+               *single_episode([(old, rise + 1000e-9), (new, None)], rise, seed))
+
+    # TEST rising near a decoded mode change
+    for old, new in ((4.5, 3.5), (4.0, 4.5)):
+        for offset in (-4e-9, 0.0, 4e-9):
+            seed += 1
+            change = 100e-9
+            trains, modes, _ = single_episode([(old, change), (new, None)], change, seed)
+            rise = modes[1][0] + offset
+            trains, modes, episodes = single_episode([(old, change), (new, None)], rise, seed)
+            yield (f"test_at_change_{names[old]}_to_{names[new]}_{round(offset * 1e9):+d}ns",
+                   trains, modes, episodes)
+
+    # Macro faults: one OUTT edge dropped or added inside the window, and one
+    # dropped before the window opens, which must not count
+    for ratio in (4.0, 3.5, 4.5):
+        for fault in ("drop", "add", "drop_early"):
+            seed += 1
+            yield (f"{fault}_edge_{names[ratio]}",
+                   *single_episode([(ratio, None)], 25.71e-9, seed, fault=fault))
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="folder for the case files and cases.list")
+    args = parser.parse_args()
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    listed = []
+    for name, trains, modes, episodes in cases():
+        path = folder / f"{name}.txt"
+        write_case(path, trains, modes, episodes)
+        listed.append(f"{path.resolve()}\n")
+    (folder / "cases.list").write_text("".join(listed))
+    print(f"{len(listed)} cases written to {folder}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CaseError, awarot_model.ModelError) as error:
+        sys.exit(f"logic_trains: {error}")
