@@ -1,0 +1,146 @@
+// ---------------------------------------------------------------------------
+// testmode.sv         production test window, edge count and compare
+// ---------------------------------------------------------------------------
+
+module testmode (
+    input  logic       test,
+    input  logic       q0,
+    input  logic       outt,
+    input  logic       mode0,
+    input  logic       mode1,
+    output logic [9:0] tcnt,
+    output logic       tpass,
+    output logic       tdone
+);
+
+    // Window in q0 cycles, expected counts per decoded mode
+    localparam logic [9:0] LEAD        = 10'd8;
+    localparam logic [9:0] CLOSE       = 10'd512;
+    localparam logic [9:0] COUNT_DIV4  = 10'd504;
+    localparam logic [9:0] COUNT_UP    = 10'd448;
+    localparam logic [9:0] COUNT_DOWN  = 10'd576;
+
+    // -----------------------------------------------------------------------
+    // q0 domain
+    // -----------------------------------------------------------------------
+
+    // Reset release
+    logic [1:0] q0_release;
+
+    always_ff @(posedge q0 or negedge test)
+        if (!test) q0_release <= '0;
+        else       q0_release <= {q0_release[0], 1'b1};
+
+    logic q0_reset_n;
+    assign q0_reset_n = q0_release[1];
+
+    // Window timer, stops at CLOSE
+    logic [9:0] q0_cycles;
+
+    always_ff @(posedge q0 or negedge q0_reset_n)
+        if (!q0_reset_n)             q0_cycles <= '0;
+        else if (q0_cycles != CLOSE) q0_cycles <= q0_cycles + 10'd1;
+
+    // Window gate on the falling edge of q0
+    // While the ring holds R0 (its state in /4 after start-up) OUTT rises a few
+    // hundred ps after q0 rises, so the gate is launched on q0's falling edge and
+    // reaches the synchroniser about half a q0 period clear of that OUTT edge.
+    // Start and stop are both edges of this one gate and meet OUTT at the same
+    // position, because 504 q0 cycles are whole rotation cycles in every mode.
+    logic window;
+
+    always_ff @(negedge q0 or negedge q0_reset_n)
+        if (!q0_reset_n) window <= 1'b0;
+        else             window <= (q0_cycles >= LEAD) && (q0_cycles < CLOSE);
+
+    // -----------------------------------------------------------------------
+    // OUTT domain
+    // -----------------------------------------------------------------------
+
+    // Reset release
+    logic [1:0] outt_release;
+
+    always_ff @(posedge outt or negedge test)
+        if (!test) outt_release <= '0;
+        else       outt_release <= {outt_release[0], 1'b1};
+
+    logic outt_reset_n;
+    assign outt_reset_n = outt_release[1];
+
+    // Synchronisers
+    logic [1:0] window_sync;
+    logic [1:0] mode_meta;
+    logic [1:0] mode_sync;
+    logic [1:0] mode_last;
+    logic [2:0] mode_valid;
+
+    always_ff @(posedge outt or negedge outt_reset_n)
+        if (!outt_reset_n) begin
+            window_sync <= '0;
+            mode_meta   <= '0;
+            mode_sync   <= '0;
+            mode_last   <= '0;
+            mode_valid  <= '0;
+        end else begin
+            window_sync <= {window_sync[0], window};
+            mode_meta   <= {mode1, mode0};
+            mode_sync   <= mode_meta;
+            mode_last   <= mode_sync;
+            mode_valid  <= {mode_valid[1:0], 1'b1};
+        end
+
+    // Mode watch
+    // Any change of the synchronised mode from the release until TDONE clears
+    // TPASS, because the window then holds periods of two ratios. The watch
+    // starts at least three OUTT periods before the window opens and runs two
+    // past its end, which covers the two periods by which the decoded mode
+    // leads the ratio it selects.
+    logic mode_changed;
+    logic mixed;
+
+    assign mode_changed = mode_valid[2] && (mode_sync != mode_last);
+
+    always_ff @(posedge outt or negedge outt_reset_n)
+        if (!outt_reset_n)              mixed <= 1'b0;
+        else if (mode_changed && !tdone) mixed <= 1'b1;
+
+    // Expected count
+    logic [9:0] expected;
+    logic       mode_legal;
+
+    always_comb begin
+        mode_legal = 1'b1;
+        case (mode_sync)
+            2'b00:   expected = COUNT_DIV4;
+            2'b01:   expected = COUNT_UP;
+            2'b10:   expected = COUNT_DOWN;
+            default: begin
+                expected   = COUNT_DIV4;
+                mode_legal = 1'b0;
+            end
+        endcase
+    end
+
+    // Edge count, saturating so that an overflow never wraps onto a good count
+    logic opened;
+
+    always_ff @(posedge outt or negedge outt_reset_n)
+        if (!outt_reset_n) begin
+            tcnt   <= '0;
+            opened <= 1'b0;
+        end else if (window_sync[1]) begin
+            if (tcnt != 10'h3ff) tcnt <= tcnt + 10'd1;
+            opened <= 1'b1;
+        end
+
+    // Result, held until TEST falls
+    always_ff @(posedge outt or negedge outt_reset_n)
+        if (!outt_reset_n) begin
+            tdone <= 1'b0;
+            tpass <= 1'b0;
+        end else if (opened && !window_sync[1] && !tdone) begin
+            tdone <= 1'b1;
+            tpass <= mode_legal && !mixed && !mode_changed && (tcnt == expected);
+        end
+
+endmodule
