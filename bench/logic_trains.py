@@ -113,6 +113,12 @@ def add_edge(trains, time):
     trains["outt_fall"] = np.sort(np.append(trains["outt_fall"], fall + 0.9e-9))
 
 
+def stop_edges(trains, time):
+    """OUTT held low from the first fall after time."""
+    trains["outt_fall"] = trains["outt_fall"][: int(np.searchsorted(trains["outt_fall"], time)) + 1]
+    trains["outt_rise"] = trains["outt_rise"][trains["outt_rise"] < trains["outt_fall"][-1]]
+
+
 def mode_events(trains, segments):
     """Decoded mode changes as (time, ratio)."""
     events = [(0.0, segments[0][0])]
@@ -162,32 +168,41 @@ def reference(trains, modes, rise):
 # Cases
 # ---------------------------------------------------------------------------
 
-def episode_checks(trains, modes, rise, fall):
-    """Checks of one TEST episode as (time, done, pass, low, high, tag)."""
-    if fall - rise < HIGH_CYCLES * Q0_PERIOD:
-        raise CaseError("TEST falls before the result is due")
+def episode_checks(trains, modes, rise, fall, steady, done_known):
+    """Checks of one TEST episode as (time, done, pass, low, high, tag).
+
+    An episode that TEST ends before the result is due is checked for a
+    result that never came and for the reset that follows.
+    """
+    reset = (fall + 1e-9, 0, 0, 0, 0, NO_TAG)
+    if fall - rise < HIGH_CYCLES * Q0_PERIOD - 1e-12:
+        return [(fall - 1e-9, 0, DONT_CARE, 0, COUNT_MAX, NO_TAG), reset]
     low, high, passed, tag = reference(trains, modes, rise)
+    tag = tag if steady else NO_TAG
+    done = 1 if done_known else DONT_CARE
     return [
         (rise + NOT_DONE_CYCLES * Q0_PERIOD, 0, DONT_CARE, 0, COUNT_MAX, NO_TAG),
-        (rise + DONE_BY_CYCLES * Q0_PERIOD, 1, passed, low, high, tag),
-        (fall - 1e-9, 1, passed, low, high, tag),
-        (fall + 1e-9, 0, 0, 0, 0, NO_TAG),
+        (rise + DONE_BY_CYCLES * Q0_PERIOD, done, passed, low, high, tag),
+        (fall - 1e-9, done, passed, low, high, tag),
+        reset,
     ]
 
 
-def write_case(path, trains, modes, episodes):
+def write_case(path, case):
     """One event a line: time in fs, kind, then five integer fields."""
+    trains = case["trains"]
     events = [(0.0, Q0, 0), (0.0, OUTT, 0), (0.0, TEST, 0)]
     events += [(time, Q0, 1) for time in trains["q0_rise"]]
     events += [(time, Q0, 0) for time in trains["q0_fall"]]
     events += [(time, OUTT, 1) for time in trains["outt_rise"]]
     events += [(time, OUTT, 0) for time in trains["outt_fall"]]
     lines = [(time, kind, (value, 0, 0, 0, 0)) for time, kind, value in events]
-    lines += [(time, MODE, (*MODE_BITS[ratio], 0, 0, 0)) for time, ratio in modes]
-    for rise, fall in episodes:
+    lines += [(time, MODE, (*MODE_BITS[ratio], 0, 0, 0)) for time, ratio in case["modes"]]
+    for rise, fall in case["episodes"]:
         lines += [(rise, TEST, (1, 0, 0, 0, 0)), (fall, TEST, (0, 0, 0, 0, 0))]
-        lines += [(time, CHECK, fields)
-                  for time, *fields in episode_checks(trains, modes, rise, fall)]
+        checks = episode_checks(trains, case["modes"], rise, fall, case["steady"],
+                                case["done_known"])
+        lines += [(time, CHECK, tuple(fields)) for time, *fields in checks]
     lines.sort(key=lambda line: (line[0], line[1]))
 
     with open(path, "w") as handle:
@@ -195,78 +210,115 @@ def write_case(path, trains, modes, episodes):
             handle.write(f"{int(round(time * 1e15))} {kind} {' '.join(map(str, fields))}\n")
 
 
-def single_episode(ratio_plan, rise, seed, step=0, lag=LAGS[1], fault=None):
-    """Trains and modes for one TEST episode starting at rise."""
-    fall = rise + HIGH_CYCLES * Q0_PERIOD
-    segments = [(ratio, until) for ratio, until in ratio_plan]
-    segments[-1] = (segments[-1][0], fall + 40e-9)
+def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, steady=False,
+              end=None):
+    """A case from (ratio, until) segments, the last open, and TEST episodes.
+
+    fault is (kind, time): drop or add one OUTT edge, or stop OUTT, at time.
+    """
+    end = end or episodes[-1][1] + 40e-9
+    segments = plan[:-1] + [(plan[-1][0], end)]
     trains = build_trains(segments, seed, step, lag)
-    if fault == "drop":
-        drop_edge(trains, rise + 1000e-9)
-    elif fault == "add":
-        add_edge(trains, rise + 1000e-9)
-    elif fault == "drop_early":
-        drop_edge(trains, rise + 10e-9)
-    return trains, mode_events(trains, segments), [(rise, fall)]
+    done_known = True
+    if fault is not None:
+        kind, time = fault
+        if kind == "drop":
+            drop_edge(trains, time)
+        elif kind == "add":
+            add_edge(trains, time)
+        elif kind == "stop":
+            stop_edges(trains, time)
+            done_known = False
+        else:
+            raise CaseError(f"unknown fault {kind}")
+    return {
+        "name": name,
+        "trains": trains,
+        "modes": mode_events(trains, segments),
+        "episodes": episodes,
+        "steady": steady,
+        "done_known": done_known,
+    }
+
+
+def one_episode(rise):
+    return [(rise, rise + HIGH_CYCLES * Q0_PERIOD)]
 
 
 def cases():
-    """Every case as (name, trains, modes, episodes)."""
+    """Every case, as a dict for write_case."""
     names = {4.0: "div4", 3.5: "div3p5", 4.5: "div4p5"}
-    seed = 1
+    seeds = iter(range(1, 1000))
 
     # Modes back to back, TEST low between them
-    segments, episodes = [], []
+    plan, episodes = [], []
     time = 40.37e-9
     for ratio in (4.0, 3.5, 4.5):
         fall = time + HIGH_CYCLES * Q0_PERIOD
         episodes.append((time, fall))
-        segments.append((ratio, fall + LOW_TIME / 2))
+        plan.append((ratio, fall + LOW_TIME / 2))
         time = fall + LOW_TIME + 0.29e-9
-    segments[-1] = (4.5, episodes[-1][1] + 40e-9)
-    trains = build_trains(segments, seed)
-    yield "modes_back_to_back", trains, mode_events(trains, segments), episodes
+    yield make_case("modes_back_to_back", plan, episodes, next(seeds), steady=True)
 
     # Q0 to OUTT phase over a whole Q0 period, at each lag
     for ratio in (4.0, 3.5, 4.5):
         for step in range(8):
             for lag in LAGS:
-                seed += 1
-                name = f"phase_{names[ratio]}_step{step}_lag{round(lag * 1e12)}"
-                yield (name, *single_episode([(ratio, None)], 20.11e-9 + step * 0.37e-9,
-                                             seed, step, lag))
+                yield make_case(f"phase_{names[ratio]}_step{step}_lag{round(lag * 1e12)}",
+                                [(ratio, None)], one_episode(20.11e-9 + step * 0.37e-9),
+                                next(seeds), step, lag, steady=True)
 
     # TEST high before the clocks start
     for ratio in (4.0, 3.5, 4.5):
-        seed += 1
-        yield (f"test_before_clocks_{names[ratio]}",
-               *single_episode([(ratio, None)], 0.4e-9, seed))
+        yield make_case(f"test_before_clocks_{names[ratio]}", [(ratio, None)],
+                        one_episode(0.4e-9), next(seeds), steady=True)
 
-    # Mode change inside the window
+    # Mode change inside the window, which must never pass
     for old, new in ((4.0, 4.5), (4.5, 3.5), (3.5, 4.0)):
-        seed += 1
         rise = 30.53e-9
-        yield (f"change_in_window_{names[old]}_to_{names[new]}",
-               *single_episode([(old, rise + 1000e-9), (new, None)], rise, seed))
+        yield make_case(f"change_in_window_{names[old]}_to_{names[new]}",
+                        [(old, rise + 1000e-9), (new, None)], one_episode(rise), next(seeds))
 
-    # TEST rising near a decoded mode change
-    for old, new in ((4.5, 3.5), (4.0, 4.5)):
-        for offset in (-4e-9, 0.0, 4e-9):
-            seed += 1
-            change = 100e-9
-            trains, modes, _ = single_episode([(old, change), (new, None)], change, seed)
-            rise = modes[1][0] + offset
-            trains, modes, episodes = single_episode([(old, change), (new, None)], rise, seed)
-            yield (f"test_at_change_{names[old]}_to_{names[new]}_{round(offset * 1e9):+d}ns",
-                   trains, modes, episodes)
+    # Mode change after the result, which must hold
+    rise = 30.53e-9
+    yield make_case("change_after_done_div4_to_div3p5",
+                    [(4.0, rise + (DONE_BY_CYCLES + 2) * Q0_PERIOD), (3.5, None)],
+                    one_episode(rise), next(seeds))
 
-    # Macro faults: one OUTT edge dropped or added inside the window, and one
-    # dropped before the window opens, which must not count
+    # TEST rising near a decoded mode change. The decoded mode moves one OUTT
+    # period after the pins are sampled, so TEST rising with the pins lies one
+    # to two periods before it. The window opens after the new ratio has begun
+    # in every case, so each must pass with the new mode's count.
+    change = 100e-9
+    end = change + (HIGH_CYCLES + 20) * Q0_PERIOD
+    for old, new in ((4.5, 3.5), (4.0, 4.5), (3.5, 4.0)):
+        seed = next(seeds)
+        plan = [(old, change), (new, None)]
+        decoded = make_case("", plan, one_episode(change), seed, end=end)["modes"][1][0]
+        for offset in (-16e-9, -8e-9, -4e-9, 0.0, 4e-9):
+            yield make_case(
+                f"test_at_change_{names[old]}_to_{names[new]}_{round(offset * 1e9):+d}ns",
+                plan, one_episode(decoded + offset), seed, end=end)
+
+    # TEST pulled low inside a window, and low for less than a Q0 cycle
+    # between two windows; each new window must count from reset
+    rise = 22.9e-9
+    yield make_case("test_restart_in_window", [(3.5, None)],
+                    [(rise, rise + 1000e-9)] + one_episode(rise + 1012.3e-9), next(seeds))
+    fall = rise + HIGH_CYCLES * Q0_PERIOD
+    yield make_case("test_short_low", [(4.5, None)],
+                    [(rise, fall)] + one_episode(fall + 2e-9), next(seeds))
+
+    # Macro faults: one OUTT edge dropped or added inside the window, one
+    # dropped before the window opens, which must not count, and OUTT stopped
+    # inside the window, which must never pass
+    rise = 25.71e-9
     for ratio in (4.0, 3.5, 4.5):
-        for fault in ("drop", "add", "drop_early"):
-            seed += 1
-            yield (f"{fault}_edge_{names[ratio]}",
-                   *single_episode([(ratio, None)], 25.71e-9, seed, fault=fault))
+        for kind, time, label in (("drop", 1000e-9, "drop_edge"), ("add", 1000e-9, "add_edge"),
+                                  ("drop", 10e-9, "drop_before_window"),
+                                  ("stop", 1000e-9, "outt_stopped")):
+            yield make_case(f"{label}_{names[ratio]}", [(ratio, None)], one_episode(rise),
+                            next(seeds), fault=(kind, rise + time))
 
 
 # ---------------------------------------------------------------------------
@@ -281,9 +333,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     listed = []
-    for name, trains, modes, episodes in cases():
-        path = folder / f"{name}.txt"
-        write_case(path, trains, modes, episodes)
+    for case in cases():
+        path = folder / f"{case['name']}.txt"
+        write_case(path, case)
         listed.append(f"{path.resolve()}\n")
     (folder / "cases.list").write_text("".join(listed))
     print(f"{len(listed)} cases written to {folder}")
