@@ -91,3 +91,12 @@ test:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Test-mode logic in Icarus
+# ---------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/logic_sim

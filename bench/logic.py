@@ -37,14 +37,14 @@ def run(step, command, log):
 
 
 def figures(step, output, names):
-    """Each named figure printed once as a whole number, or None."""
+    """Each named figure printed once as a whole number. Missing ones are left out."""
     values = {}
     for name in names:
         found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
-        if len(found) != 1:
+        if len(found) == 1:
+            values[name] = int(found[0])
+        else:
             print(f"{step}: no single figure {name} in its output")
-            return None
-        values[name] = int(found[0])
     return values
 
 
@@ -82,9 +82,8 @@ def main():
             if line.startswith("miss:"):
                 print(line)
         values = figures(name, output, names)
-        if values is None:
+        if len(values) < len(names):
             status = 1
-            continue
         results.update(values)
 
     for name in ("failures", "modes_passed", "unknown_outputs"):
