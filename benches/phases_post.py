@@ -3,9 +3,15 @@
 # phases_post.py      per-phase delays and the spurs they predict
 # ---------------------------------------------------------------------------
 
+import sys
+from pathlib import Path
+
 import numpy as np
 
 import measure
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import awarot_model  # noqa: E402
 
 
 def edge_delays(time, out, level, t_in, t_judge, edges, phase):
@@ -70,6 +76,14 @@ def figures(folder):
         values[f"predicted_{name}_dbc"] = float(np.max(spurs))
         worst.append(float(np.max(spurs)))
     values["predicted_worst_dbc"] = max(worst)
+
+    # Spur model on the extracted core's delays
+    falls = awarot_model.align_falls(rises, falls, t_in)
+    model = awarot_model.figures(rises, falls, fin)
+    values["model_div3p5_dbc"] = model["div3p5_worst_dbc"]
+    values["model_div4p5_dbc"] = model["div4p5_worst_dbc"]
+    values["model_worst_dbc"] = model["worst_dbc"]
+    awarot_model.write_delays(folder / "delays.txt", fin, rises, falls, "phases bench, inbuf and extracted core")
     return values
 
 

@@ -110,3 +110,138 @@ def edge_train(ratios, fin, rise_delays=None, fall_delays=None, jitter_rms=0.0, 
         "q0_rise": q0_rise[q0_rise <= end],
         "q0_fall": q0_fall[q0_fall <= end],
     }
+
+
+# ---------------------------------------------------------------------------
+# Spurs and phase steps
+# ---------------------------------------------------------------------------
+
+def rotation_phases(ratio):
+    """Phase that each of the eight periods of one rotation cycle starts on."""
+    if ratio not in ROTATING:
+        raise ModelError(f"ratio {ratio:g} does not rotate")
+    n = np.arange(PHASES)
+    return (n if ratio > 4 else -n) % PHASES
+
+
+def step_spurs_dbc(errors, t_out):
+    """Spur at m f_out / 8 of one edge of each period, e_n its timing error.
+
+    S_m = | (1/8) sum_n (2 pi e_n / T_out) exp(-j 2 pi m n / 8) |
+    """
+    errors = phase_delays(errors, "errors")
+    t_out = _positive(t_out, "t_out")
+    m = np.arange(1, PHASES)[:, None]
+    n = np.arange(PHASES)[None, :]
+    lines = np.abs(np.sum(2 * np.pi * errors / t_out * np.exp(-2j * np.pi * m * n / PHASES), axis=1)) / PHASES
+    return 20 * np.log10(np.maximum(lines, measure.SPUR_FLOOR))
+
+
+def spurs_dbc(rise_delays, fall_delays, fin, ratio):
+    """Spurs at m f_out / 8 of OUT's square wave over one rotation cycle, both edges."""
+    rotation_phases(ratio)
+    fin = _positive(fin, "fin")
+    train = edge_train([ratio] * PHASES, fin, rise_delays, fall_delays)
+    return measure.square_spurs_dbc(train["out_rise"], train["out_fall"], ratio / fin, cycles=1)
+
+
+def step_rms(rise_delays):
+    """RMS deviation of the eight rising phase steps from half an input period."""
+    delays = phase_delays(rise_delays, "rise_delays")
+    return float(np.sqrt(np.mean(np.diff(np.append(delays, delays[0])) ** 2)))
+
+
+def align_falls(rise_delays, fall_delays, t_in):
+    """Falling delays moved by whole input periods to lie beside the rising ones.
+
+    Held-phase benches give each delay modulo T_in only, and a fall taken one
+    period off would shorten every modelled pulse by T_in. The high time is
+    2 T_in within a quarter period in every mode, so the shift is unique.
+    """
+    rises = phase_delays(rise_delays, "rise_delays")
+    falls = phase_delays(fall_delays, "fall_delays")
+    t_in = _positive(t_in, "t_in")
+    return falls - t_in * np.round(np.mean(falls - rises) / t_in)
+
+
+# ---------------------------------------------------------------------------
+# Noise floor and edge jitter
+# ---------------------------------------------------------------------------
+
+def jitter_from_floor(floor_dbc_hz, f_out):
+    """Edge jitter of a white floor sampled once per period: L = (2 pi f_out)^2 sigma^2 / f_out."""
+    f_out = _positive(f_out, "f_out")
+    level = 10 ** (_finite(floor_dbc_hz, "floor_dbc_hz") / 10)
+    return math.sqrt(level * f_out) / (2 * math.pi * f_out)
+
+
+def floor_from_jitter(jitter_rms, f_out):
+    f_out = _positive(f_out, "f_out")
+    jitter_rms = _positive(jitter_rms, "jitter_rms")
+    return 10 * math.log10((2 * math.pi * f_out * jitter_rms) ** 2 / f_out)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def figures(rise_delays, fall_delays, fin, floor_dbc_hz=None):
+    """Spurs, worst spur, RMS phase step and noise floor in /3.5 and /4.5."""
+    fin = _positive(fin, "fin")
+    rises = phase_delays(rise_delays, "rise_delays")
+    falls = phase_delays(fall_delays, "fall_delays")
+    values = {}
+    worst = []
+    for ratio, name in ((3.5, "div3p5"), (4.5, "div4p5")):
+        spurs = spurs_dbc(rises, falls, fin, ratio)
+        for m in range(1, PHASES):
+            values[f"{name}_spur_m{m}_dbc"] = float(spurs[m - 1])
+        values[f"{name}_worst_dbc"] = float(np.max(spurs))
+        worst.append(float(np.max(spurs)))
+    values["worst_dbc"] = max(worst)
+    values["step_rms_ps"] = 1e12 * step_rms(rises)
+
+    if floor_dbc_hz is not None:
+        jitter = jitter_from_floor(floor_dbc_hz, fin / NOISE_RATIO)
+        values["jitter_rms_fs"] = 1e15 * jitter
+        for ratio, name in ((3.5, "div3p5"), (4.5, "div4p5")):
+            values[f"{name}_floor_dbc_hz"] = floor_from_jitter(jitter, fin / ratio)
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
+
+def write_delays(path, fin, rise_delays, fall_delays, source):
+    """delays.txt of a run folder, read back by read_delays."""
+    rises = phase_delays(rise_delays, "rise_delays")
+    falls = phase_delays(fall_delays, "fall_delays")
+    lines = [
+        f"source   {source}",
+        f"fin      {_positive(fin, 'fin'):.9g}",
+        "rise_ps  " + " ".join(f"{1e12 * value:.6f}" for value in rises),
+        "fall_ps  " + " ".join(f"{1e12 * value:.6f}" for value in falls),
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_delays(path):
+    """fin and the rising and falling delays in seconds from a delays.txt."""
+    plan = measure.Plan(path)
+    fin = plan.positive("fin")
+    rises = phase_delays(1e-12 * np.array(plan.numbers("rise_ps")), f"{path}: rise_ps")
+    falls = phase_delays(1e-12 * np.array(plan.numbers("fall_ps")), f"{path}: fall_ps")
+    return fin, rises, falls
+
+
+def read_figure(path, name):
+    """One `name = number` line of a run log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    found = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise ModelError(f"{path}: {len(found)} lines give {name}")
+    return _finite(found[0].strip(), f"{path}: {name}")
