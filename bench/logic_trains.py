@@ -27,10 +27,11 @@ COUNT_MAX = 1023
 LAGS = (113e-12, 148e-12, 184e-12)
 
 # Per-phase delays of a few ps, about the spread of the worst mismatch seed,
-# and edge jitter of 1 ps RMS
+# and the model's edge jitter at the noise-floor limit
 RISE_DELAYS = np.array([0.0, 1.8, -1.2, 2.5, -0.6, 1.1, -2.2, 0.4]) * 1e-12
 FALL_DELAYS = np.array([0.3, -1.5, 2.1, -0.9, 1.4, -2.6, 0.8, -0.2]) * 1e-12
-JITTER_RMS = 1e-12
+FLOOR_DBC_HZ = -145
+JITTER_RMS = awarot_model.jitter_from_floor(FLOOR_DBC_HZ, FIN / awarot_model.NOISE_RATIO)
 
 # Decoded mode bits change 2 output periods before the first period of the
 # new length, 100 ps after the OUTT edge that clocks modectl.
