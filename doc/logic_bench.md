@@ -1,0 +1,95 @@
+# AWAROT Test-Mode Benches
+
+## 1. Design
+
+The test logic (module testmode, rtl/testmode.sv) is simulated in Icarus (`iverilog -g2012`)
+by two testbenches. The main testbench, bench/testmode_tb.sv, drives Q0 and OUTT with edge
+trains of the spur model (model/awarot_model.py, edge_train) and checks TDONE, TPASS and TCNT
+against a reference count. The reset test, bench/testmode_reset_tb.sv, drives its own clocks
+and looks for unknown and floating outputs. The command bench "logic" (bench/logic.py) writes
+the trains, compiles and runs both testbenches, and prints the figures. It takes about 5 s of
+CPU time.
+
+```
+signoff sim signoff/awarot.toml logic --corner tt -j 1 --out build/logic_sim
+```
+
+`make logic` runs the same command.
+
+## 2. Edge Trains
+
+bench/logic_trains.py builds every case at 1.0 GHz input. Q0 is the model's ideal
+divide-by-4, and OUTT is the model's OUT delayed by the macro's lag (113, 148 or 184 ps, the
+range of the extracted core). Every case carries per-phase delays of a few ps and the model's
+edge jitter at the noise-floor limit of -145 dBc/Hz (0.60 ps RMS). The decoded mode bits
+(mode0, mode1) change 100 ps after the OUTT edge two output periods before the first period
+of the new ratio, as modectl's register would.
+
+Each case is a text file with one event a line (time in fs, kind, five integer fields), read
+with `$fscanf`. Every case starts with TEST low for 20 ns, so it starts from reset.
+
+## 3. Reference and Checks
+
+The reference count of a TEST episode is the number of OUTT rising edges in a window of 504
+Q0 cycles. The window may start on any Q0 edge from the 8th to the 16th rising edge after TEST
+rises, so the reference gives the lowest and highest count over those starts. In a steady
+mode every start gives exactly 504 (/4), 576 (/3.5) or 448 (/4.5), because 2016 input cycles
+hold whole rotation cycles.
+
+Each episode in which TEST stays high for 540 Q0 cycles gets the checks below.
+
+| Time after TEST rises | TDONE | TPASS | TCNT |
+|:----------------------|:------|:------|:-----|
+| 510 Q0 cycles         | 0     | any   | any  |
+| 530 Q0 cycles         | 1     | expected | within the reference |
+| 1 ns before TEST falls | 1    | expected | within the reference |
+| 1 ns after TEST falls | 0     | 0     | 0    |
+
+TPASS is expected high when only one decoded mode is present and every count is exact for it.
+It is expected low when no count is exact for any decoded mode present, and is not checked
+otherwise. An episode that TEST ends early is checked for TDONE low before TEST falls and for
+the reset values after.
+
+## 4. Cases
+
+The cases are listed below.
+
+| Cases | Count | Stimulus | Expected |
+|:------|------:|:---------|:---------|
+| modes_back_to_back | 1 | /4, /3.5, /4.5 in turn, TEST low for 60 ns between them | exact count, TPASS high |
+| phase_* | 72 | each mode, OUTT started on each of the eight phases, at each lag | exact count, TPASS high |
+| test_before_clocks_* | 3 | TEST high 0.6 ns before the first Q0 edge | exact count, TPASS high |
+| change_in_window_* | 3 | /4 to /4.5, /4.5 to /3.5 and /3.5 to /4, 1 us after TEST | mixed count, TPASS low |
+| change_after_done_div4_to_div3p5 | 1 | /4 to /3.5 after the result | result held |
+| test_at_change_* | 15 | TEST 16, 8 and 4 ns before, at, and 4 ns after a decoded change, in three changes | new mode's count, TPASS high |
+| test_restart_in_window | 1 | TEST low 1 us into a window, high again 12 ns later | second window exact |
+| test_short_low | 1 | TEST low for 2 ns between two windows | second window exact |
+| drop_edge_*, add_edge_* | 6 | one OUTT edge dropped, or a 400 ps pulse added, 1 us after TEST | count off by one, TPASS low |
+| drop_before_window_* | 3 | one OUTT edge dropped 10 ns after TEST | exact count, TPASS high |
+| outt_stopped_* | 3 | OUTT held low from 1 us after TEST | TPASS low, TDONE not checked |
+
+## 5. Figures
+
+The command bench prints the figures below. A figure whose step fails is not printed, and the
+command then exits with an error.
+
+| Figure | Meaning | Row |
+|:-------|:--------|:----|
+| failures | failed checks of the main testbench | test_bench |
+| modes_passed | modes whose steady cases (back to back, phase sweep, TEST before clocks) all pass | test_modes |
+| unknown_outputs | output bits of TCNT, TPASS and TDONE that were x or z at any check of the reset test | test_reset |
+
+Each failed check is printed as a line starting with "miss:".
+
+## 6. Reset Test
+
+Every input starts unknown. TEST is pulled low with the clocks stopped, so the reset must act
+without a clock edge, and the outputs are sampled then, with both clocks running, at the
+release, 1, 4 and 24 Q0 cycles after it, after the window, and after TEST falls at the end of
+a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no edges meet.
+
+## 7. Planted Fault
+
+The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
+cycle low, so the window lasts 503 Q0 cycles. It is caught by the row test_modes (0 modes
+against at least 3).
