@@ -81,6 +81,8 @@ def main():
         for line in output.splitlines():
             if line.startswith("miss:"):
                 print(line)
+        counted = dict(re.findall(r"^(cases|checks|reset checks) = (\d+)$", output, re.MULTILINE))
+        print(f"{name}: " + ", ".join(f"{value} {key}" for key, value in counted.items()))
         values = figures(name, output, names)
         if len(values) < len(names):
             status = 1
