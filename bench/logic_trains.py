@@ -120,6 +120,12 @@ def stop_edges(trains, time):
     trains["outt_rise"] = trains["outt_rise"][trains["outt_rise"] < trains["outt_fall"][-1]]
 
 
+def start_edges(trains, time):
+    """OUTT held low until the first rise after time."""
+    trains["outt_rise"] = trains["outt_rise"][trains["outt_rise"] > time]
+    trains["outt_fall"] = trains["outt_fall"][trains["outt_fall"] > trains["outt_rise"][0]]
+
+
 def mode_events(trains, segments):
     """Decoded mode changes as (time, ratio)."""
     events = [(0.0, segments[0][0])]
@@ -215,7 +221,8 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
               end=None):
     """A case from (ratio, until) segments, the last open, and TEST episodes.
 
-    fault is (kind, time): drop or add one OUTT edge, or stop OUTT, at time.
+    fault is (kind, time): drop or add one OUTT edge, stop OUTT or start it
+    late, at time.
     """
     end = end or episodes[-1][1] + 40e-9
     segments = plan[:-1] + [(plan[-1][0], end)]
@@ -230,6 +237,8 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
         elif kind == "stop":
             stop_edges(trains, time)
             done_known = False
+        elif kind == "start":
+            start_edges(trains, time)
         else:
             raise CaseError(f"unknown fault {kind}")
     return {
@@ -273,6 +282,12 @@ def cases():
     for ratio in (4.0, 3.5, 4.5):
         yield make_case(f"test_before_clocks_{names[ratio]}", [(ratio, None)],
                         one_episode(0.4e-9), next(seeds), steady=True)
+
+    # OUTT starting 12 ns after Q0, as from a dead ring that the watchdog
+    # loads after two Q0 periods, with TEST already high
+    for ratio in (4.0, 3.5, 4.5):
+        yield make_case(f"outt_late_start_{names[ratio]}", [(ratio, None)], one_episode(0.4e-9),
+                        next(seeds), fault=("start", 13e-9), steady=True)
 
     # Mode change inside the window, which must never pass
     for old, new in ((4.0, 4.5), (4.5, 3.5), (3.5, 4.0)):

@@ -59,6 +59,7 @@ The cases are listed below.
 | modes_back_to_back | 1 | /4, /3.5, /4.5 in turn, TEST low for 60 ns between them | exact count, TPASS high |
 | phase_* | 72 | each mode, OUTT started on each of the eight phases, at each lag | exact count, TPASS high |
 | test_before_clocks_* | 3 | TEST high 0.6 ns before the first Q0 edge | exact count, TPASS high |
+| outt_late_start_* | 3 | as above, with OUTT starting 12 ns after Q0 (a dead ring loaded by the watchdog) | exact count, TPASS high |
 | change_in_window_* | 3 | /4 to /4.5, /4.5 to /3.5 and /3.5 to /4, 1 us after TEST | mixed count, TPASS low |
 | change_after_done_div4_to_div3p5 | 1 | /4 to /3.5 after the result | result held |
 | test_at_change_* | 15 | TEST 16, 8 and 4 ns before, at, and 4 ns after a decoded change, in three changes | new mode's count, TPASS high |
@@ -76,7 +77,7 @@ command then exits with an error.
 | Figure | Meaning | Row |
 |:-------|:--------|:----|
 | failures | failed checks of the main testbench | test_bench |
-| modes_passed | modes whose steady cases (back to back, phase sweep, TEST before clocks) all pass | test_modes |
+| modes_passed | modes whose steady cases (back to back, phase sweep, TEST before clocks, OUTT late start) all pass | test_modes |
 | unknown_outputs | output bits of TCNT, TPASS and TDONE that were x or z at any check of the reset test | test_reset |
 
 Each failed check is printed as a line starting with "miss:".
