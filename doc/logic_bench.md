@@ -94,3 +94,32 @@ a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
 cycle low, so the window lasts 503 Q0 cycles. It is caught by the row test_modes (0 modes
 against at least 3).
+
+## 8. Results
+
+The command bench was run with `signoff sim` on rtl/testmode.sv of commit bb2ad05. It gave
+the figures below.
+
+| Figure | Value | Row |
+|:-------|------:|:----|
+| failures | 8 | test_bench, missed |
+| modes_passed | 3 | test_modes, met |
+| unknown_outputs | 0 | test_reset, met |
+
+The eight failed checks come from the four cases below, which stay in as listed misses. In
+each, TEST rises 8 or 16 ns before the decoded mode changes. The window opens after the new
+ratio has begun, and TCNT holds the new mode's exact count, but TPASS is low. The mode watch
+of testmode clears TPASS for any decoded change from three OUTT edges after the release on,
+including changes that end before the window opens.
+
+| Case | TCNT | TPASS |
+|:-----|-----:|------:|
+| test_at_change_div4p5_to_div3p5_-16ns | 576 | 0 |
+| test_at_change_div4_to_div4p5_-16ns | 448 | 0 |
+| test_at_change_div3p5_to_div4_-16ns | 504 | 0 |
+| test_at_change_div3p5_to_div4_-8ns | 504 | 0 |
+
+The testbench runs the RTL without delays, so a sampling of the window gate inside a
+flip-flop's aperture cannot show in it. The sweep over the Q0 to OUTT phase checks the
+function at every phase and lag, and the timing of the crossing rests on the flow's timing
+analysis.
