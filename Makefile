@@ -91,3 +91,13 @@ test:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Test logic
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# Stock ORFS flow on sky130hd, then slack at the slow and fast corners
+flow:
+	flow/run.sh

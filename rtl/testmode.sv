@@ -34,14 +34,31 @@ module testmode (
     logic q0_reset_n;
     assign q0_reset_n = q0_release[1];
 
-    // Window timer, stops at CLOSE
+    // Window timer, stops at CLOSE (bit 9 set)
+    // The upper six bits step on a carry registered one count ahead, which
+    // keeps the increment short at the slow corner.
     logic [9:0] q0_cycles;
+    logic       q0_low_full;
 
     always_ff @(posedge q0 or negedge q0_reset_n)
-        if (!q0_reset_n)             q0_cycles <= '0;
-        else if (q0_cycles != CLOSE) q0_cycles <= q0_cycles + 10'd1;
+        if (!q0_reset_n) begin
+            q0_cycles   <= '0;
+            q0_low_full <= 1'b0;
+        end else if (!q0_cycles[9]) begin
+            q0_cycles[3:0] <= q0_cycles[3:0] + 4'd1;
+            q0_low_full    <= (q0_cycles[3:0] == 4'he);
+            if (q0_low_full) q0_cycles[9:4] <= q0_cycles[9:4] + 6'd1;
+        end
 
-    // Window gate on the falling edge of q0
+    // Window gate
+    // The gate is decoded one rising edge early, so that q0's falling edge
+    // launches it from a register and not through the decode.
+    logic opening;
+
+    always_ff @(posedge q0 or negedge q0_reset_n)
+        if (!q0_reset_n) opening <= 1'b0;
+        else             opening <= (q0_cycles >= LEAD - 10'd1) && (q0_cycles < CLOSE - 10'd1);
+
     // While the ring holds R0 (its state in /4 after start-up) OUTT rises a few
     // hundred ps after q0 rises, so the gate is launched on q0's falling edge and
     // reaches the synchroniser about half a q0 period clear of that OUTT edge.
@@ -51,7 +68,7 @@ module testmode (
 
     always_ff @(negedge q0 or negedge q0_reset_n)
         if (!q0_reset_n) window <= 1'b0;
-        else             window <= (q0_cycles >= LEAD) && (q0_cycles < CLOSE);
+        else             window <= opening;
 
     // -----------------------------------------------------------------------
     // OUTT domain
@@ -121,16 +138,36 @@ module testmode (
         endcase
     end
 
-    // Edge count, saturating so that an overflow never wraps onto a good count
+    // Edge count
+    // Segments of 4, 3 and 3 bits, each stepped by a carry registered one count
+    // ahead, keep the increment within one OUTT period at the slow corner. The
+    // count holds at 1023 so that an overflow never wraps onto a good count.
     logic opened;
+    logic low_full;
+    logic middle_full;
+    logic full;
 
     always_ff @(posedge outt or negedge outt_reset_n)
         if (!outt_reset_n) begin
-            tcnt   <= '0;
-            opened <= 1'b0;
+            tcnt        <= '0;
+            low_full    <= 1'b0;
+            middle_full <= 1'b0;
+            full        <= 1'b0;
+            opened      <= 1'b0;
         end else if (window_sync[1]) begin
-            if (tcnt != 10'h3ff) tcnt <= tcnt + 10'd1;
             opened <= 1'b1;
+
+            if (!full) begin
+                tcnt[3:0] <= tcnt[3:0] + 4'd1;
+                low_full  <= (tcnt[3:0] == 4'he);
+                full      <= (tcnt == 10'h3fe);
+
+                if (low_full) begin
+                    tcnt[6:4]   <= tcnt[6:4] + 3'd1;
+                    middle_full <= (tcnt[6:4] == 3'd6);
+                    if (middle_full) tcnt[9:7] <= tcnt[9:7] + 3'd1;
+                end
+            end
         end
 
     // Result, held until TEST falls
@@ -144,3 +181,4 @@ module testmode (
         end
 
 endmodule
+
