@@ -114,6 +114,13 @@ def add_edge(trains, time):
     trains["outt_fall"] = np.sort(np.append(trains["outt_fall"], fall + 0.9e-9))
 
 
+def double_edges(trains, time):
+    """A 400 ps pulse in the low time of every period after time."""
+    falls = trains["outt_fall"][trains["outt_fall"] > time][:-1]
+    trains["outt_rise"] = np.sort(np.concatenate([trains["outt_rise"], falls + 0.5e-9]))
+    trains["outt_fall"] = np.sort(np.concatenate([trains["outt_fall"], falls + 0.9e-9]))
+
+
 def stop_edges(trains, time):
     """OUTT held low from the first fall after time."""
     trains["outt_fall"] = trains["outt_fall"][: int(np.searchsorted(trains["outt_fall"], time)) + 1]
@@ -158,6 +165,7 @@ def reference(trains, modes, rise):
         raise CaseError("Q0 train ends before the window closes")
     outt = trains["outt_rise"]
     counts = np.searchsorted(outt, ends, side="right") - np.searchsorted(outt, starts, side="right")
+    counts = np.minimum(counts, COUNT_MAX)
     low, high = int(counts.min()), int(counts.max())
 
     held = [ratio for time, ratio in modes if starts[0] < time <= ends[-1]]
@@ -221,8 +229,8 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
               end=None):
     """A case from (ratio, until) segments, the last open, and TEST episodes.
 
-    fault is (kind, time): drop or add one OUTT edge, stop OUTT or start it
-    late, at time.
+    fault is (kind, time): drop or add one OUTT edge, add one in every period,
+    stop OUTT or start it late, at time.
     """
     end = end or episodes[-1][1] + 40e-9
     segments = plan[:-1] + [(plan[-1][0], end)]
@@ -239,6 +247,8 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
             done_known = False
         elif kind == "start":
             start_edges(trains, time)
+        elif kind == "double":
+            double_edges(trains, time)
         else:
             raise CaseError(f"unknown fault {kind}")
     return {
@@ -335,6 +345,12 @@ def cases():
                                   ("stop", 1000e-9, "outt_stopped")):
             yield make_case(f"{label}_{names[ratio]}", [(ratio, None)], one_episode(rise),
                             next(seeds), fault=(kind, rise + time))
+
+    # An extra pulse in every period, which takes /3.5 past the 10-bit count;
+    # the count must hold at 1023 rather than wrap
+    for ratio in (4.0, 3.5):
+        yield make_case(f"every_period_doubled_{names[ratio]}", [(ratio, None)], one_episode(rise),
+                        next(seeds), fault=("double", 0.0))
 
 
 # ---------------------------------------------------------------------------

@@ -87,3 +87,9 @@ def test_case_file_is_in_time_order(tmp_path):
     assert np.all(np.diff(table[:, 0]) >= 0)
     checks = table[table[:, 1] == logic_trains.CHECK]
     assert [tuple(row[2:]) for row in checks[1:3]] == [(1, 1, 504, 504, 0)] * 2
+
+
+def test_count_past_ten_bits_holds_at_1023():
+    trains = steady(3.5)
+    logic_trains.double_edges(trains, 0.0)
+    assert logic_trains.reference(trains, [(0.0, 3.5)], RISE) == (1023, 1023, 0, 3)

@@ -68,6 +68,7 @@ The cases are listed below.
 | drop_edge_*, add_edge_* | 6 | one OUTT edge dropped, or a 400 ps pulse added, 1 us after TEST | count off by one, TPASS low |
 | drop_before_window_* | 3 | one OUTT edge dropped 10 ns after TEST | exact count, TPASS high |
 | outt_stopped_* | 3 | OUTT held low from 1 us after TEST | TPASS low, TDONE not checked |
+| every_period_doubled_* | 2 | a 400 ps pulse in every period of /4 and /3.5 | 1008, and 1023 held in /3.5, TPASS low |
 
 ## 5. Figures
 
@@ -97,8 +98,8 @@ against at least 3).
 
 ## 8. Results
 
-The command bench was run with `signoff sim` on rtl/testmode.sv of commit bb2ad05. It gave
-the figures below.
+The command bench was run with `signoff sim` on rtl/testmode.sv of commits bb2ad05 and
+a7f733c (segmented counters), with the same figures, given below.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
