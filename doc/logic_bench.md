@@ -32,7 +32,8 @@ with `$fscanf`. Every case starts with TEST low for 20 ns, so it starts from res
 
 The reference count of a TEST episode is the number of OUTT rising edges in a window of 504
 Q0 cycles. The window may start on any Q0 edge from the 8th to the 16th rising edge after TEST
-rises, so the reference gives the lowest and highest count over those starts. In a steady
+rises, so the reference gives the lowest and highest count over those starts. A count above
+1023 is taken as 1023, because a 10-bit count must hold there rather than wrap. In a steady
 mode every start gives exactly 504 (/4), 576 (/3.5) or 448 (/4.5), because 2016 input cycles
 hold whole rotation cycles.
 
