@@ -29,14 +29,24 @@ foreach corner {slow fast} {
     puts [format "corner %-4s  setup %8.3f ns  hold %8.3f ns" $corner $setup $hold]
     if {abs($setup) < 1e6 && ($setup_worst eq "" || $setup < $setup_worst)} { set setup_worst $setup }
     if {abs($hold)  < 1e6 && ($hold_worst  eq "" || $hold  < $hold_worst)}  { set hold_worst  $hold }
-    report_checks -corner $corner -path_delay max -group_path_count 2 -format full_clock_expanded
-    report_checks -corner $corner -path_delay min -group_path_count 2 -format full_clock_expanded
+    report_checks -scenes $corner -path_delay max -group_path_count 2 -format full_clock_expanded
+    report_checks -scenes $corner -path_delay min -group_path_count 2 -format full_clock_expanded
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # Endpoints that are timed
 set endpoints [llength [sta::endpoints]]
 puts "timed endpoints: $endpoints"
+
+# Window crossing
+# The gate from q0's falling edge to the first OUTT synchroniser stage is cut
+# by the clock groups, so its routed delay and the OUTT latency are printed for
+# the sweep of the q0 to OUTT phase.
+foreach corner {slow fast} {
+    report_checks -scenes $corner -unconstrained -path_delay min_max \
+        -through [get_pins {window_sync[0]*/D}] -format full_clock_expanded
+    report_clock_latency -clocks {q0 outt} -scenes $corner
+}
 
 # Antennas after routing
 set antennas [check_antennas]
