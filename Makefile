@@ -91,3 +91,22 @@ test:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Test-mode logic in Icarus
+# ---------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/logic_sim
+
+# ---------------------------------------------------------------------------
+# Test logic
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# Stock ORFS flow on sky130hd, then slack at the slow and fast corners
+flow:
+	flow/run.sh
