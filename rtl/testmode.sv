@@ -108,10 +108,10 @@ module testmode (
 
     // Mode watch
     // Any change of the synchronised mode from the release until TDONE clears
-    // TPASS, because the window then holds periods of two ratios. The watch
-    // starts at least three OUTT periods before the window opens and runs two
-    // past its end, which covers the two periods by which the decoded mode
-    // leads the ratio it selects.
+    // TPASS, because the window then holds periods of two ratios. The decoded
+    // mode leads the ratio it selects by two OUTT periods and the synchroniser
+    // delays it by two, so a change is seen about when the ratio changes, and
+    // one made before the watch starts has taken effect before the window.
     logic mode_changed;
     logic mixed;
 
