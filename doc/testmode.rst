@@ -99,13 +99,15 @@ one shared two-flop synchroniser. Because the window is a whole number of rotati
 edges meet OUTT at the same position and see the same delay. The gate is launched from a
 register on the falling edge of Q0. While the ring holds R0, its state in /4 after start-up,
 OUTT rises a few hundred ps after Q0 rises, so the gate reaches the synchroniser about half a Q0
-period clear of the OUTT edge that samples it. With another phase held in /4, or in the rotating
-modes, some OUTT edges lie near the launch, and the result then rests on both edges being sampled
-alike.
+period clear of the OUTT edge that samples it. Start and stop can resolve differently only when
+an OUTT edge falls within a few ps of the first stage's metastable point. With the routed delays
+below, that point lies where OUTT rises 0.2 to 0.8 ns after Q0 falls at the pins (fast to slow
+corner). R4 or R5 held in /4 can put OUTT there, and so can some positions of the rotating modes.
 
 The mode bits come from modectl's register on OUTT and pass their own two-flop synchroniser, so
 no path from them is timed. The routed delays of the crossing, with the 5 % derate, are given
-below for the sweep of the Q0 to OUTT phase.
+below for the sweep of the Q0 to OUTT phase. Q0 and OUTT reach the pins with a 0.3 ns
+transition.
 
 .. list-table::
    :header-rows: 1
@@ -115,11 +117,11 @@ below for the sweep of the Q0 to OUTT phase.
      - slow
      - fast
    * - Q0 falling at the pin to the gate at the first synchroniser stage
-     - 1.11 to 1.33
-     - 0.37 to 0.45
+     - 1.25 to 1.48
+     - 0.48 to 0.57
    * - OUTT rising at the pin to the OUTT flip-flops' clocks
-     - 0.53 to 0.61
-     - 0.20 to 0.23
+     - 0.66 to 0.75
+     - 0.26 to 0.30
 
 5. Mode Changes
 ===============
@@ -127,8 +129,8 @@ below for the sweep of the Q0 to OUTT phase.
 A change of the synchronised mode at any OUTT edge from the release until TDONE clears TPASS,
 whatever the count, and TCNT still shows the mixed count. The decoded mode leads the ratio that
 it selects by two OUTT periods and the synchroniser delays it by two more, so a change is seen
-about when the ratio changes. The watch starts on the fourth OUTT edge after the release, before the
-window opens, and a change made earlier has taken effect before the first counted edge.
+about when the ratio changes. The watch starts on the fourth OUTT edge after the release, before
+the window opens, and a change made earlier has taken effect before the first counted edge.
 
 6. Implementation
 =================
@@ -161,7 +163,7 @@ The table gives the results of one run.
    * - die
      - 69.5 by 69.5 um
    * - run time
-     - 2.1 min wall, 2.7 CPU min
+     - 1.9 min wall, 2.6 CPU min
 
 The clock trees are rooted in a clkbuf_4, because the stock clkbuf_16 puts 7.5 fF of pin on the
 macro's weak Q0 and OUTT drivers. The table gives the load that each input presents, the input

@@ -9,6 +9,9 @@ set_clock_groups -asynchronous -group {q0} -group {outt}
 set_clock_uncertainty 0.10 [all_clocks]
 set_clock_transition  0.20 [all_clocks]
 
+# Q0 and OUTT come from the macro's small tap and feedback drivers.
+set_input_transition 0.30 [get_ports {q0 outt}]
+
 # Asynchronous inputs
 # TEST clears both domains directly and is released through each domain's own
 # synchroniser, and the mode bits are synchronised into OUTT, so no path from
