@@ -9,7 +9,6 @@ work=$root/build/flow
 [[ -n "${SIGNOFF_DIR:-}" ]] && work=$SIGNOFF_DIR/flow
 results=$work/results/sky130hd/testmode/base
 reports=$work/reports/sky130hd/testmode/base
-logs=$work/logs/sky130hd/testmode/base
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
@@ -41,7 +40,7 @@ hold=$(figure hold_slack_ns)
 antennas=$(figure antenna_violations)
 drc=""
 if [[ -f "$reports/5_route_drc.rpt" ]]; then
-    drc=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
+    drc=$(grep -c 'violation type:' "$reports/5_route_drc.rpt" || true)
 fi
 
 status=0
