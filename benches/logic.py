@@ -13,8 +13,8 @@ RTL = ROOT / "rtl" / "testmode.sv"
 TIMEOUT = 300
 
 BENCHES = (
-    ("testmode_tb", ROOT / "bench" / "testmode_tb.sv", ("failures", "modes_passed")),
-    ("testmode_reset_tb", ROOT / "bench" / "testmode_reset_tb.sv", ("unknown_outputs",)),
+    ("testmode_tb", ROOT / "benches" / "testmode_tb.sv", ("failures", "modes_passed")),
+    ("testmode_reset_tb", ROOT / "benches" / "testmode_reset_tb.sv", ("unknown_outputs",)),
 )
 
 
@@ -56,7 +56,7 @@ def main():
     # Edge trains
     trains = folder / "trains"
     cases = trains / "cases.list"
-    made = run("trains", [sys.executable, str(ROOT / "bench" / "logic_trains.py"), str(trains)],
+    made = run("trains", [sys.executable, str(ROOT / "benches" / "logic_trains.py"), str(trains)],
                folder / "trains.log")
     if made is None:
         status = 1

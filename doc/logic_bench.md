@@ -3,10 +3,10 @@
 ## 1. Design
 
 The test logic (module testmode, rtl/testmode.sv) is simulated in Icarus (`iverilog -g2012`)
-by two testbenches. The main testbench, bench/testmode_tb.sv, drives Q0 and OUTT with edge
+by two testbenches. The main testbench, benches/testmode_tb.sv, drives Q0 and OUTT with edge
 trains of the spur model (model/awarot_model.py, edge_train) and checks TDONE, TPASS and TCNT
-against a reference count. The reset test, bench/testmode_reset_tb.sv, drives its own clocks
-and looks for unknown and floating outputs. The command bench "logic" (bench/logic.py) writes
+against a reference count. The reset test, benches/testmode_reset_tb.sv, drives its own clocks
+and looks for unknown and floating outputs. The command bench "logic" (benches/logic.py) writes
 the trains, compiles and runs both testbenches, and prints the figures. It takes about 5 s of
 CPU time.
 
@@ -18,7 +18,7 @@ signoff sim signoff/awarot.toml logic --corner tt -j 1 --out build/logic_sim
 
 ## 2. Edge Trains
 
-bench/logic_trains.py builds every case at 1.0 GHz input. Q0 is the model's ideal
+benches/logic_trains.py builds every case at 1.0 GHz input. Q0 is the model's ideal
 divide-by-4, and OUTT is the model's OUT delayed by the macro's lag (113, 148 or 184 ps, the
 range of the extracted core). Every case carries per-phase delays of a few ps and the model's
 edge jitter at the noise-floor limit of -145 dBc/Hz (0.60 ps RMS). The decoded mode bits
