@@ -41,11 +41,12 @@ xtm0a   MODE0 mode0_n VDD VSS inv
 xtm0b   mode0_n TMODE0 VDD VSS inv_drive
 xtm1a   MODE1 mode1_n VDD VSS inv
 xtm1b   mode1_n TMODE1 VDD VSS inv_drive
-ctq0    TQ0    VSS 8f
-ctoutt  TOUTT  VSS 8f
-ctm0    TMODE0 VSS 8f
-ctm1    TMODE1 VSS 8f
-cttest  TEST   VSS 8f
+* pin and routed wire of the flowed block at its slow corner (flow report)
+ctq0    TQ0    VSS 4.52f
+ctoutt  TOUTT  VSS 8.53f
+ctm0    TMODE0 VSS 4.50f
+ctm1    TMODE1 VSS 4.67f
+cttest  TEST   VSS 2.88f
 
 * estimated wire loads, feedback side
 * ring outputs run about 60 um to the retimers; OUTT and SHIFT/DIR about 100 um
