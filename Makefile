@@ -110,3 +110,14 @@ logic:
 # Stock ORFS flow on sky130hd, then slack at the slow and fast corners
 flow:
 	flow/run.sh
+
+# ---------------------------------------------------------------------------
+# One test window on the transistor macro (outside CI, about half an hour)
+# ---------------------------------------------------------------------------
+
+.PHONY: testwindow
+
+testwindow: netlists layout
+	mkdir -p build/testwindow
+	iverilog -g2012 -o build/testwindow/testwindow.vvp benches/testwindow_top.sv rtl/testmode.sv
+	signoff sim sweeps/testwindow.toml testwindow -j 1 --out build/testwindow/run
