@@ -352,6 +352,19 @@ def cases():
         yield make_case(f"every_period_doubled_{names[ratio]}", [(ratio, None)], one_episode(rise),
                         next(seeds), fault=("double", 0.0))
 
+    # Decoded change swept through the window's opening in steps of about half
+    # an OUTT period. A window that opens after the new ratio has begun must
+    # pass, so the mode watch may reach only a few edges before the opening.
+    change = 100e-9
+    end = change + (HIGH_CYCLES + 20) * Q0_PERIOD
+    for old, new in ((4.5, 3.5), (4.0, 4.5), (3.5, 4.0)):
+        seed = next(seeds)
+        plan = [(old, change), (new, None)]
+        decoded = make_case("", plan, one_episode(change), seed, end=end)["modes"][1][0]
+        for offset in range(-20, -46, -2):
+            yield make_case(f"test_before_change_{names[old]}_to_{names[new]}_{offset:+d}ns",
+                            plan, one_episode(decoded + offset * 1e-9), seed, end=end)
+
 
 # ---------------------------------------------------------------------------
 # Main

@@ -106,21 +106,6 @@ module testmode (
             mode_valid  <= {mode_valid[1:0], 1'b1};
         end
 
-    // Mode watch
-    // Any change of the synchronised mode from the release until TDONE clears
-    // TPASS, because the window then holds periods of two ratios. The decoded
-    // mode leads the ratio it selects by two OUTT periods and the synchroniser
-    // delays it by two, so a change is seen about when the ratio changes, and
-    // one made before the watch starts has taken effect before the window.
-    logic mode_changed;
-    logic mixed;
-
-    assign mode_changed = mode_valid[2] && (mode_sync != mode_last);
-
-    always_ff @(posedge outt or negedge outt_reset_n)
-        if (!outt_reset_n)              mixed <= 1'b0;
-        else if (mode_changed && !tdone) mixed <= 1'b1;
-
     // Expected count
     logic [9:0] expected;
     logic       mode_legal;
@@ -168,6 +153,30 @@ module testmode (
                     if (middle_full) tcnt[9:7] <= tcnt[9:7] + 3'd1;
                 end
             end
+        end
+
+    // Mode watch
+    // A decoded change taken on OUTT edge n first alters the period ending on
+    // edge n. The count trails the gate by two edges, so a change taken on the
+    // edge before the first counted one already mixes the window. The watch also
+    // takes the two edges before that, one because the mode bits can reach the
+    // first rank an edge early through the clock tree and one to spare.
+    logic       mode_changed;
+    logic [2:0] recent_change;
+    logic       watching;
+    logic       mixed;
+
+    assign mode_changed = mode_valid[2] && (mode_sync != mode_last);
+    assign watching     = window_sync[1] || opened;
+
+    always_ff @(posedge outt or negedge outt_reset_n)
+        if (!outt_reset_n) begin
+            recent_change <= '0;
+            mixed         <= 1'b0;
+        end else begin
+            recent_change <= {recent_change[1:0], mode_changed};
+            if (watching && !tdone && (mode_changed || |recent_change))
+                mixed <= 1'b1;
         end
 
     // Result, held until TEST falls
