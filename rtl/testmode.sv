@@ -160,7 +160,8 @@ module testmode (
     // edge n. The count trails the gate by two edges, so a change taken on the
     // edge before the first counted one already mixes the window. The watch also
     // takes the two edges before that, one because the mode bits can reach the
-    // first rank an edge early through the clock tree and one to spare.
+    // first rank an edge early through the clock tree and one to spare. Changes
+    // are registered before the watch to keep the path into mixed short.
     logic       mode_changed;
     logic [2:0] recent_change;
     logic       watching;
@@ -175,7 +176,7 @@ module testmode (
             mixed         <= 1'b0;
         end else begin
             recent_change <= {recent_change[1:0], mode_changed};
-            if (watching && !tdone && (mode_changed || |recent_change))
+            if (watching && !tdone && |recent_change)
                 mixed <= 1'b1;
         end
 
@@ -186,7 +187,7 @@ module testmode (
             tpass <= 1'b0;
         end else if (opened && !window_sync[1] && !tdone) begin
             tdone <= 1'b1;
-            tpass <= mode_legal && !mixed && !mode_changed && (tcnt == expected);
+            tpass <= mode_legal && !mixed && !recent_change[0] && (tcnt == expected);
         end
 
 endmodule
