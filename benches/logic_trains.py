@@ -183,17 +183,20 @@ def reference(trains, modes, rise):
 # Cases
 # ---------------------------------------------------------------------------
 
-def episode_checks(trains, modes, rise, fall, steady, done_known):
+def episode_checks(trains, modes, rise, fall, steady, done_known, mixed=False):
     """Checks of one TEST episode as (time, done, pass, low, high, tag).
 
     An episode that TEST ends before the result is due is checked for a
-    result that never came and for the reset that follows.
+    result that never came and for the reset that follows. A mixed episode
+    holds a mode change inside every window the test mode may open, so it
+    must fail whatever the count.
     """
     reset = (fall + 1e-9, 0, 0, 0, 0, NO_TAG)
     if fall - rise < HIGH_CYCLES * Q0_PERIOD - 1e-12:
         return [(fall - 1e-9, 0, DONT_CARE, 0, COUNT_MAX, NO_TAG), reset]
     low, high, passed, tag = reference(trains, modes, rise)
     tag = tag if steady else NO_TAG
+    passed = 0 if mixed else passed
     done = 1 if done_known else DONT_CARE
     return [
         (rise + NOT_DONE_CYCLES * Q0_PERIOD, 0, DONT_CARE, 0, COUNT_MAX, NO_TAG),
@@ -216,7 +219,7 @@ def write_case(path, case):
     for rise, fall in case["episodes"]:
         lines += [(rise, TEST, (1, 0, 0, 0, 0)), (fall, TEST, (0, 0, 0, 0, 0))]
         checks = episode_checks(trains, case["modes"], rise, fall, case["steady"],
-                                case["done_known"])
+                                case["done_known"], case["mixed"])
         lines += [(time, CHECK, tuple(fields)) for time, *fields in checks]
     lines.sort(key=lambda line: (line[0], line[1]))
 
@@ -226,7 +229,7 @@ def write_case(path, case):
 
 
 def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, steady=False,
-              end=None):
+              end=None, mixed=False):
     """A case from (ratio, until) segments, the last open, and TEST episodes.
 
     fault is (kind, time): drop or add one OUTT edge, add one in every period,
@@ -258,6 +261,7 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
         "episodes": episodes,
         "steady": steady,
         "done_known": done_known,
+        "mixed": mixed,
     }
 
 
@@ -364,6 +368,23 @@ def cases():
         for offset in range(-20, -46, -2):
             yield make_case(f"test_before_change_{names[old]}_to_{names[new]}_{offset:+d}ns",
                             plan, one_episode(decoded + offset * 1e-9), seed, end=end)
+
+    # Eight periods of /4.5 and eight of /3.5 inside a /4 window, which take
+    # 64 input cycles like sixteen of /4, so the count stays exactly 504 and
+    # only the mode watch can fail the window. The segments end 2 ns and
+    # 1.75 ns past a whole number of periods, so each holds exactly eight.
+    rise = 25.71e-9
+    start = 1e-9
+    for after, first, second in ((100e-9, 4.5, 3.5), (1000e-9, 4.5, 3.5), (1000e-9, 3.5, 4.5),
+                                 (1950e-9, 4.5, 3.5)):
+        begin = start + 4 * T_IN * np.ceil((rise + after - start) / (4 * T_IN))
+        middle = begin + 8 * first * T_IN
+        back = middle + 8 * second * T_IN
+        plan = [(4.0, begin - 2e-9), (first, middle - 2e-9), (second, back - 1.75e-9),
+                (4.0, None)]
+        yield make_case(f"excursion_in_window_{names[first]}_{names[second]}_"
+                        f"{round(after * 1e9)}ns", plan, one_episode(rise), next(seeds),
+                        mixed=True)
 
 
 # ---------------------------------------------------------------------------
