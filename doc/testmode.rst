@@ -13,7 +13,7 @@ The test logic counts the rising edges of OUTT over a window of 504 Q0 cycles (2
 cycles) and compares the count with the exact result for the decoded mode. It is synthesisable
 SystemVerilog (rtl/testmode.sv, module testmode) with two clock domains. The Q0 domain times the
 window, and the OUTT domain counts, compares and holds the result. Both domains are built from
-flip-flops with an asynchronous clear, 45 in all.
+flip-flops with an asynchronous clear, 48 in all.
 
 2. Ports
 ========
@@ -60,8 +60,9 @@ a two-stage synchroniser on its own clock. The window opens on the falling edge 
 the eighth rising edge after the Q0 release, and closes 504 Q0 cycles later. The OUTT domain
 counts every OUTT rising edge that samples the window open, and sets TDONE two OUTT edges after
 the window closes, when the count is final. TPASS and TCNT are taken at that edge and do not
-change until TEST falls. TEST must stay high until the result is read, and a new window needs
-TEST low and high again.
+change until TEST falls. TDONE rises about 516 Q0 cycles after TEST rises (516.5 in an RTL
+simulation in /3.5). TEST must stay high until the result is read, and a new window needs TEST
+low and high again.
 
 The expected count follows the synchronised mode bits as the table shows. The code with both
 bits high is not a legal decode and never passes.
@@ -104,6 +105,15 @@ an OUTT edge falls within a few ps of the first stage's metastable point. With t
 below, that point lies where OUTT rises 0.2 to 0.8 ns after Q0 falls at the pins (fast to slow
 corner). R4 or R5 held in /4 can put OUTT there, and so can some positions of the rotating modes.
 
+This hazard is left in the design. When an OUTT edge lies within a few ps of the metastable
+point, start and stop resolve independently, and up to half of the windows read one count high
+or low (503 or 505 in /4). In /4.5 and /3.5 the ring position at the opening edge depends on when
+TEST rises, so a repeated window meets another position. In /4 the ring holds its position, and
+every repeated window meets the same point. A part that fails in /4 by exactly one count must
+therefore be tested again after a short spell of /4.5, which leaves the ring at another position.
+A fix would choose the launch edge from the OUTT phase, which needs a second crossing, and was
+not built.
+
 The mode bits come from modectl's register on OUTT and pass their own two-flop synchroniser, so
 no path from them is timed. The routed delays of the crossing, with the 5 % derate, are given
 below for the sweep of the Q0 to OUTT phase. Q0 and OUTT reach the pins with a 0.3 ns
@@ -121,18 +131,58 @@ transition.
      - 0.48 to 0.57
    * - OUTT rising at the pin to the OUTT flip-flops' clocks
      - 0.66 to 0.75
-     - 0.26 to 0.30
+     - 0.26 to 0.29
 
 5. Mode Changes
 ===============
 
-A change of the synchronised mode at any OUTT edge from the release until TDONE clears TPASS,
-whatever the count, and TCNT still shows the mixed count. The decoded mode leads the ratio that
-it selects by two OUTT periods and the synchroniser delays it by two more, so a change is seen
-about when the ratio changes. The watch starts on the fourth OUTT edge after the release, before
-the window opens, and a change made earlier has taken effect before the first counted edge.
+The expected count follows the synchronised mode, so a window must hold periods of one ratio to
+pass. A decoded change taken on OUTT edge n first alters the period that ends on edge n, because
+the decoded mode changes two OUTT periods ahead of the ratio and the synchroniser reports it on
+the third edge. The count trails the window gate by the synchroniser's two edges, so a change
+taken on the edge before the first counted one already mixes the window.
 
-6. Implementation
+The mode watch registers every change of the synchronised mode and clears TPASS for each change
+taken from three OUTT edges before the first counted edge until TDONE, whatever the count. TCNT
+still shows the count. The watch starts two edges earlier than the count needs, one edge because
+the mode bits can reach the first rank an edge early through the clock tree and one to spare. A
+change taken before the watch starts has altered every period of the window, so the window counts
+the new mode exactly and passes. A change after TDONE leaves the result unchanged.
+
+The table gives the watch's reach on the RTL testbench, where a decoded change was swept through
+the window's opening in 2 ns steps (section 4 of the logic bench document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Change
+     - Last TEST lead that passes (ns)
+     - First TEST lead that fails (ns)
+   * - /4.5 to /3.5
+     - 22
+     - 24
+   * - /4 to /4.5
+     - 24
+     - 26
+   * - /3.5 to /4
+     - 26
+     - 28
+
+The TEST lead is the time from TEST rising to the decoded change, and every longer lead up to
+44 ns fails as well. At each lead that fails, some window start that the testbench accepts lies
+before the first period of the new ratio, so the testbench does not require a pass there.
+
+6. Stopped OUTT
+===============
+
+Every result register is clocked by OUTT, so TDONE never rises if OUTT stops before the window
+closes, and TPASS stays low. A tester must apply its own time limit and treat TDONE still low
+530 Q0 cycles after TEST rises (2.12 us at the 1.0 GHz input) as a fail. A timer in the Q0 domain
+could set TDONE in this case, but a stopped input clock stops Q0 as well, so the tester's limit is
+needed in any case, and the timer was not added.
+
+7. Implementation
 =================
 
 The logic goes through the stock OpenROAD flow (ORFS) on sky130hd by one script, flow/run.sh
@@ -144,7 +194,8 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run.
+The table gives the results of one run on commit 9375ea6, made with `signoff sim` (flow bench,
+tt) on a machine shared with other jobs.
 
 .. list-table::
    :header-rows: 1
@@ -153,17 +204,17 @@ The table gives the results of one run.
    * - Figure
      - Value
    * - setup slack, worst (slow)
-     - 0.318 ns
+     - 0.338 ns
    * - hold slack, worst (fast)
-     - 0.096 ns
+     - 0.095 ns
    * - routing violations
      - 0
    * - cells after synthesis
-     - 142 (1823 um²)
+     - 145 (1923 um²)
    * - die
-     - 69.5 by 69.5 um
+     - 71.3 by 71.3 um
    * - run time
-     - 1.9 min wall, 2.6 CPU min
+     - 4.1 min wall, 6.7 CPU min
 
 The clock trees are rooted in a clkbuf_4, because the stock clkbuf_16 puts 7.5 fF of pin on the
 macro's weak Q0 and OUTT drivers. The table gives the load that each input presents, the input
@@ -180,24 +231,24 @@ fast corner differs by under 0.1 fF).
      - Total (fF)
    * - q0
      - 2.22
-     - 2.30
-     - 4.52
+     - 5.05
+     - 7.28
    * - outt
      - 2.22
-     - 6.31
-     - 8.53
+     - 7.42
+     - 9.64
    * - mode0
      - 2.28
-     - 2.22
-     - 4.50
+     - 0.47
+     - 2.75
    * - mode1
      - 2.28
-     - 2.39
-     - 4.67
+     - 2.67
+     - 4.95
    * - test
      - 2.28
-     - 0.60
-     - 2.88
+     - 0.72
+     - 2.99
 
 The command bench flow in signoff/awarot.toml runs the same script and feeds the rows
 test_setup_slack, test_hold_slack and test_route. It exits non-zero when the flow fails and

@@ -7,7 +7,7 @@ by two testbenches. The main testbench, benches/testmode_tb.sv, drives Q0 and OU
 trains of the spur model (model/awarot_model.py, edge_train) and checks TDONE, TPASS and TCNT
 against a reference count. The reset test, benches/testmode_reset_tb.sv, drives its own clocks
 and looks for unknown and floating outputs. The command bench "logic" (benches/logic.py) writes
-the trains, compiles and runs both testbenches, and prints the figures. It takes about 5 s of
+the trains, compiles and runs both testbenches, and prints the figures. It takes about 10 s of
 CPU time.
 
 ```
@@ -48,12 +48,16 @@ Each episode in which TEST stays high for 540 Q0 cycles gets the checks below.
 
 TPASS is expected high when only one decoded mode is present and every count is exact for it.
 It is expected low when no count is exact for any decoded mode present, and is not checked
-otherwise. An episode that TEST ends early is checked for TDONE low before TEST falls and for
-the reset values after.
+otherwise. A case built with a mode change inside every window it may open (the mode excursions)
+expects TPASS low whatever the count. An episode that TEST ends early is checked for TDONE low
+before TEST falls and for the reset values after.
 
 ## 4. Cases
 
-The cases are listed below.
+The cases are listed below. The sweep test_before_change_* moves the decoded change through the
+window's opening, so a mode watch that reaches too far before the window fails its first steps.
+A mode excursion takes 64 input cycles, as sixteen periods of /4 do, so the count stays exactly
+504 and only the mode watch can fail the window.
 
 | Cases | Count | Stimulus | Expected |
 |:------|------:|:---------|:---------|
@@ -70,6 +74,8 @@ The cases are listed below.
 | drop_before_window_* | 3 | one OUTT edge dropped 10 ns after TEST | exact count, TPASS high |
 | outt_stopped_* | 3 | OUTT held low from 1 us after TEST | TPASS low, TDONE not checked |
 | every_period_doubled_* | 2 | a 400 ps pulse in every period of /4 and /3.5 | 1008, and 1023 held in /3.5, TPASS low |
+| test_before_change_* | 39 | TEST 20 to 44 ns before a decoded change in 2 ns steps, in three changes | new mode's count and TPASS high up to 22 to 26 ns, TPASS not checked beyond |
+| excursion_in_window_* | 4 | eight periods of /4.5 and eight of /3.5 inside a /4 window, 0.1, 1.0 and 1.95 us after TEST | 504, TPASS low |
 
 ## 5. Figures
 
@@ -95,31 +101,31 @@ a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no
 
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
 cycle low, so the window lasts 503 Q0 cycles. It is caught by the row test_modes (0 modes
-against at least 3).
+against at least 3). The patch was applied to a copy of commit dfcf114, and the command bench
+gave 266 failures and 0 modes passed.
 
 ## 8. Results
 
-The command bench was run with `signoff sim` on rtl/testmode.sv of commits bb2ad05 and
-a7f733c (segmented counters), with the same figures, given below.
+The command bench was run with `signoff sim` on commit dfcf114, whose rtl/testmode.sv is that of
+9375ea6. The table gives the figures.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
-| failures | 8 | test_bench, missed |
+| failures | 0 | test_bench, met |
 | modes_passed | 3 | test_modes, met |
 | unknown_outputs | 0 | test_reset, met |
 
-The eight failed checks come from the four cases below, which stay in as listed misses. In
-each, TEST rises 8 or 16 ns before the decoded mode changes. The window opens after the new
-ratio has begun, and TCNT holds the new mode's exact count, but TPASS is low. The mode watch
-of testmode clears TPASS for any decoded change from three OUTT edges after the release on,
-including changes that end before the window opens.
+The testbench ran 157 cases with 642 checks, and the reset test 10 checks. On commit ec928e2 the
+same bench read 8 failures from four cases (test_at_change_div4p5_to_div3p5_-16ns,
+test_at_change_div4_to_div4p5_-16ns, test_at_change_div3p5_to_div4_-16ns and
+test_at_change_div3p5_to_div4_-8ns). Its mode watch cleared TPASS for any decoded change from
+three OUTT edges after the release on, including changes that had ended before the window
+opened. The watch now reaches only three OUTT edges before the first counted edge (section 5 of
+doc/testmode.rst).
 
-| Case | TCNT | TPASS |
-|:-----|-----:|------:|
-| test_at_change_div4p5_to_div3p5_-16ns | 576 | 0 |
-| test_at_change_div4_to_div4p5_-16ns | 448 | 0 |
-| test_at_change_div3p5_to_div4_-16ns | 504 | 0 |
-| test_at_change_div3p5_to_div4_-8ns | 504 | 0 |
+Two variants of the mode watch were also run on the same case files, outside the command bench.
+A watch one edge wider gave 12 failures in test_before_change_* at leads of 20 to 26 ns, and the logic with
+no mode watch gave 8 failures in the four mode excursions, which it passed at exactly 504.
 
 The testbench runs the RTL without delays, so a sampling of the window gate inside a
 flip-flop's aperture cannot show in it. The sweep over the Q0 to OUTT phase checks the
