@@ -115,17 +115,22 @@ The command bench was run with `signoff sim` on commit dfcf114, whose rtl/testmo
 | modes_passed | 3 | test_modes, met |
 | unknown_outputs | 0 | test_reset, met |
 
-The testbench ran 157 cases with 642 checks, and the reset test 10 checks. On commit ec928e2 the
-same bench read 8 failures from four cases (test_at_change_div4p5_to_div3p5_-16ns,
+The testbench ran 157 cases with 642 checks, and the reset test 10 checks. On commit ec928e2, with
+114 cases, the bench read 8 failures from four cases (test_at_change_div4p5_to_div3p5_-16ns,
 test_at_change_div4_to_div4p5_-16ns, test_at_change_div3p5_to_div4_-16ns and
 test_at_change_div3p5_to_div4_-8ns). Its mode watch cleared TPASS for any decoded change from
 three OUTT edges after the release on, including changes that had ended before the window
 opened. The watch now reaches only three OUTT edges before the first counted edge (section 5 of
 doc/testmode.rst).
 
-Two variants of the mode watch were also run on the same case files, outside the command bench.
-A watch one edge wider gave 12 failures in test_before_change_* at leads of 20 to 26 ns, and the logic with
-no mode watch gave 8 failures in the four mode excursions, which it passed at exactly 504.
+The old logic and two variants of the mode watch were also run on the same 157 case files,
+outside the command bench. The table gives their failures.
+
+| Logic | Failures | Failing cases |
+|:------|---------:|:--------------|
+| rtl/testmode.sv of ec928e2 | 26 | the four above and test_before_change_* at leads of 20 to 26 ns |
+| watch one edge wider | 12 | test_before_change_* at leads of 20 to 26 ns |
+| no mode watch | 8 | the four mode excursions, each passed at exactly 504 |
 
 The testbench runs the RTL without delays, so a sampling of the window gate inside a
 flip-flop's aperture cannot show in it. The sweep over the Q0 to OUTT phase checks the
