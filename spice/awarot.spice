@@ -43,7 +43,7 @@ xtm1a   MODE1 mode1_n VDD VSS inv
 xtm1b   mode1_n TMODE1 VDD VSS inv_drive
 * pin and routed wire of the flowed block at its slow corner (flow report)
 ctq0    TQ0    VSS 4.52f
-ctoutt  TOUTT  VSS 8.53f
+ctoutt  TOUTT  VSS 9.64f
 ctm0    TMODE0 VSS 4.50f
 ctm1    TMODE1 VSS 4.67f
 cttest  TEST   VSS 2.88f
