@@ -121,3 +121,19 @@ testwindow: netlists layout
 	mkdir -p build/testwindow
 	iverilog -g2012 -o build/testwindow/testwindow.vvp benches/testwindow_top.sv rtl/testmode.sv
 	signoff sim sweeps/testwindow.toml testwindow -j 1 --out build/testwindow/run
+
+# ---------------------------------------------------------------------------
+# Datasheet plots and tables from the last sign-off run (RUN names it)
+# ---------------------------------------------------------------------------
+
+.PHONY: datasheet
+
+RUN ?= the last sign-off run in build/signoff
+SPEC = build/signoff/awarot/spec
+
+datasheet:
+	$(PYTHON) tools/plots.py periods $(SPEC)/count/tt_fin_1600000000.0 doc/img/count_periods.png
+	$(PYTHON) tools/plots.py corners $(SPEC)/values.csv spur -40 doc/img/spurs_corners.png
+	$(PYTHON) tools/plots.py corners $(SPEC)/values.csv phase_steps 4 doc/img/steps_corners.png
+	$(PYTHON) tools/plots.py model doc/img/model_agreement.png $(SPEC)/model/*
+	$(PYTHON) tools/datasheet_tables.py "$(RUN)" doc/datasheet.rst $(SPEC)/values.csv build/signoff/core/spec/values.csv
