@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/netlists/latch.spice build/netlists/tap.spice build/netlists/pass_gate.spice \
                build/netlists/output_driver.spice build/netlists/feedback_driver.spice
 
-.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed signoff test clean
+.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed signoff test clean spectrum
 
 all: netlists
 
@@ -88,6 +88,25 @@ signoff: netlists
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------------------
+# Spur model
+# ---------------------------------------------------------------------------
+
+# Long edge train of the model from a phases (or model) run folder's delays
+# and the noise bench's floor, outside CI. DELAYS and NOISE may name other folders.
+SPECTRUM := build/spectrum
+DELAYS   ?= $(SPECTRUM)/phases/spec/phases/tt_fin_1600000000.0
+NOISE    ?= $(SPECTRUM)/noise/spec/noise/tt_fin_1600000000.0
+
+spectrum: $(DELAYS)/delays.txt $(NOISE)/run.log
+	$(PYTHON) model/spectrum.py $(DELAYS) $(NOISE) doc/img/spectrum_tt.png doc/img/spectrum_tt.txt
+
+$(SPECTRUM)/phases/spec/phases/tt_fin_1600000000.0/delays.txt: | netlists layout
+	signoff sim $(CONFIG) phases --corner tt -j 1 --out $(SPECTRUM)/phases
+
+$(SPECTRUM)/noise/spec/noise/tt_fin_1600000000.0/run.log: | netlists
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(SPECTRUM)/noise
 
 clean:
 	rm -rf build

@@ -143,7 +143,7 @@ marked pending stand in signoff/pending with their reason.
 | phase_steps      | at most 4 ps     | 3.37 (seed 3)    | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
 | noise_floor      | at most -145 dBc/Hz (estimate) | -154.6 | -149.5 (ss_cold) | met, schematic path |
 | supply_current   | at most 3 mA     | 2.80 mA          | tt only          | met, extracted core |
-| model_agreement  | within 3 dB      | none             | none             | pending, the model is not built |
+| model_agreement  | within 3 dB      | 0.005 to 0.065 dB (5 seeds) | tt only | met, model against the macro with the extracted core (section 8.4) |
 | test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
 | test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
 | startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
@@ -151,6 +151,7 @@ marked pending stand in signoff/pending with their reason.
 | phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met, extracted core |
 | fall_steps_nominal (own)  | at most 1 ps | 0.08          | 0.28 (ss_hot)    | met, extracted core |
 | rotation_periods (own)    | 0 periods | 0                | 0 (8 runs)       | met, extracted core |
+| model_spur_nominal (own)  | at most -55 dBc | -79.0      | -68.6 (ss_hot)   | met, model on the extracted core's delays |
 | phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met, extracted |
 
 The phase-step row is missed at two corners. Over the ten seeds it reads 2.50 to 6.30 ps at
@@ -257,9 +258,10 @@ its waveforms into figures.
 | spur    | rotation.sp, spur_post.py       | /3.5 and /4.5 at 1.6 GHz from .ic, 3 settling periods and one rotation cycle, 10 mismatch seeds | worst_dbc, step_rms_ps, spur_m1_dbc to spur_m7_dbc |
 | power   | rotation.sp, power_post.py      | /4.5 at 1.6 GHz, mean supply current over one rotation cycle                                  | idd_ma |
 | periods | rotation.sp, periods_post.py    | /4.5 at 1.0 and 1.6 GHz, nominal devices                                                     | wrong_periods |
-| phases  | phases.sp, phases_post.py       | inbuf and the extracted core with the selection held at each phase in turn (alterparam and reset in one run) | rise0_ps to fall7_ps, step_rms_ps, fall_step_rms_ps, predicted_worst_dbc |
+| phases  | phases.sp, phases_post.py       | inbuf and the extracted core with the selection held at each phase in turn (alterparam and reset in one run) | rise0_ps to fall7_ps, step_rms_ps, fall_step_rms_ps, predicted_worst_dbc, model_worst_dbc |
 | noise   | noise.sp                        | latch, pass gate, X and outbuf each at its switching threshold, .noise, and a .tran for slews | floor_dbc_hz (an estimate) |
 | caps    | core_caps_post.py (core.toml)   | the extracted core's capacitors                                                              | phase_cap_spread_pct |
+| model   | model_bench.py, model.sp (command) | whole macro with the extracted core and one mismatch draw, the selection held at each phase in /4, then /3.5 and /4.5 as in the spur bench | model_worst_dbc, transistor_worst_dbc, spur_error_db |
 
 The spur figure is taken from the square wave rebuilt from all edge timestamps of OUT, rising and
 falling, over the judged rotation cycle. Its Fourier coefficients are summed in closed form over
@@ -293,6 +295,7 @@ The own rows below guard cases that the locked rows do not reach.
 | phase_steps_nominal   | phases, nominal devices                      | at most 1 ps | a layout that loads some latches more than others (rising edges) |
 | fall_steps_nominal    | phases, nominal devices                      | at most 1 ps | the same on the falling edges |
 | rotation_periods      | periods, /4.5 at 1.0 and 1.6 GHz             | 0 periods  | a select that moves late |
+| model_spur_nominal    | phases, nominal devices                      | at most -55 dBc | a skew between CK and CKB or any phase offset, as the model turns it into a spur |
 
 ### 8.2 Planted Faults
 
@@ -303,9 +306,9 @@ lines say that it is a deliberate test bug.
 |:----------------|:------------------------------------------------------------|:----------|
 | late_select     | every retimer clocked from its own tap Q(k) instead of Q(k+5) | rotation_periods, every corner |
 | long_phase_wire | the phase wire P3 drawn 20 um longer than the other seven     | phase_cap_spread in core.toml (10.4 % against 1 %) |
+| receiver_short_l | the receiver's INP input nMOS drawn at L 0.15 instead of 0.3 | model_spur_nominal, every corner (-29.2 to -40.7 dBc against -55 dBc) |
 
-The model's circuit fault (a receiver input nMOS at L 0.15) and the test logic's fault come with
-the model and the test logic.
+The test logic's fault comes with the test logic.
 
 ### 8.3 Crossed Corners
 
@@ -333,6 +336,66 @@ documents).
 Nothing failed at the crossings, so no case was kept as a row. The sweep ran no mismatch seeds
 and not the count bench, whose select margin is printed only at the locked corners.
 
+### 8.4 Spur Model
+
+The spur model, model/awarot_model.py, predicts the fractional spurs from the eight per-phase
+rising and falling delays of OUT. Output period n starts on phase k(n), which moves one phase later
+every period in /4.5 and one phase earlier in /3.5. Its rising edge carries the rising delay of
+phase k(n), and OUT falls two input periods later with that phase's falling delay. The spur at
+m f_out/8 is the larger sideband of the fundamental of the square wave rebuilt from these edges
+over one rotation cycle, computed by the same code in benches/measure.py as the spur bench. For
+timing errors e_n of one edge alone, this reduces to
+
+    S_m = | (1/8) sum_n (2 pi e_n / T_out) exp(-j 2 pi m n / 8) |
+
+which the model also gives. The noise floor L of the noise bench, taken at f_in/4.5, enters as
+Gaussian jitter on every edge with sigma^2 = L f_out / (2 pi f_out)^2. The model's edge_train()
+gives the OUT and Q0 edges of any sequence of ratios with these delays and jitter, for the test
+logic's bench. The phases bench prints the model's figures for its own delays (model_worst_dbc),
+and the row model_spur_nominal holds them at every corner.
+
+The model bench checks the model against the transistors with one mismatch draw per seed. One
+ngspice run of the whole macro, with the leaf schematics and the extracted core (376 capacitors),
+first holds the selection at each phase in /4, with the ring started at R(k) by .ic, and takes
+each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
+bench does. Figures named model_ come from the model on the measured delays, and figures named
+transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
+tt and 1.6 GHz (`signoff sim signoff/awarot.toml model --corner tt --samples 5`, commit of this
+section).
+
+| Seed | Model, worst spur (dBc) | Transistors, worst spur (dBc) | spur_error_db | Phase step RMS (ps) |
+|-----:|------:|------:|------:|-----:|
+| 1    | -54.36 | -54.35 | 0.005 | 2.41 |
+| 2    | -54.03 | -54.00 | 0.031 | 2.29 |
+| 3    | -58.54 | -58.56 | 0.024 | 1.05 |
+| 4    | -55.45 | -55.43 | 0.020 | 1.73 |
+| 5    | -55.42 | -55.35 | 0.065 | 1.55 |
+
+The seeds draw other mismatch than the spur bench's seeds of the same number, because a draw
+follows the order of the devices in each deck. One seed takes 350 to 440 s of one core, about
+6.5 CPU minutes, and the row about 32. The eight held phases take more than half of it, because
+each reset of the whole macro costs about 15 s.
+
+The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
+the model's worst spur from the phases bench at nominal devices, with and without it.
+
+| Corner  | Design (dBc) | With the fault (dBc) |
+|:--------|------:|------:|
+| tt      | -79.0 | -33.3 |
+| ss_hot  | -68.6 | -40.7 |
+| ss_cold | -69.5 | -40.1 |
+| ff_cold | -76.7 | -29.2 |
+
+`make spectrum` runs the phases and noise benches at tt (or takes the run folders named by DELAYS
+and NOISE) and builds a record of 32768 output periods from the model, with the measured delays
+and the noise floor as edge jitter. It writes doc/img/spectrum_tt.png and doc/img/spectrum_tt.txt,
+which lists each spur from one rotation cycle beside the one read in the long record. It is not
+part of CI. The floor read in the record lies about 3 dB under the noise bench's figure, because
+the bench's estimate puts the jitter on one edge per period and the model jitters both edges
+independently.
+
+![Spectrum of the model's edge train at tt](doc/img/spectrum_tt.png)
+
 ## 9. Design Documents
 
 - doc/design_review.rst, the failing cases found in the plan and in the first cut, with their
@@ -346,4 +409,4 @@ and not the count bench, whose select margin is printed only at the locked corne
   no. 3, 2016. Section IV (the edge rotator) and Section IV-A (mismatch and spurs).
 - I. Bashir, R. B. Staszewski, P. T. Balsara, "Numerical Model of an Injection-Locked Wideband
   Frequency Modulator for Polar Transmitters", IEEE Trans. Microwave Theory and Techniques,
-  vol. 65, no. 5, 2017. Section V (the time-stamp model), for the spur model to come.
+  vol. 65, no. 5, 2017. Section V (the time-stamp model), after which the spur model is built.
