@@ -250,3 +250,25 @@ def test_figure_missing_from_a_log(tmp_path):
         model.read_figure(tmp_path / "run.log", "idd_ma")
     with pytest.raises(model.ModelError):
         model.read_figure(tmp_path / "absent.log", "idd_ma")
+
+
+# ---------------------------------------------------------------------------
+# Model bench deck
+# ---------------------------------------------------------------------------
+
+def test_deck_blocks_leave_out_the_given_core():
+    import model_bench
+
+    text = "\n".join(model_bench.blocks(model_bench.TOP, {"core", "receiver"})).lower()
+    assert ".subckt awarot" in text and ".subckt inbuf" in text and ".subckt ring8" in text
+    assert ".subckt core" not in text and ".include" not in text
+    assert "xcore" in text
+
+
+def test_deck_refuses_a_netlist_without_core(tmp_path):
+    import model_bench
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt receiver INP INN A B VDD VSS\n.ends receiver\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, FIN)
