@@ -94,8 +94,8 @@ def main(delays_folder, noise_folder, image, summary):
         "",
         "ratio  m   one cycle (dBc)  long record (dBc)",
     ]
-    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    for ratio in (3.5, 4.5):
+    figure, panels = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
+    for axes, ratio in zip(panels, (3.5, 4.5)):
         f_out = fin / ratio
         frequency, dbc, span = record(fin, ratio, rises, falls, jitter)
         cycle = model.spurs_dbc(rises, falls, fin, ratio)
@@ -107,14 +107,14 @@ def main(delays_folder, noise_folder, image, summary):
                      f"{model.floor_from_jitter(jitter, f_out):.1f} dBc/Hz from the jitter")
         lines.append("")
 
-        near = (frequency > 0.75 * f_out) & (frequency < 1.25 * f_out)
-        axes.plot((frequency[near] - f_out) / 1e6, dbc[near], linewidth=0.5, label=f"/{ratio:g}")
-    axes.set_xlabel("offset from f_out (MHz)")
-    axes.set_ylabel(f"dBc in {1e-3 / span:.1f} kHz")
-    axes.set_ylim(-140, 5)
-    axes.set_title(f"model edge train at {fin / 1e9:.1f} GHz input, measured delays and noise floor", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+        shown = (frequency > 0.05 * f_out) & (frequency < 1.95 * f_out)
+        axes.plot(frequency[shown] / f_out, dbc[shown], linewidth=0.5)
+        axes.set_ylabel("dBc per bin")
+        axes.set_ylim(-140, 5)
+        axes.set_title(f"/{ratio:g}, f_out {f_out / 1e6:.1f} MHz, bin {1e-3 / span:.1f} kHz", fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[-1].set_xlabel("frequency / f_out")
+    figure.suptitle(f"Model edge train at {fin / 1e9:.1f} GHz input, measured delays and noise floor", fontsize=9)
     figure.tight_layout()
     figure.savefig(image)
 

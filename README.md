@@ -360,8 +360,8 @@ first holds the selection at each phase in /4, with the ring started at R(k) by 
 each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
 bench does. Figures named model_ come from the model on the measured delays, and figures named
 transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
-tt and 1.6 GHz (`signoff sim signoff/awarot.toml model --corner tt --samples 5`, commit of this
-section).
+tt and 1.6 GHz, from `signoff sim signoff/awarot.toml model --corner tt --samples 5` with the
+bench files of commit 953f6ea.
 
 | Seed | Model, worst spur (dBc) | Transistors, worst spur (dBc) | spur_error_db | Phase step RMS (ps) |
 |-----:|------:|------:|------:|-----:|
