@@ -272,3 +272,26 @@ def test_deck_refuses_a_netlist_without_core(tmp_path):
     netlist.write_text(".subckt receiver INP INN A B VDD VSS\n.ends receiver\n")
     with pytest.raises(measure.MeasureError):
         model_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, FIN)
+
+
+# ---------------------------------------------------------------------------
+# Phases bench
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [280e-12, T_IN - 1e-12])
+def test_phases_script_prints_the_model(tmp_path, offset):
+    import test_measure
+
+    rng = np.random.default_rng(9)
+    rises = offset + rng.normal(0, 2e-12, 8)
+    falls = np.mod(offset + 30e-12 + rng.normal(0, 2e-12, 8), T_IN)
+    test_measure.write_phases(tmp_path, rises, falls)
+    code, figures, message = test_measure.run_script("phases", tmp_path, fin=FIN)
+    assert code == 0, message
+
+    expected = model.figures(rises, model.align_falls(rises, falls, T_IN), FIN)
+    assert figures["model_worst_dbc"] == pytest.approx(expected["worst_dbc"], abs=0.01)
+    assert figures["model_div3p5_dbc"] == pytest.approx(expected["div3p5_worst_dbc"], abs=0.01)
+    fin, read_rises, read_falls = model.read_delays(tmp_path / "delays.txt")
+    assert np.mod(read_rises - rises + T_IN / 2, T_IN) - T_IN / 2 == pytest.approx(np.zeros(8), abs=1e-17)
+    assert np.mean(read_falls - read_rises) == pytest.approx(30e-12, abs=2e-12)
