@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import measure
 import phases_post
 
@@ -103,10 +101,12 @@ def transistor_spurs(folder, fin, vdd, ratio, name, settle, cycles):
 
 
 def figures(folder):
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise measure.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    fin = float(os.environ.get("SIGNOFF_FIN", "1.6e9"))
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_FIN"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError(f"{', '.join(missing)} not set")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    fin = awarot_model.positive(os.environ["SIGNOFF_FIN"], "SIGNOFF_FIN")
 
     simulate(folder, write_deck(folder, header, netlist, fin))
     plan = measure.Plan(folder / "model_plan.txt")

@@ -26,7 +26,7 @@ class ModelError(measure.MeasureError):
 # Input checks
 # ---------------------------------------------------------------------------
 
-def _finite(value, name):
+def finite(value, name):
     try:
         value = float(value)
     except (TypeError, ValueError):
@@ -36,8 +36,8 @@ def _finite(value, name):
     return value
 
 
-def _positive(value, name):
-    value = _finite(value, name)
+def positive(value, name):
+    value = finite(value, name)
     if value <= 0:
         raise ModelError(f"{name} must be positive")
     return value
@@ -83,9 +83,9 @@ def edge_train(ratios, fin, rise_delays=None, fall_delays=None, jitter_rms=0.0, 
     edge carries its phase's delay plus Gaussian jitter.
     """
     ratios = _ratios(ratios)
-    t_in = 1 / _positive(fin, "fin")
-    start = _finite(start, "start")
-    jitter_rms = _finite(jitter_rms, "jitter_rms")
+    t_in = 1 / positive(fin, "fin")
+    start = finite(start, "start")
+    jitter_rms = finite(jitter_rms, "jitter_rms")
     if jitter_rms < 0:
         raise ModelError("jitter_rms must not be negative")
     rise_delays = phase_delays(rise_delays, "rise_delays")
@@ -130,7 +130,7 @@ def step_spurs_dbc(errors, t_out):
     S_m = | (1/8) sum_n (2 pi e_n / T_out) exp(-j 2 pi m n / 8) |
     """
     errors = phase_delays(errors, "errors")
-    t_out = _positive(t_out, "t_out")
+    t_out = positive(t_out, "t_out")
     m = np.arange(1, PHASES)[:, None]
     n = np.arange(PHASES)[None, :]
     lines = np.abs(np.sum(2 * np.pi * errors / t_out * np.exp(-2j * np.pi * m * n / PHASES), axis=1)) / PHASES
@@ -140,7 +140,7 @@ def step_spurs_dbc(errors, t_out):
 def spurs_dbc(rise_delays, fall_delays, fin, ratio):
     """Spurs at m f_out / 8 of OUT's square wave over one rotation cycle, both edges."""
     rotation_phases(ratio)
-    fin = _positive(fin, "fin")
+    fin = positive(fin, "fin")
     train = edge_train([ratio] * PHASES, fin, rise_delays, fall_delays)
     return measure.square_spurs_dbc(train["out_rise"], train["out_fall"], ratio / fin, cycles=1)
 
@@ -160,7 +160,7 @@ def align_falls(rise_delays, fall_delays, t_in):
     """
     rises = phase_delays(rise_delays, "rise_delays")
     falls = phase_delays(fall_delays, "fall_delays")
-    t_in = _positive(t_in, "t_in")
+    t_in = positive(t_in, "t_in")
     return falls - t_in * np.round(np.mean(falls - rises) / t_in)
 
 
@@ -170,14 +170,14 @@ def align_falls(rise_delays, fall_delays, t_in):
 
 def jitter_from_floor(floor_dbc_hz, f_out):
     """Edge jitter of a white floor sampled once per period: L = (2 pi f_out)^2 sigma^2 / f_out."""
-    f_out = _positive(f_out, "f_out")
-    level = 10 ** (_finite(floor_dbc_hz, "floor_dbc_hz") / 10)
+    f_out = positive(f_out, "f_out")
+    level = 10 ** (finite(floor_dbc_hz, "floor_dbc_hz") / 10)
     return math.sqrt(level * f_out) / (2 * math.pi * f_out)
 
 
 def floor_from_jitter(jitter_rms, f_out):
-    f_out = _positive(f_out, "f_out")
-    jitter_rms = _positive(jitter_rms, "jitter_rms")
+    f_out = positive(f_out, "f_out")
+    jitter_rms = positive(jitter_rms, "jitter_rms")
     return 10 * math.log10((2 * math.pi * f_out * jitter_rms) ** 2 / f_out)
 
 
@@ -187,7 +187,7 @@ def floor_from_jitter(jitter_rms, f_out):
 
 def figures(rise_delays, fall_delays, fin, floor_dbc_hz=None):
     """Spurs, worst spur, RMS phase step and noise floor in /3.5 and /4.5."""
-    fin = _positive(fin, "fin")
+    fin = positive(fin, "fin")
     rises = phase_delays(rise_delays, "rise_delays")
     falls = phase_delays(fall_delays, "fall_delays")
     values = {}
@@ -219,7 +219,7 @@ def write_delays(path, fin, rise_delays, fall_delays, source):
     falls = phase_delays(fall_delays, "fall_delays")
     lines = [
         f"source   {source}",
-        f"fin      {_positive(fin, 'fin'):.9g}",
+        f"fin      {positive(fin, 'fin'):.9g}",
         "rise_ps  " + " ".join(f"{1e12 * value:.6f}" for value in rises),
         "fall_ps  " + " ".join(f"{1e12 * value:.6f}" for value in falls),
     ]
@@ -244,4 +244,4 @@ def read_figure(path, name):
     found = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == name]
     if len(found) != 1:
         raise ModelError(f"{path}: {len(found)} lines give {name}")
-    return _finite(found[0].strip(), f"{path}: {name}")
+    return finite(found[0].strip(), f"{path}: {name}")
