@@ -13,7 +13,7 @@ AWAROT model bench
 
 .param fin=@FIN@ ratio=4 start=0
 .param ramp=0 tramp=10p stuck=0
-.param settle=3 cycles=1 held_settle=6 held_periods=2
+.param settle=3 cycles=1 held_settle=3 held_periods=2
 
 * ring started at R(start), mode already taken
 .param rb0={start == 0 ? 1 : 0} rb1={start == 1 ? 1 : 0} rb2={start == 2 ? 1 : 0} rb3={start == 3 ? 1 : 0}
