@@ -143,7 +143,7 @@ marked pending stand in signoff/pending with their reason.
 | phase_steps      | at most 4 ps     | 3.37 (seed 3)    | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
 | noise_floor      | at most -145 dBc/Hz (estimate) | -154.6 | -149.5 (ss_cold) | met, schematic path |
 | supply_current   | at most 3 mA     | 2.80 mA          | tt only          | met, extracted core |
-| model_agreement  | within 3 dB      | 0.005 to 0.065 dB (5 seeds) | tt only | met, model against the macro with the extracted core (section 8.4) |
+| model_agreement  | within 3 dB      | 0.011 to 0.065 dB (5 seeds) | tt only | met, model against the macro with the extracted core (section 8.4) |
 | test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
 | test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
 | startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
@@ -360,21 +360,21 @@ first holds the selection at each phase in /4, with the ring started at R(k) by 
 each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
 bench does. Figures named model_ come from the model on the measured delays, and figures named
 transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
-tt and 1.6 GHz, from `signoff sim signoff/awarot.toml model --corner tt --samples 5` with the
-bench files of commit 953f6ea.
+tt and 1.6 GHz, from `signoff sim signoff/awarot.toml model --corner tt --samples 5` on commit
+1e2268a.
 
 | Seed | Model, worst spur (dBc) | Transistors, worst spur (dBc) | spur_error_db | Phase step RMS (ps) |
 |-----:|------:|------:|------:|-----:|
-| 1    | -54.36 | -54.35 | 0.005 | 2.41 |
-| 2    | -54.03 | -54.00 | 0.031 | 2.29 |
-| 3    | -58.54 | -58.56 | 0.024 | 1.05 |
-| 4    | -55.45 | -55.43 | 0.020 | 1.73 |
+| 1    | -54.36 | -54.35 | 0.011 | 2.41 |
+| 2    | -54.03 | -54.00 | 0.033 | 2.29 |
+| 3    | -58.54 | -58.56 | 0.026 | 1.05 |
+| 4    | -55.45 | -55.43 | 0.021 | 1.73 |
 | 5    | -55.42 | -55.35 | 0.065 | 1.55 |
 
 The seeds draw other mismatch than the spur bench's seeds of the same number, because a draw
-follows the order of the devices in each deck. One seed takes 350 to 440 s of one core, about
-6.5 CPU minutes, and the row about 32. The eight held phases take more than half of it, because
-each reset of the whole macro costs about 15 s.
+follows the order of the devices in each deck. One seed takes 350 to 420 s of one core, about
+6.5 CPU minutes, and the row about 33. The eight held phases take about half of it, mostly in
+the reset of the whole macro before each one.
 
 The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
 the model's worst spur from the phases bench at nominal devices, with and without it.
