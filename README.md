@@ -373,8 +373,7 @@ tt and 1.6 GHz, from `signoff sim signoff/awarot.toml model --corner tt --sample
 
 The seeds draw other mismatch than the spur bench's seeds of the same number, because a draw
 follows the order of the devices in each deck. One seed takes 350 to 420 s of one core, about
-6.5 CPU minutes, and the row about 33. The eight held phases take about half of it, mostly in
-the reset of the whole macro before each one.
+6.5 CPU minutes, and the row about 33. The eight held phases take about half of it.
 
 The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
 the model's worst spur from the phases bench at nominal devices, with and without it.
