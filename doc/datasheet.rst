@@ -122,7 +122,88 @@ ff at 1.89 V and -20 C.
      - 50
      -
 
-5. Electrical Characteristics
+5. Blocks
+=========
+
+Each block is one file. Leaf cells are xschem schematics in xschem/, the sources a designer
+edits, with the reason for each size written beside its device. ``make netlists`` turns them into
+SPICE, and the blocks above them are hand-written SPICE in spice/. The macro flattens to 847
+transistors (1292 in the first cut).
+
+The table lists the blocks with their main sizes (W/L in um, L = 0.15 where not given) and
+their transistor counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Leaf cells
+     - Function and sizes
+     - Transistors
+   * - inbuf
+     - receiver, clock_driver
+     - one inverter per side (n 10/0.3, p 12) with a weak cross-coupled pair (p 2, n 1), drivers n 6, p 12
+     - 12
+   * - div4
+     - latch
+     - four complementary clocked latches in a Johnson ring: nMOS tail 8 and pair 4, pMOS tail 24 and pair 12 on the opposite clock, keeper p 2, n 0.8, phase inverters p 30, n 13
+     - 56
+   * - mux8
+     - pass_gate
+     - eight complementary pass gates onto X, n 4, p 8
+     - 16
+   * - outbuf
+     - output_driver, feedback_driver
+     - X to OUT through 4/8 and 6/12 into 50 fF, X to OUTT through 0.5/1 and 1.5/3
+     - 8
+   * - core
+     - tap
+     - div4, eight taps (n 1, p 2, Q(k) driven by P(k+4)), mux8 and outbuf, drawn and extracted
+     - 96
+   * - retime8
+     - retimer
+     - static flip-flop k clocked by Q(k+5) that drives S(k) and SB(k) itself
+     - 184
+   * - ring8
+     - flop, mux3, level_latch, gates
+     - one-hot ring of flip-flops on OUTT (bit 0 stored inverted), one-hot check held from OUTT's falling edge, watchdog in the Q0 domain
+     - 383
+   * - modectl
+     - flop, mux2, gates
+     - one sampling rank for DIV4, UP, DN on OUTT, agreement of two samples, mode register and decode
+     - 172
+
+The latch drives both of its outputs on every transparent phase: the nMOS pair pulls one down
+while the pMOS pair, on a tail clocked by the opposite clock, pulls the other up. Every phase
+edge, rising or falling, is therefore driven, and the falling edges match as well as the rising
+ones. The watchdog holds two flags set on Q0's falling edge, one cleared while OUTT is high and
+one while it is low. A flag that survives a whole Q0 period loads R0 through the ring's clear,
+so OUTT held at any level (high, low or at mid-rail, as an all-one ring leaves it) for four to
+eight input periods fires it, while no legal level lasts more than 2.5 input periods.
+
+The block figures below come from block decks run while designing with the schematic core, which
+are not part of the project, at 1.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - retimer tau, tap rising edge to S and SB (ns)
+     - 0.175 to 0.199
+     - 0.222 to 0.268
+     - 0.216 to 0.254
+     - 0.138 to 0.154
+   * - ring settled after OUTT (ns)
+     -
+     -
+     - 0.418
+     -
+
+6. Electrical Characteristics
 =============================
 
 The tables give every row of the sign-off with its limit, the typical figure (the tt corner,
@@ -149,7 +230,7 @@ phase step. Both come from the spur bench (transistors, extracted core).
 
 .. image:: img/steps_corners.png
 
-6. Mode Changes and Start-Up
+7. Mode Changes and Start-Up
 ============================
 
 The count bench runs the whole macro for 64 output periods in each of /4, /4.5 and /3.5 and then
@@ -167,23 +248,111 @@ among 16 periods from the 10th. A watchdog in the Q0 domain loads R0 when OUTT h
 one Q0 period (four to eight input periods), and a one-hot check on OUTT's falling edge repairs
 a ring with two bits set at its next shift.
 
-7. Spur Model
+8. Spur Model
 =============
 
-model/awarot_model.py predicts the spurs at m f_out/8 (m = 1 to 7) from the eight rising and
-eight falling per-phase delays. It builds one rotation cycle of OUT from the delays and takes
-the sidebands of the square wave rebuilt from all its edges, as the spur bench does with the
-transistor edges. The phases bench gives the delays of the input buffer and the extracted core
-with the selection held at each phase, and the model bench gives them from the whole macro held
-in /4 at each ring position, in the same ngspice run as the macro's own rotation in /3.5 and
-/4.5. The figure compares the model's worst spur with the transistors' for each seed at tt.
+The spur model, model/awarot_model.py, predicts the fractional spurs from the eight per-phase
+rising and falling delays of OUT. Output period n starts on phase k(n), which moves one phase later
+every period in /4.5 and one phase earlier in /3.5. Its rising edge carries the rising delay of
+phase k(n), and OUT falls two input periods later with that phase's falling delay. The spur at
+m f_out/8 is the larger sideband of the fundamental of the square wave rebuilt from these edges
+over one rotation cycle, computed by the same code in benches/measure.py as the spur bench. For
+timing errors e_n of one edge alone, this reduces to
+
+::
+
+    S_m = | (1/8) sum_n (2 pi e_n / T_out) exp(-j 2 pi m n / 8) |
+
+which the model also gives. The noise floor L of the noise bench, taken at f_in/4.5, enters as
+Gaussian jitter on every edge with sigma^2 = L f_out / (2 pi f_out)^2. The model's edge_train()
+gives the OUT and Q0 edges of any sequence of ratios with these delays and jitter, for the test
+logic's bench. The phases bench prints the model's figures for its own delays (model_worst_dbc),
+and the row model_spur_nominal holds them at every corner.
+
+The model bench checks the model against the transistors with one mismatch draw per seed. One
+ngspice run of the whole macro, with the leaf schematics and the extracted core (376 capacitors),
+first holds the selection at each phase in /4, with the ring started at R(k) by .ic, and takes
+each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
+bench does. Figures named model_ come from the model on the measured delays, and figures named
+transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
+tt and 1.6 GHz, from ``signoff sim signoff/awarot.toml model --corner tt --samples 5`` on commit
+1e2268a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Model, worst spur (dBc)
+     - Transistors, worst spur (dBc)
+     - spur_error_db
+     - Phase step RMS (ps)
+   * - 1
+     - -54.36
+     - -54.35
+     - 0.011
+     - 2.41
+   * - 2
+     - -54.03
+     - -54.00
+     - 0.033
+     - 2.29
+   * - 3
+     - -58.54
+     - -58.56
+     - 0.026
+     - 1.05
+   * - 4
+     - -55.45
+     - -55.43
+     - 0.021
+     - 1.73
+   * - 5
+     - -55.42
+     - -55.35
+     - 0.065
+     - 1.55
+
+The figure shows the same comparison for the seeds of the run named in section 6.
 
 .. image:: img/model_agreement.png
 
-Long records use the model. `make spectrum` writes the spectrum of a long edge train with the
-measured delays and the noise floor's jitter.
+The seeds draw other mismatch than the spur bench's seeds of the same number, because a draw
+follows the order of the devices in each deck. One seed takes 350 to 420 s of one core, about
+6.5 CPU minutes, and the row about 33. The eight held phases take about half of it.
 
-8. Test Mode
+The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
+the model's worst spur from the phases bench at nominal devices, with and without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design (dBc)
+     - With the fault (dBc)
+   * - tt
+     - -79.0
+     - -33.3
+   * - ss_hot
+     - -68.6
+     - -40.7
+   * - ss_cold
+     - -69.5
+     - -40.1
+   * - ff_cold
+     - -76.7
+     - -29.2
+
+``make spectrum`` runs the phases and noise benches at tt (or takes the run folders named by DELAYS
+and NOISE) and builds a record of 32768 output periods from the model, with the measured delays
+and the noise floor as edge jitter. It writes doc/img/spectrum_tt.png and doc/img/spectrum_tt.txt,
+which lists each spur from one rotation cycle beside the one read in the long record. It is not
+part of CI. The floor read in the record lies about 3 dB under the noise bench's figure, because
+the bench's estimate puts the jitter on one edge per period and the model jitters both edges
+independently.
+
+.. image:: img/spectrum_tt.png
+
+9. Test Mode
 ============
 
 The test logic (rtl/testmode.sv) counts the rising edges of OUTT over a window of 504 Q0 cycles
@@ -192,8 +361,8 @@ opens 8 Q0 cycles after a synchronised TEST edge. TEST low resets the logic asyn
 TEST must stay high until the result is read. doc/testmode.rst describes the logic and its flow,
 and doc/logic_bench.md its testbenches.
 
-9. Layout
-=========
+10. Layout
+==========
 
 The core is drawn by one Magic Tcl script, layout/core.tcl (`make layout`), from the kit's device
 generators, placed and wired by explicit coordinates. The four latches sit in a 2x2 square as
@@ -232,3 +401,196 @@ Only capacitance is extracted. The table gives the extracted capacitance of the 
 The views of the core are the layout script, the extracted netlist that `signoff run` writes into
 each run folder, and the LVS netlist build/netlists/core_lvs.spice. The test logic is a separate
 routed block (build/flow).
+
+11. Verification
+================
+
+Every row of the specification is a row of signoff/awarot.limits.toml, a copy of the locked
+limits, and the project's configuration signoff/awarot.toml defines the benches behind them and
+adds own rows. signoff/core.toml holds the drawn core's DRC, LVS and its own row.
+
+The benches are listed below. Each is a plain ngspice deck, and a post script in Python turns
+its waveforms into figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck and script
+     - What it runs
+     - Figures
+   * - count
+     - count.sp, count_post.py
+     - whole macro from .ic, /4, /4.5 and /3.5 for 64 periods each and /4 for 12, at 1.0 and 1.6 GHz; the /4.5 to /3.5 change lies 150 ps before an OUTT edge
+     - edge_error, period_errors, min_pulse_ratio, select_margin_ps, ring_margin_ps
+   * - startup
+     - startup.sp, startup_post.py
+     - supply ramps in /4 and /4.5, rings set by .ic to all-zero, all-one, R0+R4, R0+R1, R4+R5, and divider latches stuck with equal outputs
+     - bad_periods, judged over 16 periods from the 10th
+   * - spur
+     - rotation.sp, spur_post.py
+     - /3.5 and /4.5 at 1.6 GHz from .ic, 3 settling periods and one rotation cycle, 10 mismatch seeds
+     - worst_dbc, step_rms_ps, spur_m1_dbc to spur_m7_dbc
+   * - power
+     - rotation.sp, power_post.py
+     - /4.5 at 1.6 GHz, mean supply current over one rotation cycle
+     - idd_ma
+   * - periods
+     - rotation.sp, periods_post.py
+     - /4.5 at 1.0 and 1.6 GHz, nominal devices
+     - wrong_periods
+   * - phases
+     - phases.sp, phases_post.py
+     - inbuf and the extracted core with the selection held at each phase in turn (alterparam and reset in one run)
+     - rise0_ps to fall7_ps, step_rms_ps, fall_step_rms_ps, predicted_worst_dbc, model_worst_dbc
+   * - noise
+     - noise.sp
+     - latch, pass gate, X and outbuf each at its switching threshold, .noise, and a .tran for slews
+     - floor_dbc_hz (an estimate)
+   * - caps
+     - core_caps_post.py (core.toml)
+     - the extracted core's capacitors
+     - phase_cap_spread_pct
+   * - model
+     - model_bench.py, model.sp (command)
+     - whole macro with the extracted core and one mismatch draw, the selection held at each phase in /4, then /3.5 and /4.5 as in the spur bench
+     - model_worst_dbc, transistor_worst_dbc, spur_error_db
+
+The spur figure is taken from the square wave rebuilt from all edge timestamps of OUT, rising and
+falling, over the judged rotation cycle. Its Fourier coefficients are summed in closed form over
+the edges, and the spur at m f_out/8 is the larger of the two sidebands of the fundamental at that
+offset. ``make cycles`` runs the spur bench at tt with two cycles, two seeds and both ratios, on
+commit bac753a. Each of the eight rising and falling edge positions agreed between the two cycles
+to 0.0031 ps or better (the plan asks for 0.05 ps), so one judged cycle after three settling
+periods holds the whole answer. The phase-step row stays the rising-edge figure of the
+specification.
+
+The noise floor is an estimate. ngspice has no periodic noise analysis, so each stage's output
+noise at threshold is divided by the slew of its edge, the white part integrated over the stage's
+bandwidth, and the flicker part taken at 10 MHz.
+
+Edge times are taken where OUT crosses VDD/2, by linear interpolation between the solver's time
+points, in benches/measure.py, which all post scripts share. A missing edge or period counts as
+an error, and a run that cannot give a figure prints none, so no row reads good on a dead output.
+Start states are set by .ic lines written by benches/make_state.py into benches/state.spice, and
+the startup bench fails a run whose .ic did not take. No ideal source, switch or delay sits inside
+or between the blocks. Benches drive the pins through 50 ohm with real edges, every device has
+its junction areas, and the core's wiring is its extracted capacitance.
+
+11.1 Own Rows
+-------------
+
+The own rows below guard cases that the locked rows do not reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench, runs
+     - Limit
+     - Guards against
+   * - startup_adjacent_hold
+     - startup, start 6, both input frequencies
+     - 0 periods
+     - R4 and R5 set in /4, where the ring never shifts
+   * - startup_stuck_divider
+     - startup, start 7, both input frequencies
+     - 0 periods
+     - divider latches held with equal outputs, a state the complementary latch can keep
+   * - phase_steps_nominal
+     - phases, nominal devices
+     - at most 1 ps
+     - a layout that loads some latches more than others (rising edges)
+   * - fall_steps_nominal
+     - phases, nominal devices
+     - at most 1 ps
+     - the same on the falling edges
+   * - rotation_periods
+     - periods, /4.5 at 1.0 and 1.6 GHz
+     - 0 periods
+     - a select that moves late
+   * - model_spur_nominal
+     - phases, nominal devices
+     - at most -55 dBc
+     - a skew between CK and CKB or any phase offset, as the model turns it into a spur
+
+11.2 Planted Faults
+-------------------
+
+Each fault is a patch in tests/cases/ that signoff applies to a copy of the project, whose first
+lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - late_select
+     - every retimer clocked from its own tap Q(k) instead of Q(k+5)
+     - rotation_periods, every corner
+   * - long_phase_wire
+     - the phase wire P3 drawn 20 um longer than the other seven
+     - phase_cap_spread in core.toml (10.4 % against 1 %)
+   * - receiver_short_l
+     - the receiver's INP input nMOS drawn at L 0.15 instead of 0.3
+     - model_spur_nominal, every corner (-29.2 to -40.7 dBc against -55 dBc)
+
+The test logic's fault comes with the test logic.
+
+11.3 Crossed Corners
+--------------------
+
+The locked corners stay the four above. The short block benches were also run once, outside
+CI, at the crossings that the specification's ranges allow: sf and fs at 1.71 V at -20 and 85 C,
+where the divider latch's nMOS side must still overpower its keeper, the retimers must keep their
+window and the receiver must still cross, and ff at 1.71 V and 85 C (fast and hot at low
+supply). The macro holds no kit resistor or capacitor, so corners of passives against
+transistors change nothing. ``make crossed`` runs sweeps/crossed.toml, with the extracted core:
+the phases bench (nominal devices), the periods bench in /3.5 and /4.5 at both input frequencies,
+and startup from a supply ramp, an all-zero ring, an all-one ring and stuck divider latches at
+1.6 GHz. The table gives the result of that run, made on commit 9fccb4c, whose circuits, benches and
+layout are those signed off above (the later commits changed the count post script and
+documents).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted worst spur, nominal (dBc)
+     - Phase step RMS, nominal (ps)
+     - Wrong periods (4 runs)
+     - Bad start-up periods (4 runs)
+   * - tt
+     - -79.0
+     - 0.12
+     - 0
+     - 0
+   * - sf_cold
+     - -69.6
+     - 0.21
+     - 0
+     - 0
+   * - sf_hot
+     - -75.3
+     - 0.15
+     - 0
+     - 0
+   * - fs_cold
+     - -78.2
+     - 0.13
+     - 0
+     - 0
+   * - fs_hot
+     - -77.4
+     - 0.18
+     - 0
+     - 0
+   * - ff_hot_low
+     - -78.8
+     - 0.12
+     - 0
+     - 0
+
+Nothing failed at the crossings, so no case was kept as a row. The sweep ran no mismatch seeds
+and not the count bench, whose select margin is printed only at the locked corners.
