@@ -13,8 +13,8 @@ The plan was read against the specification by reviewers who took no part in wri
 case below was worked by hand, with delays taken from the kit's Liberty tables, before any
 circuit existed. A second reading of the plan later added the cases R1 to R3. Every accepted
 case changed the plan, and no limit was eased. R1 was also simulated once the ring existed (the
-ring8 repair bench, and startup from R4 and R5 in /4), and the fix holds there. R2 and R3 concern
-the test logic, which is not built yet; their fixes are written into its pending rows.
+ring8 repair bench, and startup from R4 and R5 in /4), and the fix holds there. DR7, R2 and R3
+concern the test logic, whose Icarus testbenches and OpenROAD flow cover them.
 
 2. Cases
 ========
@@ -81,7 +81,8 @@ The table gives each failing case, its severity, the fix taken and the bench or 
      - The window opens 8 Q0 cycles after a synchronised TEST edge, and the expected count
        follows the decoded mode. The start and stop strobes cross into the OUTT domain through
        matched synchronisers, and timing treats Q0 and OUTT as asynchronous.
-     - test logic not built yet (pending)
+     - logic bench (test_bench): TEST 4 to 44 ns before, at and after a decoded mode change in
+       each direction, a mode change inside a window, modes back to back; the flow's clock groups
    * - DR8
      - high
      - Budgets of 1.8 ps per phase and 2 ps of CK/CKB skew give a 3.2 ps RMS step, and about one
@@ -117,14 +118,18 @@ The table gives each failing case, its severity, the fix taken and the bench or 
      - TEST low resets all test logic asynchronously, with a synchronised release, and TEST must
        stay high until the result is read. The logic bench includes the clock gates and runs the
        modes back to back.
-     - test logic not built yet (pending)
+     - logic bench (test_bench): modes back to back with TEST low between them, TEST low in mid
+       window and for 2 ns; the reset test (test_reset) for unknown outputs
    * - R3
      - high
      - Separate start and stop synchronisers with unequal delays can catch start and stop on
        different OUTT phases, so a good macro counts 505 in /4 at some ring positions.
      - Both strobes pass one shared synchroniser, launched from a Q phase away from the OUTT
        sampling edge, with the Q0 to OUTT phase swept in a bench with routed delays.
-     - test logic not built yet (pending)
+     - logic bench (test_bench): eight ring start phases and three OUTT lags in every mode, on
+       the RTL without cell delays; the flow's timing of the crossing (test_setup_slack,
+       test_hold_slack). The run with routed delays is pending (testmode_timed_sweep), and the
+       hazard left at the synchroniser's metastable point is described in doc/testmode.rst
 
 3. Review of the Run Budget, the Layout and the Faults
 ======================================================
