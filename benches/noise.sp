@@ -131,15 +131,16 @@ echo "trip2 = $trip2"
 echo "trip3 = $trip3"
 echo "bias_error = $&bias_error"
 
-* slews where the next stage switches, on the third rising edge of X
+* slews where the next stage switches, on the first rising edge of X, whose
+* slews a run to the second edge matched to all printed digits
 save xedge.x xedge.xoutbuf.xoutput.mid out_e
-tran 2p 6n 0 2p
+tran 2p 3.3n 0 2p
 save all
 let rate_x = deriv(v(xedge.x))
 let rate_mid = -deriv(v(xedge.xoutbuf.xoutput.mid))
 let rate_out = deriv(v(out_e))
-meas tran t_x when v(xedge.x)=$trip2 rise=2
-meas tran slope_x find rate_x when v(xedge.x)=$trip2 rise=2
+meas tran t_x when v(xedge.x)=$trip2 rise=1
+meas tran slope_x find rate_x when v(xedge.x)=$trip2 rise=1
 meas tran slope_mid find rate_mid when v(xedge.xoutbuf.xoutput.mid)=$trip3 fall=1 from=$&t_x
 meas tran slope_out find rate_out when v(out_e)=$half rise=1 from=$&t_x
 echo "slope1 = $&slope_x"
