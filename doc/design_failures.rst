@@ -181,3 +181,16 @@ sign-off is the extracted layout, and takes the slews from the same core dividin
 floor reads -151.3 dBc/Hz at tt and -146.7 dBc/Hz at ss_cold in single runs of the noise bench
 (`signoff sim` at each corner on commit 566a592), against the limit of -145 dBc/Hz. The margin
 at ss_cold is 1.7 dB, and the large X is the place to win it back.
+
+16. Test logic failing good windows near a mode change
+======================================================
+
+The first test logic watched the decoded mode from three OUTT edges after the reset release
+and cleared TPASS on any change. The logic bench's cases with TEST rising 8 to 16 ns before a
+decoded mode change read the new mode's exact count with TPASS low, although the window, which
+opens 8 Q0 cycles after the synchronised TEST edge, held only periods of the new ratio. The watch
+now starts three OUTT edges before the first counted edge and runs until TDONE, and the mode
+changes are registered before the compare, which keeps the setup slack at 0.338 ns. A sweep of
+TEST from 20 to 44 ns before each change, and windows with short excursions of /4.5 and /3.5
+inside /4 whose count stays exactly 504, were added to the bench, so that a watch reaching too
+early or too late, or missing, fails it.

@@ -141,8 +141,10 @@ the final one). The table gives the CPU seconds of each.
 
 ## 4. Getting Started
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Python 3 with NumPy and pytest, the
-SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice (with XSPICE and its Icarus bridge for `make testwindow`), xschem,
+Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock flow in $FLOW_HOME, Python 3
+with NumPy, matplotlib and pytest, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off
+command installed on the design machines.
 Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list in signoff/pending.
 
@@ -154,10 +156,24 @@ period, the spurs, the RMS phase step and the supply current.
 make demo
 ```
 
-The tests of the measurement code pass with `make test`. `make signoff` runs the whole sign-off
-of the macro, every bench at every corner. CI (.ci/run) installs what it uses, builds the
-netlists and the layout, runs `make test` and then `signoff run` on each configuration in
-signoff/, and prints its wall and CPU minutes.
+The tests of the measurement code and the model pass with `make test`. `make signoff` runs the
+whole sign-off of the macro, every bench at every corner. CI (.ci/run) installs what it uses,
+builds the netlists and the layout, runs `make test` and then `signoff run` on each configuration
+in signoff/, and prints its wall and CPU minutes.
+
+The other targets are listed below.
+
+| Target            | What it does                                                                 |
+|:------------------|:-----------------------------------------------------------------------------|
+| `make layout`     | draws the core in Magic (build/layout/core.gds)                              |
+| `make layout-plot`| writes doc/img/core_layout.png                                               |
+| `make logic`      | runs the test logic's Icarus testbenches (the logic bench)                   |
+| `make flow`       | runs the test logic through the stock OpenROAD flow and times it              |
+| `make spectrum`   | writes the model's spectrum of a long edge train (doc/img/spectrum_tt.png)    |
+| `make crossed`    | runs the short block benches at the crossed corners (sweeps/crossed.toml)    |
+| `make testwindow` | runs one test window on the transistor macro with the test logic's RTL in Icarus (sweeps/testwindow.toml, about half an hour) |
+| `make cycles`     | checks that one rotation cycle holds the whole spur answer                   |
+| `make datasheet`  | writes the datasheet's plots and result tables from the last sign-off run     |
 
 ## 5. Documents
 
