@@ -48,6 +48,42 @@ def figures(step, output, names):
     return values
 
 
+def crossing_summary(cases, output):
+    """One line per corner, mode and TEST position of the crossing sweep.
+
+    Every case reads the exact count or is named by its OUTT shift among the
+    misses, with the count it read. Consecutive shifts that miss are joined.
+    """
+    pattern = r"crossing_(\w+?)_(div\w+?)_test(\d+)_([\d.]+)ps"
+    shifts = {}
+    for line in cases.read_text().splitlines():
+        found = re.search(pattern + r"\.txt$", line)
+        if found:
+            shifts.setdefault(found.groups()[:3], []).append(float(found[4]))
+    counts = {}
+    misses = re.finditer(r"^miss: " + pattern + r" at .* tcnt (\d+),", output, re.MULTILINE)
+    for found in misses:
+        counts.setdefault(found.groups()[:3], {})[float(found[4])] = int(found[5])
+
+    lines = []
+    for key in sorted(shifts):
+        points = sorted(shifts[key])
+        missed = counts.get(key, {})
+        runs = []
+        for index, shift in enumerate(points):
+            if shift not in missed:
+                continue
+            if runs and runs[-1][2] == index - 1 and runs[-1][3] == missed[shift]:
+                runs[-1][1:3] = [shift, index]
+            else:
+                runs.append([shift, shift, index, missed[shift]])
+        listed = ", ".join(f"{low:.1f} to {high:.1f} ps read {count}" for low, high, _, count in runs)
+        corner, mode, position = key
+        lines.append(f"crossing {corner} {mode} test{position}: {len(points)} cases, "
+                     f"{len(points) - len(missed)} exact" + (f", {listed}" if listed else ""))
+    return lines
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,8 +115,10 @@ def main():
             status = 1
             continue
         for line in output.splitlines():
-            if line.startswith("miss:"):
+            if line.startswith("miss:") and not line.startswith("miss: crossing_"):
                 print(line)
+        if name == "testmode_tb":
+            print("\n".join(crossing_summary(cases, output)))
         counted = dict(re.findall(r"^(cases|checks|reset checks) = (\d+)$", output, re.MULTILINE))
         print(f"{name}: " + ", ".join(f"{value} {key}" for key, value in counted.items()))
         values = figures(name, output, names)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -50,7 +51,25 @@ FIRST_EDGE = OPEN_CYCLES
 LAST_EDGE = OPEN_CYCLES + 8
 
 # Event kinds of the train files
-Q0, OUTT, TEST, MODE, CHECK = 0, 1, 2, 3, 4
+Q0, OUTT, TEST, MODE, CHECK, DELAY = 0, 1, 2, 3, 4, 5
+
+# Routed delays of the window crossing, late (5 % derate), from the routed
+# design of flow/run.sh timed by OpenSTA at its slow and fast Liberty corners.
+# Both gate edges are launched by Q0 falling at the pin and reach the first
+# synchroniser stage with the window flop's own rise and fall delays, and
+# OUTT rising at the pin reaches that stage's clock.
+CROSSING = {
+    "slow": {"rise": 1.4772e-9, "fall": 1.3768e-9, "clock": 0.7416e-9},
+    "fast": {"rise": 0.5693e-9, "fall": 0.5299e-9, "clock": 0.2920e-9},
+}
+
+# Sweep of the Q0 to OUTT phase, as OUTT's delay after Q0 rises at the pins
+RELEASE_EDGES = 2
+SWEEP_START = 1e-9
+SWEEP_TEST = 20.11e-9
+SWEEP_STEP = 50e-12
+FINE_STEP = 2e-12
+FINE_SPAN = 8e-12
 
 
 class CaseError(Exception):
@@ -215,6 +234,10 @@ def write_case(path, case):
     events += [(time, OUTT, 1) for time in trains["outt_rise"]]
     events += [(time, OUTT, 0) for time in trains["outt_fall"]]
     lines = [(time, kind, (value, 0, 0, 0, 0)) for time, kind, value in events]
+    if case.get("crossing"):
+        delays = case["crossing"]
+        fields = tuple(int(round(delays[edge] * 1e15)) for edge in ("rise", "fall", "clock"))
+        lines.append((0.0, DELAY, (*fields, 0, 0)))
     lines += [(time, MODE, (*MODE_BITS[ratio], 0, 0, 0)) for time, ratio in case["modes"]]
     for rise, fall in case["episodes"]:
         lines += [(rise, TEST, (1, 0, 0, 0, 0)), (fall, TEST, (0, 0, 0, 0, 0))]
@@ -229,7 +252,7 @@ def write_case(path, case):
 
 
 def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, steady=False,
-              end=None, mixed=False):
+              end=None, mixed=False, crossing=None):
     """A case from (ratio, until) segments, the last open, and TEST episodes.
 
     fault is (kind, time): drop or add one OUTT edge, add one in every period,
@@ -262,7 +285,52 @@ def make_case(name, plan, episodes, seed, step=0, lag=LAGS[1], fault=None, stead
         "steady": steady,
         "done_known": done_known,
         "mixed": mixed,
+        "crossing": crossing,
     }
+
+
+def sweep_span(ratio):
+    """A whole Q0 period, or a whole output period where that is longer."""
+    return max(Q0_PERIOD, ratio * T_IN)
+
+
+def critical_shifts(ratio, rise, delays):
+    """OUTT shifts at which an OUTT edge meets the window gate at the first stage.
+
+    The window opens on the Q0 fall after the 10th Q0 rise after TEST (two
+    for the release, eight of lead), and closes at the same position 504 Q0
+    cycles later. Each edge of the gate has its own point.
+    """
+    ratios, _ = ratio_list([(ratio, rise + 80e-9)], SWEEP_START)
+    train = awarot_model.edge_train(ratios, FIN, rise_delays=RISE_DELAYS,
+                                    fall_delays=FALL_DELAYS, start=SWEEP_START)
+    opening = train["q0_rise"][train["q0_rise"] > rise][RELEASE_EDGES + OPEN_CYCLES - 1]
+    opening += awarot_model.HIGH * T_IN
+    points = []
+    for edge in ("rise", "fall"):
+        shifts = opening + delays[edge] - delays["clock"] - train["out_rise"]
+        points += list(shifts[(shifts >= 0) & (shifts < sweep_span(ratio))])
+    return sorted(points)
+
+
+def sweep_points(ratio, delays):
+    """(TEST rise, OUTT shift) of the sweep.
+
+    Coarse steps cover the span with TEST at one time. Fine steps surround
+    each critical point, and TEST is moved on by one Q0 cycle at a time
+    through a rotation cycle (7 Q0 cycles in /3.5, 9 in /4.5), so that every
+    ring position meets the window's opening edge.
+    """
+    span = sweep_span(ratio)
+    coarse = np.arange(round(span / SWEEP_STEP)) * SWEEP_STEP
+    points = {(SWEEP_TEST, shift) for shift in np.round(coarse, 15)}
+    offsets = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+    for position in range(round(2 * ratio) if ratio != 4.0 else 1):
+        rise = SWEEP_TEST + position * Q0_PERIOD
+        for point in critical_shifts(ratio, rise, delays):
+            points.update((rise, shift) for shift in np.round(point + offsets, 15)
+                          if 0 <= shift < span)
+    return sorted(points)
 
 
 def one_episode(rise):
@@ -272,7 +340,7 @@ def one_episode(rise):
 def cases():
     """Every case, as a dict for write_case."""
     names = {4.0: "div4", 3.5: "div3p5", 4.5: "div4p5"}
-    seeds = iter(range(1, 1000))
+    seeds = itertools.count(1)
 
     # Modes back to back, TEST low between them
     plan, episodes = [], []
@@ -385,6 +453,17 @@ def cases():
         yield make_case(f"excursion_in_window_{names[first]}_{names[second]}_"
                         f"{round(after * 1e9)}ns", plan, one_episode(rise), next(seeds),
                         mixed=True)
+
+    # Q0 to OUTT phase over a whole Q0 period with the routed crossing delays.
+    # The gate rises later than it falls at the first stage, so an OUTT edge
+    # between the two points is taken by neither start nor stop.
+    for corner, delays in CROSSING.items():
+        for ratio in (4.0, 3.5, 4.5):
+            for rise, shift in sweep_points(ratio, delays):
+                position = round((rise - SWEEP_TEST) / Q0_PERIOD)
+                yield make_case(f"crossing_{corner}_{names[ratio]}_test{position}_"
+                                f"{shift * 1e12:07.2f}ps", [(ratio, None)], one_episode(rise),
+                                next(seeds), lag=shift, steady=True, crossing=delays)
 
 
 # ---------------------------------------------------------------------------

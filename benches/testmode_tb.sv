@@ -12,6 +12,7 @@ module testmode_tb;
     localparam int KIND_TEST  = 2;
     localparam int KIND_MODE  = 3;
     localparam int KIND_CHECK = 4;
+    localparam int KIND_DELAY = 5;
     localparam int DONT_CARE  = 2;
     localparam int MODES      = 3;
 
@@ -23,17 +24,66 @@ module testmode_tb;
     logic [9:0] tcnt;
     logic       tpass;
     logic       tdone;
+    logic       outt_at_clock;
 
     testmode dut (
         .test  (test),
         .q0    (q0),
-        .outt  (outt),
+        .outt  (outt_at_clock),
         .mode0 (mode0),
         .mode1 (mode1),
         .tcnt  (tcnt),
         .tpass (tpass),
         .tdone (tdone)
     );
+
+    // ------------------------------------------------------------------------
+    // Routed crossing delays
+    // ------------------------------------------------------------------------
+
+    // A case may set the routed delays of the window crossing. The gate is then
+    // rebuilt here from the DUT's decode and forced onto its window, so that its
+    // rising and falling edges reach the first synchroniser stage with their own
+    // delays after Q0 falls, and OUTT reaches the OUTT flip-flops late by its
+    // clock delay. Other cases see the RTL without delays.
+    logic    crossing     = 1'b0;
+    realtime gate_rise    = 0.0;
+    realtime gate_fall    = 0.0;
+    realtime clock_delay  = 0.0;
+    logic    gate         = 1'b0;
+    logic    gate_at_sync = 1'b0;
+    logic    outt_late    = 1'b0;
+
+    always @(negedge q0 or negedge dut.q0_reset_n)
+        if (!dut.q0_reset_n) gate <= 1'b0;
+        else                 gate <= dut.opening;
+
+    always @(gate)
+        gate_at_sync <= #(gate ? gate_rise : gate_fall) gate;
+
+    always @(outt)
+        outt_late <= #(clock_delay) outt;
+
+    assign outt_at_clock = crossing ? outt_late : outt;
+
+    task automatic set_crossing(input integer rise_fs, input integer fall_fs,
+                                input integer clock_fs);
+        gate_rise   = rise_fs / 1000.0;
+        gate_fall   = fall_fs / 1000.0;
+        clock_delay = clock_fs / 1000.0;
+        crossing    = 1'b1;
+        force dut.window = gate_at_sync;
+    endtask
+
+    task automatic clear_crossing();
+        if (crossing) begin
+            release dut.window;
+            crossing    = 1'b0;
+            gate_rise   = 0.0;
+            gate_fall   = 0.0;
+            clock_delay = 0.0;
+        end
+    endtask
 
     integer cases          = 0;
     integer checks         = 0;
@@ -91,6 +141,7 @@ module testmode_tb;
 
         test = 1'b0;
         #20000;
+        clear_crossing();
         origin_fs = longint'($realtime * 1000.0);
         cases = cases + 1;
 
@@ -116,6 +167,7 @@ module testmode_tb;
                 KIND_TEST:  test = a[0];
                 KIND_MODE:  {mode0, mode1} = {a[0], b[0]};
                 KIND_CHECK: check(name, event_fs, a, b, c, d, e);
+                KIND_DELAY: set_crossing(a, b, c);
                 default: begin
                     $display("error: %0s: unknown event kind %0d", path, kind);
                     $fatal(1);

@@ -93,3 +93,70 @@ def test_count_past_ten_bits_holds_at_1023():
     trains = steady(3.5)
     logic_trains.double_edges(trains, 0.0)
     assert logic_trains.reference(trains, [(0.0, 3.5)], RISE) == (1023, 1023, 0, 3)
+
+
+# ---------------------------------------------------------------------------
+# Crossing sweep
+# ---------------------------------------------------------------------------
+
+SLOW = logic_trains.CROSSING["slow"]
+
+
+# In /4 OUTT rises with P0, so an edge meets the gate where OUTT lags Q0's
+# fall by the gate delay less the clock delay.
+def test_critical_points_in_div4():
+    points = logic_trains.critical_shifts(4.0, logic_trains.SWEEP_TEST, SLOW)
+    assert np.allclose(points, [2.6352e-9, 2.7356e-9], atol=1e-15)
+
+
+@pytest.mark.parametrize("ratio, span", [(4.0, 4e-9), (3.5, 4e-9), (4.5, 4.5e-9)])
+def test_sweep_covers_whole_period_with_fine_steps_at_critical_points(ratio, span):
+    points = logic_trains.sweep_points(ratio, SLOW)
+    shifts = np.array(sorted({shift for _, shift in points}))
+    assert shifts[0] == 0 and span - 50e-12 - 1e-15 <= shifts[-1] < span
+    assert np.max(np.diff(shifts)) <= 50e-12 + 1e-15
+    for rise in {rise for rise, _ in points}:
+        near = np.array(sorted(shift for time, shift in points if time == rise))
+        for point in logic_trains.critical_shifts(ratio, rise, SLOW):
+            close = near[np.abs(near - point) <= logic_trains.FINE_SPAN + 1e-15]
+            assert len(close) == 9 and np.max(np.diff(close)) <= 2e-12 + 1e-15
+
+
+# An OUTT shift meets the gate's rise with the OUTT edge of one ring position,
+# counted in half input periods from P0. Seven Q0 cycles hold a rotation in
+# /3.5 and nine in /4.5, and every position must meet the opening edge.
+@pytest.mark.parametrize("ratio", [3.5, 4.5])
+def test_rotating_sweep_meets_every_ring_position(ratio):
+    rises = sorted({rise for rise, _ in logic_trains.sweep_points(ratio, SLOW)})
+    assert len(rises) == round(2 * ratio)
+    positions = set()
+    for rise in rises:
+        for point in logic_trains.critical_shifts(ratio, rise, SLOW):
+            halves = (2e-9 + SLOW["rise"] - SLOW["clock"] - point) / 0.5e-9
+            if abs(halves - round(halves)) < 0.02:
+                positions.add(round(halves) % 8)
+    assert positions == set(range(8))
+
+
+def test_case_file_carries_crossing_delays(tmp_path):
+    case = logic_trains.make_case("crossing", [(4.0, None)], logic_trains.one_episode(RISE), 2,
+                                  lag=2.7e-9, steady=True, crossing=SLOW)
+    path = tmp_path / "crossing.txt"
+    logic_trains.write_case(path, case)
+    table = np.loadtxt(path, dtype=np.int64)
+    delays = table[table[:, 1] == logic_trains.DELAY]
+    assert [tuple(row) for row in delays] == [(0, 5, 1477200, 1376800, 741600, 0, 0)]
+
+
+# Misses are joined into runs of neighbouring shifts with the same count
+def test_crossing_summary_lists_every_miss(tmp_path):
+    import logic
+
+    names = [f"crossing_slow_div4_test0_{shift:07.2f}ps" for shift in (10, 20, 30, 40, 50)]
+    cases = tmp_path / "cases.list"
+    cases.write_text("".join(f"/trains/{name}.txt\n" for name in names))
+    output = "".join(f"miss: {names[index]} at 2140.110 ns: tdone 1 tpass 0 tcnt {count}, "
+                     "expected tdone 1 tpass 1 tcnt 504 to 504\n"
+                     for index, count in ((1, 503), (2, 503), (4, 505)))
+    assert logic.crossing_summary(cases, output) == [
+        "crossing slow div4 test0: 5 cases, 2 exact, 20.0 to 30.0 ps read 503, 50.0 to 50.0 ps read 505"]
