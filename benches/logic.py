@@ -77,7 +77,8 @@ def crossing_summary(cases, output):
                 runs[-1][1:3] = [shift, index]
             else:
                 runs.append([shift, shift, index, missed[shift]])
-        listed = ", ".join(f"{low:.1f} to {high:.1f} ps read {count}" for low, high, _, count in runs)
+        listed = ", ".join(f"{low:.1f} to {high:.1f} ps read {count}"
+                           for low, high, _, count in runs)
         corner, mode, position = key
         lines.append(f"crossing {corner} {mode} test{position}: {len(points)} cases, "
                      f"{len(points) - len(missed)} exact" + (f", {listed}" if listed else ""))

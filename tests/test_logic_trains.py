@@ -159,4 +159,5 @@ def test_crossing_summary_lists_every_miss(tmp_path):
                      "expected tdone 1 tpass 1 tcnt 504 to 504\n"
                      for index, count in ((1, 503), (2, 503), (4, 505)))
     assert logic.crossing_summary(cases, output) == [
-        "crossing slow div4 test0: 5 cases, 2 exact, 20.0 to 30.0 ps read 503, 50.0 to 50.0 ps read 505"]
+        "crossing slow div4 test0: 5 cases, 2 exact, "
+        "20.0 to 30.0 ps read 503, 50.0 to 50.0 ps read 505"]
