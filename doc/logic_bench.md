@@ -7,8 +7,8 @@ by two testbenches. The main testbench, benches/testmode_tb.sv, drives Q0 and OU
 trains of the spur model (model/awarot_model.py, edge_train) and checks TDONE, TPASS and TCNT
 against a reference count. The reset test, benches/testmode_reset_tb.sv, drives its own clocks
 and looks for unknown and floating outputs. The command bench "logic" (benches/logic.py) writes
-the trains, compiles and runs both testbenches, and prints the figures. It takes about 10 s of
-CPU time.
+the trains, compiles and runs both testbenches, and prints the figures. It takes about 50 s of
+CPU time, most of it in the crossing sweep of section 5.
 
 ```
 signoff sim signoff/awarot.toml logic --corner tt -j 1 --out build/logic_sim
@@ -26,7 +26,8 @@ edge jitter at the noise-floor limit of -145 dBc/Hz (0.60 ps RMS). The decoded m
 of the new ratio, as modectl's register would.
 
 Each case is a text file with one event a line (time in fs, kind, five integer fields), read
-with `$fscanf`. Every case starts with TEST low for 20 ns, so it starts from reset.
+with `$fscanf`. Every case starts with TEST low for 20 ns, so it starts from reset. A case of the
+crossing sweep also carries the routed delays of the window crossing in one event at time 0.
 
 ## 3. Reference and Checks
 
@@ -76,8 +77,52 @@ A mode excursion takes 64 input cycles, as sixteen periods of /4 do, so the coun
 | every_period_doubled_* | 2 | a 400 ps pulse in every period of /4 and /3.5 | 1008, and 1023 held in /3.5, TPASS low |
 | test_before_change_* | 39 | TEST 20 to 44 ns before a decoded change in 2 ns steps, in three changes | new mode's count and TPASS high up to 22 to 26 ns, TPASS not checked beyond |
 | excursion_in_window_* | 4 | eight periods of /4.5 and eight of /3.5 inside a /4 window, 0.1, 1.0 and 1.95 us after TEST | 504, TPASS low |
+| crossing_* | 1148 | each mode, the Q0 to OUTT phase swept with the routed crossing delays at the slow and fast corners (section 5) | exact count, TPASS high |
 
-## 5. Figures
+## 5. Crossing Sweep
+
+The window gate is launched by Q0 falling and crosses into the OUTT domain through the two-stage
+synchroniser window_sync. Its rising edge starts the count and its falling edge stops it. The
+sweep cases run the RTL with the routed delays of this crossing. The testbench rebuilds the gate
+from the DUT's own decode (opening), delays its rising and falling edges separately and forces
+the result onto the DUT's window, and it delays OUTT into the DUT by the clock delay of the
+first synchroniser stage. The Q0 domain sees Q0 at the pin, and every other case runs the RTL
+without delays.
+
+The delays were taken from the routed design of `make flow` (flow/run.sh on the rtl/testmode.sv
+of 9375ea6), whose run reproduced the slack and routing figures of section 7 of doc/testmode.rst.
+It was timed by OpenSTA with the same Liberty files, extracted wiring, 0.3 ns input transition
+and 5 % derate as flow/report.tcl, with `report_checks -unconstrained` through the D pin of
+window_sync[0] for each edge of the gate and from its CLK pin for the clock. The sweep uses the
+late values, given in the table below. The early values are about 10 % shorter, which moves the
+critical points and narrows the gap between them by 10 ps (slow) and 4 ps (fast).
+
+| Delay (ns), late                                              | slow   | fast   |
+|:--------------------------------------------------------------|-------:|-------:|
+| Q0 falling at the pin to the gate rising at window_sync[0]/D  | 1.4772 | 0.5693 |
+| Q0 falling at the pin to the gate falling at window_sync[0]/D | 1.3768 | 0.5299 |
+| OUTT rising at the pin to window_sync[0]/CLK                  | 0.7416 | 0.2920 |
+
+The phase is given as the OUTT shift, the delay of OUTT's first rising edge after Q0 rises at
+the pins, which includes the macro's lag. The critical points are the shifts at which an OUTT
+edge reaches the first stage together with the gate's rising or falling edge after the Q0 fall
+that opens the window. That fall follows the 10th Q0 rising edge after TEST rises (two for the
+release, eight of lead). Each mode gets the steps below at each corner.
+
+| Steps | TEST rising | Shifts |
+|:------|:------------|:-------|
+| coarse | 20.11 ns | 0 to 3.95 ns in 50 ps steps (0 to 4.45 ns in /4.5, one output period) |
+| fine | 20.11 ns, then one Q0 cycle later at a time through a rotation cycle (7 Q0 cycles in /3.5, 9 in /4.5) | 2 ps steps from 8 ps before to 8 ps after each critical point |
+
+In /4 the ring holds its position, so one TEST time meets every phase. In the rotating modes a
+different ring position meets the opening edge at each of the TEST times, and the fine steps
+cover all eight positions, each with its own per-phase delay.
+
+The bench prints one line per corner, mode and TEST time, giving the cases run, the cases with
+the exact count, and every shift that missed, joined into runs, with the count it read. Each
+missed check is also written to testmode_tb.log as a line starting with "miss:".
+
+## 6. Figures
 
 The command bench prints the figures below. A figure whose step fails is not printed, and the
 command then exits with an error.
@@ -85,38 +130,82 @@ command then exits with an error.
 | Figure | Meaning | Row |
 |:-------|:--------|:----|
 | failures | failed checks of the main testbench | test_bench |
-| modes_passed | modes whose steady cases (back to back, phase sweep, TEST before clocks, OUTT late start) all pass | test_modes |
+| modes_passed | modes whose steady cases (back to back, phase sweep, TEST before clocks, OUTT late start, crossing sweep) all pass | test_modes |
 | unknown_outputs | output bits of TCNT, TPASS and TDONE that were x or z at any check of the reset test | test_reset |
 
-Each failed check is printed as a line starting with "miss:".
+Each failed check outside the crossing sweep is printed as a line starting with "miss:", and
+the sweep is printed as section 5 describes.
 
-## 6. Reset Test
+## 7. Reset Test
 
 Every input starts unknown. TEST is pulled low with the clocks stopped, so the reset must act
 without a clock edge, and the outputs are sampled then, with both clocks running, at the
 release, 1, 4 and 24 Q0 cycles after it, after the window, and after TEST falls at the end of
 a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no edges meet.
 
-## 7. Planted Fault
+## 8. Planted Fault
 
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
 cycle low, so the window lasts 503 Q0 cycles. It is caught by the row test_modes (0 modes
 against at least 3). The patch was applied to a copy of commit dfcf114, and the command bench
-gave 266 failures and 0 modes passed.
+gave 266 failures and 0 modes passed. Since the crossing sweep was added, the design without the
+fault also reads 0 modes, so the row does not tell the fault apart until the crossing reads the
+exact count at every phase. The fault was not run again with the sweep.
 
-## 8. Results
+## 9. Results
 
-The command bench was run with `signoff sim` on commit dfcf114, whose rtl/testmode.sv is that of
-9375ea6. The table gives the figures.
+The command bench was run with `signoff sim` on commit 84314d0, whose rtl/testmode.sv is that of
+9375ea6. It took 49 s of CPU time. The table gives the figures.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
-| failures | 0 | test_bench, met |
-| modes_passed | 3 | test_modes, met |
+| failures | 654 | test_bench, missed |
+| modes_passed | 0 | test_modes, missed |
 | unknown_outputs | 0 | test_reset, met |
 
-The testbench ran 157 cases with 642 checks, and the reset test 10 checks. On commit ec928e2, with
-114 cases, the bench read 8 failures from four cases (test_at_change_div4p5_to_div3p5_-16ns,
+The testbench ran 1305 cases with 5234 checks, and the reset test 10 checks. All 157 cases
+outside the crossing sweep passed, and every failure comes from 327 of its 1148 cases, each of
+which read the count one low. The table gives the sweep per corner and mode.
+
+| Corner | Mode | Cases | Exact | One low | Count read | Shifts read low, TEST at 20.11 ns (ps) |
+|:-------|:-----|------:|------:|--------:|-----------:|:---------------------------------------|
+| slow | /4   |  98 |  88 | 10 | 503 | 2637.2 to 2733.6 |
+| slow | /3.5 | 224 | 151 | 73 | 575 | 2637.2 to 2733.6 |
+| slow | /4.5 | 252 | 169 | 83 | 447 | 136.1 to 234.5 |
+| fast | /4   |  98 |  89 |  9 | 503 | 2239.9 to 2275.3 |
+| fast | /3.5 | 224 | 154 | 70 | 575 | 2239.9 to 2275.3 |
+| fast | /4.5 | 252 | 170 | 82 | 447 | 4240.5 to 4275.9 |
+
+At every TEST time and ring position the cases that read low are exactly those between the two
+critical points, with the edges of the run within 2 ps of the points. The gap is the gate's rise
+delay less its fall delay, 100 ps at the slow corner and 39 ps at the fast corner. An OUTT edge
+that reaches the first stage after the gate falls but before it rises, measured from each one's
+own Q0 edge, is counted neither at the start nor at the stop, so the window loses one edge.
+This is not metastability. It follows from the gate's two edges having unequal delays, which
+the RTL's single-gate crossing does not allow for. Over the phase of the window's opening edge
+against OUTT, 100 ps is 2.5 % of the output period in /4, 2.9 % in /3.5 and 2.2 % in /4.5 at
+the slow corner, and 39 ps is 1.0, 1.1 and 0.9 % at the fast corner. In /4 the ring holds its
+position, so a part whose held position falls in the gap reads low in every window. With R5 held
+and OUTT lagging OUT by 148 to 184 ps, the shift is 2.65 to 2.68 ns, inside the gap with the
+slow corner's delays.
+
+The sweep does not show the following.
+
+- Metastability. The RTL samples with a zero-width aperture, so an edge within a few ps of a
+  critical point resolves at once. With equal rise and fall delays, the same testbench read the
+  exact 504 at all 12 shifts tried from 2.60 to 2.78 ns, including 1 ps steps across the
+  critical point, outside the command bench.
+- The first stage's own aperture. The Liberty setup and hold tables of sky130_fd_sc_hd__dfrtp_1,
+  read at small slews, place the aperture for a falling D roughly 80 ps (slow) and 25 ps (fast)
+  earlier than for a rising D. That would narrow the gap to the order of 15 ps at both corners
+  but not close it. A constraint table does not give the metastable point, and neither the
+  aperture nor the flip-flop at transistor level was simulated.
+- Spread of the gate's rise and fall delays between the early and late derate, beyond using the
+  late values for both.
+
+On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 modes passed from
+157 cases. On commit ec928e2, with 114 cases, the bench read 8 failures from four cases
+(test_at_change_div4p5_to_div3p5_-16ns,
 test_at_change_div4_to_div4p5_-16ns, test_at_change_div3p5_to_div4_-16ns and
 test_at_change_div3p5_to_div4_-8ns). Its mode watch cleared TPASS for any decoded change from
 three OUTT edges after the release on, including changes that had ended before the window
@@ -131,8 +220,3 @@ outside the command bench. The table gives their failures.
 | rtl/testmode.sv of ec928e2 | 26 | the four above and test_before_change_* at leads of 20 to 26 ns |
 | watch one edge wider | 12 | test_before_change_* at leads of 20 to 26 ns |
 | no mode watch | 8 | the four mode excursions, each passed at exactly 504 |
-
-The testbench runs the RTL without delays, so a sampling of the window gate inside a
-flip-flop's aperture cannot show in it. The sweep over the Q0 to OUTT phase checks the
-function at every phase and lag, and the timing of the crossing rests on the flow's timing
-analysis.
