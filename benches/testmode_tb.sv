@@ -41,6 +41,20 @@ module testmode_tb;
     // Routed crossing delays
     // ------------------------------------------------------------------------
 
+    // With GATES the DUT is the routed netlist, annotated from the SDF file named
+    // by SDF, and a case's crossing delays are ignored.
+`ifdef GATES
+    assign outt_at_clock = outt;
+
+    initial $sdf_annotate(`SDF, dut);
+
+    task automatic set_crossing(input integer rise_fs, input integer fall_fs,
+                                input integer clock_fs);
+    endtask
+
+    task automatic clear_crossing();
+    endtask
+`else
     // A case may set the routed delays of the window crossing. The gate is then
     // rebuilt here from the DUT's decode and forced onto its window, so that its
     // rising and falling edges reach the first synchroniser stage with their own
@@ -84,6 +98,7 @@ module testmode_tb;
             clock_delay = 0.0;
         end
     endtask
+`endif
 
     integer cases          = 0;
     integer checks         = 0;
