@@ -7,8 +7,8 @@ by two testbenches. The main testbench, benches/testmode_tb.sv, drives Q0 and OU
 trains of the spur model (model/awarot_model.py, edge_train) and checks TDONE, TPASS and TCNT
 against a reference count. The reset test, benches/testmode_reset_tb.sv, drives its own clocks
 and looks for unknown and floating outputs. The command bench "logic" (benches/logic.py) writes
-the trains, compiles and runs both testbenches, and prints the figures. It takes about 50 s of
-CPU time, most of it in the crossing sweep of section 5.
+the trains, compiles and runs both testbenches, and prints the figures. It takes about a minute
+of CPU time, most of it in the crossing sweep of section 5.
 
 ```
 signoff sim signoff/awarot.toml logic --corner tt -j 1 --out build/logic_sim
@@ -119,8 +119,25 @@ different ring position meets the opening edge at each of the TEST times, and th
 cover all eight positions, each with its own per-phase delay.
 
 The bench prints one line per corner, mode and TEST time, giving the cases run, the cases with
-the exact count, and every shift that missed, joined into runs, with the count it read. Each
-missed check is also written to testmode_tb.log as a line starting with "miss:".
+the exact count, and every shift whose count check missed, joined into runs, with the count it
+read. Each missed check is also written to testmode_tb.log as a line starting with "miss:".
+
+The same sweep can be run on the routed netlist instead, outside the command bench, because it
+needs the flow's results.
+
+```
+make flow
+python3 benches/logic.py --gates build/flow/results/sky130hd/testmode/base
+```
+
+For each corner, OpenSTA writes an SDF of the routed design (6_final.odb with its extracted
+wiring, the late 5 % derate) and Icarus runs the testbench with GATES defined on 6_final.v and
+the kit's cell models, annotated with the SDF's maximum delays (`-Tmax`). The testbench then
+ignores the cases' crossing delays, and only that corner's sweep cases are run. The kit's
+model file is copied without the specify path of its bleeder cell, which names a VPWR pin that
+the models without power pins lack, because Icarus otherwise rejects the whole file. Icarus
+does not support timing checks, so the gate-level run has a zero-width aperture as well. It
+takes about 80 s of CPU time and writes into build/logic_gates.
 
 ## 6. Figures
 
@@ -154,8 +171,8 @@ exact count at every phase. The fault was not run again with the sweep.
 
 ## 9. Results
 
-The command bench was run with `signoff sim` on commit 84314d0, whose rtl/testmode.sv is that of
-9375ea6. It took 49 s of CPU time. The table gives the figures.
+The command bench was run with `signoff sim` on commit 095cf8d, whose rtl/testmode.sv is that of
+9375ea6. It took 57 s of CPU time. The table gives the figures.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
@@ -202,6 +219,24 @@ The sweep does not show the following.
   aperture nor the flip-flop at transistor level was simulated.
 - Spread of the gate's rise and fall delays between the early and late derate, beyond using the
   late values for both.
+
+The gate-level run of the same commit (`--gates`, on the flow results of section 5) read the
+count one low in every mode and at every TEST time at both corners, with no count high. Its gap
+lies earlier than the RTL sweep's, so the fine steps, which are placed for the RTL, miss its
+edges and only the coarse steps bound it. A separate run of the gate-level testbench on cases at
+2 ps steps, with TEST at 20.11 ns (36.11 ns in /4.5), found the gaps in the table below, the
+same in all three modes within one step. Each width lies between the span of the cases that
+read low and that of the exact cases either side.
+
+| Corner | Shifts read low, gates (ps) | Width (ps) | Shifts read low, RTL sweep (ps) | Width (ps) |
+|:-------|:----------------------------|-----------:|:--------------------------------|-----------:|
+| slow   | 2606 to 2700                | 94 to 98   | 2637.2 to 2733.6                | 96 to 100  |
+| fast   | 2228 to 2264                | 36 to 40   | 2239.9 to 2275.3                | 35 to 39   |
+
+The gate-level run also missed the reset check 1 ns after TEST falls in all 574 cases at the
+slow corner. In a small testbench on the annotated netlist, TCNT reached 0 about 2.7 ns after
+TEST fell at the slow corner and 0.97 ns after at the fast corner. The RTL clears at once, and
+the check's 1 ns was written for it.
 
 On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 modes passed from
 157 cases. On commit ec928e2, with 114 cases, the bench read 8 failures from four cases
