@@ -57,7 +57,8 @@ Q0, OUTT, TEST, MODE, CHECK, DELAY = 0, 1, 2, 3, 4, 5
 # design of flow/run.sh timed by OpenSTA at its slow and fast Liberty corners.
 # Both gate edges are launched by Q0 falling at the pin and reach the first
 # synchroniser stage with the window flop's own rise and fall delays, and
-# OUTT rising at the pin reaches that stage's clock.
+# OUTT rising at the pin reaches that stage's clock. They are typed in, so they
+# must be taken again after any change of the RTL or the flow.
 CROSSING = {
     "slow": {"rise": 1.4772e-9, "fall": 1.3768e-9, "clock": 0.7416e-9},
     "fast": {"rise": 0.5693e-9, "fall": 0.5299e-9, "clock": 0.2920e-9},
