@@ -109,7 +109,7 @@ def logged(path, name):
 def plot_model(output, folders):
     model, transistors = [], []
     for folder in folders:
-        log = Path(folder) / "run.log"
+        log = Path(folder) / "command.log"
         model.append(logged(log, "model_worst_dbc"))
         transistors.append(logged(log, "transistor_worst_dbc"))
 
