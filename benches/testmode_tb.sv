@@ -55,25 +55,25 @@ module testmode_tb;
     task automatic clear_crossing();
     endtask
 `else
-    // A case may set the routed delays of the window crossing. The gate is then
-    // rebuilt here from the DUT's decode and forced onto its window, so that its
-    // rising and falling edges reach the first synchroniser stage with their own
-    // delays after Q0 falls, and OUTT reaches the OUTT flip-flops late by its
-    // clock delay. Other cases see the RTL without delays.
-    logic    crossing     = 1'b0;
-    realtime gate_rise    = 0.0;
-    realtime gate_fall    = 0.0;
-    realtime clock_delay  = 0.0;
-    logic    gate         = 1'b0;
-    logic    gate_at_sync = 1'b0;
-    logic    outt_late    = 1'b0;
+    // A case may set the routed delays of the window crossing. The strobe is
+    // then rebuilt here from the DUT's decode and forced onto the DUT's own, so
+    // that its rising and falling edges reach the first synchroniser stage with
+    // their own delays after Q0 falls, and OUTT reaches the OUTT flip-flops late
+    // by its clock delay. Other cases see the RTL without delays.
+    logic    crossing       = 1'b0;
+    realtime strobe_rise    = 0.0;
+    realtime strobe_fall    = 0.0;
+    realtime clock_delay    = 0.0;
+    logic    strobe         = 1'b0;
+    logic    strobe_at_sync = 1'b0;
+    logic    outt_late      = 1'b0;
 
     always @(negedge q0 or negedge dut.q0_reset_n)
-        if (!dut.q0_reset_n) gate <= 1'b0;
-        else                 gate <= dut.opening;
+        if (!dut.q0_reset_n) strobe <= 1'b0;
+        else                 strobe <= dut.strobe_decoded;
 
-    always @(gate)
-        gate_at_sync <= #(gate ? gate_rise : gate_fall) gate;
+    always @(strobe)
+        strobe_at_sync <= #(strobe ? strobe_rise : strobe_fall) strobe;
 
     always @(outt)
         outt_late <= #(clock_delay) outt;
@@ -82,19 +82,19 @@ module testmode_tb;
 
     task automatic set_crossing(input integer rise_fs, input integer fall_fs,
                                 input integer clock_fs);
-        gate_rise   = rise_fs / 1000.0;
-        gate_fall   = fall_fs / 1000.0;
+        strobe_rise = rise_fs / 1000.0;
+        strobe_fall = fall_fs / 1000.0;
         clock_delay = clock_fs / 1000.0;
         crossing    = 1'b1;
-        force dut.window = gate_at_sync;
+        force dut.strobe = strobe_at_sync;
     endtask
 
     task automatic clear_crossing();
         if (crossing) begin
-            release dut.window;
+            release dut.strobe;
             crossing    = 1'b0;
-            gate_rise   = 0.0;
-            gate_fall   = 0.0;
+            strobe_rise = 0.0;
+            strobe_fall = 0.0;
             clock_delay = 0.0;
         end
     endtask

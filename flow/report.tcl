@@ -39,12 +39,12 @@ set endpoints [llength [sta::endpoints]]
 puts "timed endpoints: $endpoints"
 
 # Window crossing
-# The gate from q0's falling edge to the first OUTT synchroniser stage is cut
+# The strobe from q0's falling edge to the first OUTT synchroniser stage is cut
 # by the clock groups, so its routed delay and the OUTT latency are printed for
 # the sweep of the q0 to OUTT phase.
 foreach corner {slow fast} {
     report_checks -scenes $corner -unconstrained -path_delay min_max \
-        -through [get_pins {window_sync[0]*/D}] -format full_clock_expanded
+        -through [get_pins {strobe_sync[0]*/D}] -format full_clock_expanded
     report_clock_latency -clocks {q0 outt} -scenes $corner
 }
 
