@@ -17,6 +17,7 @@ T_IN = 1 / FIN
 Q0_PERIOD = 4 * T_IN
 WINDOW_CYCLES = 504
 OPEN_CYCLES = 8
+STROBE_CYCLES = 4
 EXACT = {4.0: 504, 3.5: 576, 4.5: 448}
 MODE_BITS = {4.0: (0, 0), 4.5: (1, 0), 3.5: (0, 1)}
 MODE_TAG = {4.0: 0, 3.5: 1, 4.5: 2}
@@ -55,13 +56,14 @@ Q0, OUTT, TEST, MODE, CHECK, DELAY = 0, 1, 2, 3, 4, 5
 
 # Routed delays of the window crossing, late (5 % derate), from the routed
 # design of flow/run.sh timed by OpenSTA at its slow and fast Liberty corners.
-# Both gate edges are launched by Q0 falling at the pin and reach the first
-# synchroniser stage with the window flop's own rise and fall delays, and
-# OUTT rising at the pin reaches that stage's clock. They are typed in, so they
-# must be taken again after any change of the RTL or the flow.
+# The strobe is launched by Q0 falling at the pin and reaches the first
+# synchroniser stage with the strobe flop's rise and fall delays, and OUTT
+# rising at the pin reaches that stage's clock. Start and stop both take the
+# rise delay. The values are typed in, so they must be taken again after any
+# change of the RTL or the flow.
 CROSSING = {
-    "slow": {"rise": 1.4772e-9, "fall": 1.3768e-9, "clock": 0.7416e-9},
-    "fast": {"rise": 0.5693e-9, "fall": 0.5299e-9, "clock": 0.2920e-9},
+    "slow": {"rise": 1.5313e-9, "fall": 1.4304e-9, "clock": 0.7440e-9},
+    "fast": {"rise": 0.5899e-9, "fall": 0.5493e-9, "clock": 0.2926e-9},
 }
 
 # Sweep of the Q0 to OUTT phase, as OUTT's delay after Q0 rises at the pins
@@ -296,20 +298,22 @@ def sweep_span(ratio):
 
 
 def critical_shifts(ratio, rise, delays):
-    """OUTT shifts at which an OUTT edge meets the window gate at the first stage.
+    """OUTT shifts at which an OUTT edge meets a strobe edge at the first stage.
 
-    The window opens on the Q0 fall after the 10th Q0 rise after TEST (two
-    for the release, eight of lead), and closes at the same position 504 Q0
-    cycles later. Each edge of the gate has its own point.
+    The opening strobe rises on the Q0 fall after the 10th Q0 rise after TEST
+    (two for the release, eight of lead) and falls STROBE_CYCLES Q0 cycles
+    later. The closing strobe meets OUTT at the same positions 504 Q0 cycles
+    on. Each strobe edge has its own point.
     """
     ratios, _ = ratio_list([(ratio, rise + 80e-9)], SWEEP_START)
     train = awarot_model.edge_train(ratios, FIN, rise_delays=RISE_DELAYS,
                                     fall_delays=FALL_DELAYS, start=SWEEP_START)
     opening = train["q0_rise"][train["q0_rise"] > rise][RELEASE_EDGES + OPEN_CYCLES - 1]
     opening += awarot_model.HIGH * T_IN
+    launches = {"rise": opening, "fall": opening + STROBE_CYCLES * Q0_PERIOD}
     points = []
-    for edge in ("rise", "fall"):
-        shifts = opening + delays[edge] - delays["clock"] - train["out_rise"]
+    for edge, launch in launches.items():
+        shifts = launch + delays[edge] - delays["clock"] - train["out_rise"]
         points += list(shifts[(shifts >= 0) & (shifts < sweep_span(ratio))])
     return sorted(points)
 
@@ -456,8 +460,7 @@ def cases():
                         mixed=True)
 
     # Q0 to OUTT phase over a whole Q0 period with the routed crossing delays.
-    # The gate rises later than it falls at the first stage, so an OUTT edge
-    # between the two points is taken by neither start nor stop.
+    # Start and stop are both rising strobes, so they meet the same point.
     for corner, delays in CROSSING.items():
         for ratio in (4.0, 3.5, 4.5):
             for rise, shift in sweep_points(ratio, delays):

@@ -102,11 +102,28 @@ def test_count_past_ten_bits_holds_at_1023():
 SLOW = logic_trains.CROSSING["slow"]
 
 
-# In /4 OUTT rises with P0, so an edge meets the gate where OUTT lags Q0's
-# fall by the gate delay less the clock delay.
+# In /4 OUTT rises with P0, so an edge meets the strobe where OUTT lags Q0's
+# fall by the strobe's rise or fall delay less the clock delay.
 def test_critical_points_in_div4():
     points = logic_trains.critical_shifts(4.0, logic_trains.SWEEP_TEST, SLOW)
-    assert np.allclose(points, [2.6352e-9, 2.7356e-9], atol=1e-15)
+    assert np.allclose(points, [2.6864e-9, 2.7873e-9], atol=1e-15)
+
+
+# The closing strobe rises 504 Q0 cycles after the opening one, a whole
+# number of rotation cycles, so it meets every OUTT edge at the same distance.
+@pytest.mark.parametrize("ratio", [4.0, 3.5, 4.5])
+def test_closing_strobe_meets_opening_point(ratio):
+    period = logic_trains.Q0_PERIOD
+    ratios, _ = logic_trains.ratio_list([(ratio, 2200e-9)], logic_trains.SWEEP_START)
+    train = logic_trains.awarot_model.edge_train(ratios, logic_trains.FIN,
+                                                 start=logic_trains.SWEEP_START)
+    opening = train["q0_fall"][12]
+    closing = opening + logic_trains.WINDOW_CYCLES * period
+    outt = train["out_rise"]
+    after_opening = outt[outt > opening][:8] - opening
+    after_closing = outt[outt > closing][:8] - closing
+    assert np.allclose(after_opening, after_closing, atol=1e-15)
+    assert len(set(np.round(after_opening % period, 15))) == (1 if ratio == 4.0 else 8)
 
 
 @pytest.mark.parametrize("ratio, span", [(4.0, 4e-9), (3.5, 4e-9), (4.5, 4.5e-9)])
@@ -145,7 +162,7 @@ def test_case_file_carries_crossing_delays(tmp_path):
     logic_trains.write_case(path, case)
     table = np.loadtxt(path, dtype=np.int64)
     delays = table[table[:, 1] == logic_trains.DELAY]
-    assert [tuple(row) for row in delays] == [(0, 5, 1477200, 1376800, 741600, 0, 0)]
+    assert [tuple(row) for row in delays] == [(0, 5, 1531300, 1430400, 744000, 0, 0)]
 
 
 # Misses are joined into runs of neighbouring shifts with the same count
