@@ -13,7 +13,7 @@ The test logic counts the rising edges of OUTT over a window of 504 Q0 cycles (2
 cycles) and compares the count with the exact result for the decoded mode. It is synthesisable
 SystemVerilog (rtl/testmode.sv, module testmode) with two clock domains. The Q0 domain times the
 window, and the OUTT domain counts, compares and holds the result. Both domains are built from
-flip-flops with an asynchronous clear, 48 in all.
+flip-flops with an asynchronous clear, 55 in all.
 
 2. Ports
 ========
@@ -57,12 +57,12 @@ The module has the ports below.
 
 TEST low clears both domains at once. When TEST rises, each domain releases its own clear through
 a two-stage synchroniser on its own clock. The window opens on the falling edge of Q0 that follows
-the eighth rising edge after the Q0 release, and closes 504 Q0 cycles later. The OUTT domain
-counts every OUTT rising edge that samples the window open, and sets TDONE two OUTT edges after
-the window closes, when the count is final. TPASS and TCNT are taken at that edge and do not
-change until TEST falls. TDONE rises about 516 Q0 cycles after TEST rises (516.5 in an RTL
-simulation in /3.5). TEST must stay high until the result is read, and a new window needs TEST
-low and high again.
+the eighth rising edge after the Q0 release, and closes 504 Q0 cycles later. Each end is sent to
+the OUTT domain as a rising strobe (section 4). The OUTT domain counts the OUTT rising edges from
+the opening strobe to the closing one, and sets TDONE one OUTT edge after the last count, when
+the count is final. TPASS and TCNT are taken at that edge and do not change until TEST falls.
+TDONE rises about 517 Q0 cycles after TEST rises (517.1 in an RTL simulation in /3.5). TEST must
+stay high until the result is read, and a new window needs TEST low and high again.
 
 The expected count follows the synchronised mode bits as the table shows. The code with both
 bits high is not a legal decode and never passes.
@@ -95,29 +95,32 @@ wraps onto a good count.
 4. Clock Crossing
 =================
 
-Start and stop are the two edges of one window gate, and they cross into the OUTT domain through
-one shared two-flop synchroniser. Because the window is a whole number of rotation cycles, both
-edges meet OUTT at the same position and see the same delay. The gate is launched from a
-register on the falling edge of Q0. While the ring holds R0, its state in /4 after start-up,
-OUTT rises a few hundred ps after Q0 rises, so the gate reaches the synchroniser about half a Q0
-period clear of the OUTT edge that samples it. Start and stop can resolve differently only when
-an OUTT edge falls within a few ps of the first stage's metastable point. With the routed delays
-below, that point lies where OUTT rises 0.2 to 0.8 ns after Q0 falls at the pins (fast to slow
-corner). R4 or R5 held in /4 can put OUTT there, and so can some positions of the rotating modes.
+Start and stop cross into the OUTT domain as identical rising strobes on one signal. The Q0
+domain decodes the window gate from its timer and sends a strobe four Q0 cycles long (16 ns) at
+each edge of the gate, launched from a register on the falling edge of Q0. In the OUTT domain the
+strobe passes a two-flop synchroniser (strobe_sync), and a third stage finds its rising edge. The
+first rising edge starts the count and the second stops it. A strobe spans more than three
+periods of the slowest OUTT (4.5 ns), so each one is sampled high at least three times.
 
-This hazard is left in the design. When an OUTT edge lies within a few ps of the metastable
-point, start and stop resolve independently, and up to half of the windows read one count high
-or low (503 or 505 in /4). In /4.5 and /3.5 the ring position at the opening edge depends on when
-TEST rises, so a repeated window meets another position. In /4 the ring holds its position, and
-every repeated window meets the same point. A part that fails in /4 by exactly one count must
-therefore be tested again after a short spell of /4.5, which leaves the ring at another position.
-A fix would choose the launch edge from the OUTT phase, which needs a second crossing, and was
-not built.
+Both ends take the same rising edge through the same flip-flops and wires, and because the
+window is a whole number of rotation cycles, both meet OUTT at the same position. The count is
+therefore exact at every phase of Q0 against OUTT, except where an OUTT edge falls within the
+first stage's aperture as the strobe arrives. There start and stop resolve independently, and a
+window can read one count high or low (503 or 505 in /4). In /4 the ring holds its position, so
+a part at that point would repeat the hazard in every window, but each window resolves afresh.
+
+While the ring holds R0, its state in /4 after start-up, OUTT rises a few hundred ps after Q0
+rises, so the strobe reaches the synchroniser about half a Q0 period clear of the OUTT edge that
+samples it. With the routed delays below, the aperture lies where OUTT rises 0.30 ns (fast) to
+0.79 ns (slow) after Q0 falls at the pins. With OUTT lagging OUT by 113 to 184 ps, the nearest
+held ring position (R5 at the slow corner, R4 at the fast corner) lies at least 100 ps from that
+point. The Liberty corners of the flow are not the macro's corners, so this margin is an
+estimate.
 
 The mode bits come from modectl's register on OUTT and pass their own two-flop synchroniser, so
-no path from them is timed. The routed delays of the crossing, with the 5 % derate, are given
-below for the sweep of the Q0 to OUTT phase. Q0 and OUTT reach the pins with a 0.3 ns
-transition.
+no path from them is timed. The routed delays of the crossing, early and late with the 5 %
+derate, are given below for the sweep of the Q0 to OUTT phase. Q0 and OUTT reach the pins with a
+0.3 ns transition.
 
 .. list-table::
    :header-rows: 1
@@ -126,11 +129,14 @@ transition.
    * - Delay (ns)
      - slow
      - fast
-   * - Q0 falling at the pin to the gate at the first synchroniser stage
-     - 1.25 to 1.48
-     - 0.48 to 0.57
-   * - OUTT rising at the pin to the OUTT flip-flops' clocks
-     - 0.66 to 0.75
+   * - Q0 falling at the pin to the strobe rising at the first synchroniser stage
+     - 1.39 to 1.53
+     - 0.53 to 0.59
+   * - Q0 falling at the pin to the strobe falling at the first synchroniser stage
+     - 1.29 to 1.43
+     - 0.50 to 0.55
+   * - OUTT rising at the pin to the first synchroniser stage's clock
+     - 0.67 to 0.74
      - 0.26 to 0.29
 
 5. Mode Changes
@@ -139,11 +145,12 @@ transition.
 The expected count follows the synchronised mode, so a window must hold periods of one ratio to
 pass. A decoded change taken on OUTT edge n first alters the period that ends on edge n, because
 the decoded mode changes two OUTT periods ahead of the ratio and the synchroniser reports it on
-the third edge. The count trails the window gate by the synchroniser's two edges, so a change
-taken on the edge before the first counted one already mixes the window.
+the third edge. The count trails the opening strobe by three OUTT edges (two synchroniser stages
+and the edge stage), so a change taken two edges before the first counted one already mixes the
+window.
 
 The mode watch registers every change of the synchronised mode and clears TPASS for each change
-taken from three OUTT edges before the first counted edge until TDONE, whatever the count. TCNT
+taken from four OUTT edges before the first counted edge until TDONE, whatever the count. TCNT
 still shows the count. The watch starts two edges earlier than the count needs, one edge because
 the mode bits can reach the first rank an edge early through the clock tree and one to spare. A
 change taken before the watch starts has altered every period of the window, so the window counts
@@ -194,8 +201,9 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run on commit 9375ea6, made with `signoff sim` (flow bench,
-tt) on a machine shared with other jobs.
+The table gives the results of one run on commit 44ccf77, made with `signoff sim` (flow bench,
+tt) on a machine shared with other jobs. The worst setup path runs from the window timer through
+the gate decode into the strobe register.
 
 .. list-table::
    :header-rows: 1
@@ -204,17 +212,17 @@ tt) on a machine shared with other jobs.
    * - Figure
      - Value
    * - setup slack, worst (slow)
-     - 0.338 ns
+     - 0.2125 ns
    * - hold slack, worst (fast)
-     - 0.095 ns
+     - 0.0541 ns
    * - routing violations
      - 0
    * - cells after synthesis
-     - 145 (1923 um²)
+     - 156 (2145 um²)
    * - die
-     - 71.3 by 71.3 um
+     - 75.2 by 75.2 um
    * - run time
-     - 4.1 min wall, 6.7 CPU min
+     - 78 s over the flow's steps, under 2 min wall with the timing report
 
 The clock trees are rooted in a clkbuf_4, because the stock clkbuf_16 puts 7.5 fF of pin on the
 macro's weak Q0 and OUTT drivers. The table gives the load that each input presents, the input
@@ -231,24 +239,24 @@ fast corner differs by under 0.1 fF).
      - Total (fF)
    * - q0
      - 2.22
-     - 5.05
-     - 7.28
+     - 4.60
+     - 6.82
    * - outt
      - 2.22
-     - 7.42
-     - 9.64
+     - 7.04
+     - 9.26
    * - mode0
      - 2.28
-     - 0.47
-     - 2.75
+     - 0.51
+     - 2.79
    * - mode1
      - 2.28
-     - 2.67
-     - 4.95
+     - 0.30
+     - 2.58
    * - test
      - 2.28
-     - 0.72
-     - 2.99
+     - 0.25
+     - 2.53
 
 The command bench flow in signoff/awarot.toml runs the same script and feeds the rows
 test_setup_slack, test_hold_slack and test_route. It exits non-zero when the flow fails and

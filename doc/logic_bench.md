@@ -81,33 +81,36 @@ A mode excursion takes 64 input cycles, as sixteen periods of /4 do, so the coun
 
 ## 5. Crossing Sweep
 
-The window gate is launched by Q0 falling and crosses into the OUTT domain through the two-stage
-synchroniser window_sync. Its rising edge starts the count and its falling edge stops it. The
-sweep cases run the RTL with the routed delays of this crossing. The testbench rebuilds the gate
-from the DUT's own decode (opening), delays its rising and falling edges separately and forces
-the result onto the DUT's window, and it delays OUTT into the DUT by the clock delay of the
-first synchroniser stage. The Q0 domain sees Q0 at the pin, and every other case runs the RTL
-without delays.
+Start and stop reach the OUTT domain as the two rising edges of one strobe, launched by Q0
+falling, which pass the two-stage synchroniser strobe_sync. The sweep cases run the RTL with the
+routed delays of this crossing. The testbench rebuilds the strobe from the DUT's own decode
+(strobe_decoded), delays its rising and falling edges separately and forces the result onto the
+DUT's strobe, and it delays OUTT into the DUT by the clock delay of the first synchroniser stage.
+The Q0 domain sees Q0 at the pin, and every other case runs the RTL without delays.
 
-The delays were taken from the routed design of `make flow` (flow/run.sh on the rtl/testmode.sv
-of 9375ea6), whose run reproduced the slack and routing figures of section 7 of doc/testmode.rst.
-It was timed by OpenSTA with the same Liberty files, extracted wiring, 0.3 ns input transition
-and 5 % derate as flow/report.tcl, with `report_checks -unconstrained` through the D pin of
-window_sync[0] for each edge of the gate and from its CLK pin for the clock. The sweep uses the
-late values, given in the table below. The early values are about 10 % shorter, which moves the
-critical points and narrows the gap between them by 10 ps (slow) and 4 ps (fast).
+The delays were taken from the routed design of the flow bench (`signoff sim
+signoff/awarot.toml flow --corner tt -j 1 --out build/flow_sim`, flow/run.sh on the
+rtl/testmode.sv of 44ccf77), whose figures are those of section 7 of doc/testmode.rst. It was
+timed by OpenSTA with the same Liberty files, extracted wiring, 0.3 ns input transition and 5 %
+derate as flow/report.tcl. The strobe delays come from `report_checks -unconstrained` through
+the D pin of strobe_sync[0] for each edge, and the clock delay from the path into
+strobe_sync[1], whose launch clock passes the CLK pin of strobe_sync[0]. The sweep uses the late
+values, given in the table below. The early values are about 10 % shorter, which moves the
+critical points by about 75 ps (slow) and 28 ps (fast) but changes nothing else, because start
+and stop take the same path.
 
-| Delay (ns), late                                              | slow   | fast   |
-|:--------------------------------------------------------------|-------:|-------:|
-| Q0 falling at the pin to the gate rising at window_sync[0]/D  | 1.4772 | 0.5693 |
-| Q0 falling at the pin to the gate falling at window_sync[0]/D | 1.3768 | 0.5299 |
-| OUTT rising at the pin to window_sync[0]/CLK                  | 0.7416 | 0.2920 |
+| Delay (ns), late                                                | slow   | fast   |
+|:----------------------------------------------------------------|-------:|-------:|
+| Q0 falling at the pin to the strobe rising at strobe_sync[0]/D  | 1.5313 | 0.5899 |
+| Q0 falling at the pin to the strobe falling at strobe_sync[0]/D | 1.4304 | 0.5493 |
+| OUTT rising at the pin to strobe_sync[0]/CLK                    | 0.7440 | 0.2926 |
 
 The phase is given as the OUTT shift, the delay of OUTT's first rising edge after Q0 rises at
 the pins, which includes the macro's lag. The critical points are the shifts at which an OUTT
-edge reaches the first stage together with the gate's rising or falling edge after the Q0 fall
-that opens the window. That fall follows the 10th Q0 rising edge after TEST rises (two for the
-release, eight of lead). Each mode gets the steps below at each corner.
+edge reaches the first stage together with the strobe's rising or falling edge. The opening
+strobe rises on the Q0 fall that follows the 10th Q0 rising edge after TEST rises (two for the
+release, eight of lead) and falls four Q0 cycles later. The closing strobe meets OUTT at the same
+positions 504 Q0 cycles on. Each mode gets the steps below at each corner.
 
 | Steps | TEST rising | Shifts |
 |:------|:------------|:-------|
@@ -163,80 +166,78 @@ a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no
 ## 8. Planted Fault
 
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
-cycle low, so the window lasts 503 Q0 cycles. It is caught by the row test_modes (0 modes
-against at least 3). The patch was applied to a copy of commit dfcf114, and the command bench
-gave 266 failures and 0 modes passed. Since the crossing sweep was added, the design without the
-fault also reads 0 modes, so the row does not tell the fault apart until the crossing reads the
-exact count at every phase. The fault was not run again with the sweep.
+cycle low, so the window lasts 503 Q0 cycles. The patch was regenerated for the strobe RTL and
+applied to a copy of the tree of 9fee21c, and the command bench gave 2342 failures and 0 modes
+passed, against 40 failures and 0 modes without the fault (section 9). 266 failures come from the
+157 cases outside the sweep and 2076 from the sweep, where every missed count was low (447, 503,
+574 or 575). The row test_modes does not tell the fault apart while the design without it also
+reads 0 modes, and test_bench fails in both.
 
 ## 9. Results
 
-The command bench was run with `signoff sim` on commit 095cf8d, whose rtl/testmode.sv is that of
-9375ea6. It took 57 s of CPU time. The table gives the figures.
+The command bench was run with `signoff sim` on the tree of commit 9fee21c (rtl/testmode.sv of
+44ccf77). It took 58 s of wall time. The table gives the figures.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
-| failures | 654 | test_bench, missed |
+| failures | 40 | test_bench, missed |
 | modes_passed | 0 | test_modes, missed |
 | unknown_outputs | 0 | test_reset, met |
 
 The testbench ran 1305 cases with 5234 checks, and the reset test 10 checks. All 157 cases
-outside the crossing sweep passed, and every failure comes from 327 of its 1148 cases, each of
-which read the count one low. The table gives the sweep per corner and mode.
+outside the crossing sweep passed. Of the 1148 sweep cases, 1128 read the exact count. The other
+20 missed both count checks by one count (12 high, 8 low), and each lies exactly on a critical
+point of the strobe's rising edge, the fine step with no offset. The sweep holds 40 such cases.
+No case 2 ps or more from a point missed, and none on a point of the strobe's falling edge. The
+table gives the misses per corner and mode, as OUTT shift and count read.
 
-| Corner | Mode | Cases | Exact | One low | Count read | Shifts read low, TEST at 20.11 ns (ps) |
-|:-------|:-----|------:|------:|--------:|-----------:|:---------------------------------------|
-| slow | /4   |  98 |  88 | 10 | 503 | 2637.2 to 2733.6 |
-| slow | /3.5 | 224 | 151 | 73 | 575 | 2637.2 to 2733.6 |
-| slow | /4.5 | 252 | 169 | 83 | 447 | 136.1 to 234.5 |
-| fast | /4   |  98 |  89 |  9 | 503 | 2239.9 to 2275.3 |
-| fast | /3.5 | 224 | 154 | 70 | 575 | 2239.9 to 2275.3 |
-| fast | /4.5 | 252 | 170 | 82 | 447 | 4240.5 to 4275.9 |
+| Corner | Mode | Cases | Exact | Missed cases (ps, count) |
+|:-------|:-----|------:|------:|:-------------------------|
+| slow | /4   |  98 |  97 | 2787.3 (505) |
+| slow | /3.5 | 224 | 218 | 3286.9 (577), 286.2 (575), 3789.5 (577), 1284.8 (575), 1788.5 (575), 2285.5 (575) |
+| slow | /4.5 | 252 | 247 | 286.2 (449), 4286.2 (449), 2285.5 (447), 1788.5 (447), 1284.8 (449) |
+| fast | /4   |  98 |  97 | 2297.3 (505) |
+| fast | /3.5 | 224 | 221 | 2796.9 (577), 297.9 (577), 794.8 (577) |
+| fast | /4.5 | 252 | 248 | 3796.2 (447), 2297.3 (449), 1298.5 (449), 794.8 (447) |
 
-At every TEST time and ring position the cases that read low are exactly those between the two
-critical points, with the edges of the run within 2 ps of the points. The gap is the gate's rise
-delay less its fall delay, 100 ps at the slow corner and 39 ps at the fast corner. An OUTT edge
-that reaches the first stage after the gate falls but before it rises, measured from each one's
-own Q0 edge, is counted neither at the start nor at the stop, so the window loses one edge.
-This is not metastability. It follows from the gate's two edges having unequal delays, which
-the RTL's single-gate crossing does not allow for. Over the phase of the window's opening edge
-against OUTT, 100 ps is 2.5 % of the output period in /4, 2.9 % in /3.5 and 2.2 % in /4.5 at
-the slow corner, and 39 ps is 1.0, 1.1 and 0.9 % at the fast corner. In /4 the ring holds its
-position, so a part whose held position falls in the gap reads low in every window. With R5 held
-and OUTT lagging OUT by 148 to 184 ps, the shift is 2.65 to 2.68 ns, inside the gap with the
-slow corner's delays.
+On a rising point the nominal OUTT edge reaches the first stage exactly with the strobe. Every
+case carries the model's edge jitter (0.60 ps RMS), and the OUTT edges that meet the opening and
+the closing strobe have their own draws, so each end falls on either side of the strobe
+independently and about half of these cases read one count off. This is the RTL's form of the
+first stage's aperture, which a real flip-flop has at tens of ps, and within which it also
+resolves each end independently. The slow /4 case at 2787.3 ps was also built without jitter and
+at 0.3 and 1 ps either side, outside the command bench, and all five read 504. With jitter, the
+case 0.3 ps after the point read 505. A crossing that samples start and stop separately cannot
+give the exact count in every run for an OUTT edge inside the aperture, so test_bench and
+test_modes stay missed while the sweep keeps a case on each rising point. A launch edge chosen
+from the OUTT phase, so that no OUTT edge lies near the strobe, would avoid it, and was not
+built.
+
+The single-gate crossing that the strobe replaces (commit 095cf8d) read 654 failures from 327
+sweep cases, each one count low, between the gate's rise and fall points at every TEST time and
+ring position. That gap was the gate's rise delay less its fall delay, 100 ps at the slow corner
+and 39 ps at the fast corner.
+
+The gate-level run (`python3 benches/logic.py --gates
+build/flow_sim/spec/flow/tt/flow/results/sky130hd/testmode/base`, on the flow results above) read
+the exact count in all 574 sweep cases at each corner. Its fine steps are placed for the RTL, so
+the netlist's own points lie between them. A separate run of the gate-level testbench in /4 at
+2 ps steps, outside the command bench, read the exact count in all 150 cases from 2.60 to
+2.90 ns (slow) and all 126 cases from 2.15 to 2.40 ns (fast). The single-gate crossing read one
+low from 2606 to 2700 ps (slow) and 2228 to 2264 ps (fast) in the same kind of run.
+
+The gate-level run missed the reset check 1 ns after TEST falls in all 574 cases at the slow
+corner and in none at the fast corner. On the annotated netlist TCNT reaches 0 about 2.7 ns
+after TEST falls at the slow corner (0.97 ns at the fast corner, measured on the single-gate
+netlist), while the check's 1 ns was written for the RTL, which clears at once.
 
 The sweep does not show the following.
 
-- Metastability. The RTL samples with a zero-width aperture, so an edge within a few ps of a
-  critical point resolves at once. With equal rise and fall delays, the same testbench read the
-  exact 504 at all 12 shifts tried from 2.60 to 2.78 ns, including 1 ps steps across the
-  critical point, outside the command bench.
-- The first stage's own aperture. The Liberty setup and hold tables of sky130_fd_sc_hd__dfrtp_1,
-  read at small slews, place the aperture for a falling D roughly 80 ps (slow) and 25 ps (fast)
-  earlier than for a rising D. That would narrow the gap to the order of 15 ps at both corners
-  but not close it. A constraint table does not give the metastable point, and neither the
-  aperture nor the flip-flop at transistor level was simulated.
-- Spread of the gate's rise and fall delays between the early and late derate, beyond using the
-  late values for both.
-
-The gate-level run of the same commit (`--gates`, on the flow results of section 5) read the
-count one low in every mode and at every TEST time at both corners, with no count high. Its gap
-lies earlier than the RTL sweep's, so the fine steps, which are placed for the RTL, miss its
-edges and only the coarse steps bound it. A separate run of the gate-level testbench on cases at
-2 ps steps, with TEST at 20.11 ns (36.11 ns in /4.5), found the gaps in the table below, the
-same in all three modes within one step. Each width lies between the span of the cases that
-read low and that of the exact cases either side.
-
-| Corner | Shifts read low, gates (ps) | Width (ps) | Shifts read low, RTL sweep (ps) | Width (ps) |
-|:-------|:----------------------------|-----------:|:--------------------------------|-----------:|
-| slow   | 2606 to 2700                | 94 to 98   | 2637.2 to 2733.6                | 96 to 100  |
-| fast   | 2228 to 2264                | 36 to 40   | 2239.9 to 2275.3                | 35 to 39   |
-
-The gate-level run also missed the reset check 1 ns after TEST falls in all 574 cases at the
-slow corner. In a small testbench on the annotated netlist, TCNT reached 0 about 2.7 ns after
-TEST fell at the slow corner and 0.97 ns after at the fast corner. The RTL clears at once, and
-the check's 1 ns was written for it.
+- Metastability and the real aperture. The RTL and the gate-level models sample with a
+  zero-width aperture, and neither the aperture nor the flip-flop at transistor level was
+  simulated.
+- Spread of the strobe's delay between the early and late derate, beyond using the late values.
+  Start and stop take the same path, so a spread moves the critical point and leaves the count.
 
 On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 modes passed from
 157 cases. On commit ec928e2, with 114 cases, the bench read 8 failures from four cases
@@ -244,8 +245,9 @@ On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 mo
 test_at_change_div4_to_div4p5_-16ns, test_at_change_div3p5_to_div4_-16ns and
 test_at_change_div3p5_to_div4_-8ns). Its mode watch cleared TPASS for any decoded change from
 three OUTT edges after the release on, including changes that had ended before the window
-opened. The watch now reaches only three OUTT edges before the first counted edge (section 5 of
-doc/testmode.rst).
+opened. The watch now reaches only a few OUTT edges before the first counted edge (section 5 of
+doc/testmode.rst). With the strobe, the watch's reach in the test_before_change_* cases is
+unchanged (TPASS high up to leads of 22, 24 and 26 ns and low beyond).
 
 The old logic and two variants of the mode watch were also run on the same 157 case files,
 outside the command bench. The table gives their failures.
