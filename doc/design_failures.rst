@@ -194,3 +194,17 @@ changes are registered before the compare, which keeps the setup slack at 0.338 
 TEST from 20 to 44 ns before each change, and windows with short excursions of /4.5 and /3.5
 inside /4 whose count stays exactly 504, were added to the bench, so that a watch reaching too
 early or too late, or missing, fails it.
+
+17. Test window crossing with unequal edges
+===========================================
+
+The first test logic sent the window as one gate, whose rising edge opened the count in the OUTT
+domain and whose falling edge closed it, through one shared synchroniser. The routed delays of
+the gate's two edges to the first synchroniser stage differ by 100 ps at the slow corner and
+39 ps at the fast one, so an OUTT edge landing between them was counted at neither end. The
+logic bench's sweep of the Q0 to OUTT phase with those delays read one count low in 327 of its
+1148 cases, and in /4, where the ring holds still, a part in that band would fail every window.
+Start and stop now cross as two identical rising strobes, each four Q0 cycles long, and the OUTT
+domain takes the first rise as the opening and the second as the close. The sweep then reads the
+exact count everywhere except at the synchroniser's sampling instant itself, where an edge with
+0.6 ps of jitter falls on either side at each end (20 listed cases, pending under test_bench).
