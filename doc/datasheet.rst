@@ -356,10 +356,51 @@ independently.
 ============
 
 The test logic (rtl/testmode.sv) counts the rising edges of OUTT over a window of 504 Q0 cycles
-(2016 input cycles) and compares the count with 504 (/4), 576 (/3.5) or 448 (/4.5). The window
-opens 8 Q0 cycles after a synchronised TEST edge. TEST low resets the logic asynchronously, and
-TEST must stay high until the result is read. doc/testmode.rst describes the logic and its flow,
-and doc/logic_bench.md its testbenches.
+(2016 input cycles) and compares the count with 504 (/4), 576 (/3.5) or 448 (/4.5) for the mode
+that modectl has decoded. The window opens 8 Q0 cycles after a synchronised TEST edge. Start and
+stop cross into the OUTT domain as two identical rising strobes through one shared two-flop
+synchroniser, so both ends of the window see the same path. A mode change from three OUTT edges
+before the first counted edge until TDONE clears TPASS. TEST low resets the logic asynchronously,
+with a synchronised release in each clock domain, and TEST must stay high until the result is
+read. In normal operation the logic is held reset and draws leakage only, so the transistor
+benches load Q0, OUTT and the mode bits with the buffers that feed it and its routed input pins.
+
+The table gives the logic's figures from the runs named in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Cells, area (sky130hd)
+     - 156 cells, 2145 um²
+     - OpenROAD, routed
+   * - Worst setup slack, slow corner, 5 % derate
+     - 0.2125 ns
+     - OpenROAD, routed
+   * - Worst hold slack, fast corner, 5 % derate
+     - 0.0541 ns
+     - OpenROAD, routed
+   * - Routing and antenna violations
+     - 0
+     - OpenROAD, routed
+   * - Testbench cases (checks)
+     - 1305 (5234)
+     - Icarus, RTL with routed crossing delays
+   * - Output bits unknown after reset
+     - 0
+     - Icarus, RTL
+
+Twenty cases of the testbench's sweep of the Q0 to OUTT phase put an OUTT edge exactly on the
+synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the opening and at the
+close, and read one count off. They stay in as listed misses, and the rows test_bench and
+test_modes stand in signoff/pending. Every case 2 ps or more from such a point reads the exact
+count, and the routed netlist with its SDF read the exact count in all 574 sweep cases at both
+corners. A tester that applies no time limit of its own waits for ever if OUTT stops, because the
+result registers are clocked by OUTT. doc/testmode.rst describes the logic, its crossing and its
+flow, and doc/logic_bench.md its testbenches.
 
 10. Layout
 ==========
