@@ -398,8 +398,8 @@ synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the o
 close, and read one count off. They stay in as listed misses, and the rows test_bench and
 test_modes stand in signoff/pending. Every case 2 ps or more from such a point reads the exact
 count, and the routed netlist with its SDF read the exact count in all 574 sweep cases at both
-corners. A tester that applies no time limit of its own waits for ever if OUTT stops, because the
-result registers are clocked by OUTT. doc/testmode.rst describes the logic, its crossing and its
+corners. TDONE never rises if OUTT stops, because the result registers are clocked by OUTT, so a tester
+must treat TDONE still low 530 Q0 cycles after TEST rises as a fail. doc/testmode.rst describes the logic, its crossing and its
 flow, and doc/logic_bench.md its testbenches.
 
 10. Layout
