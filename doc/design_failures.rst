@@ -155,9 +155,72 @@ current at tt in /4.5 from the power bench. The table gives the rising-edge step
      - 3.03
 
 A latch strong enough to drive its wiring passes the supply limit of 3 mA, so the row stays
-pending with the design as drawn. The next step is a more compact core, whose shorter links and
-clock branches cut the wiring that both the matching and the current pay for, and then the
-stronger nMOS side of the latch.
+pending with the design as drawn.
+
+Two more studies followed. In the first, the phases deck at ss_cold drove the core from ideal
+clocks with 50 ps edges, while the input buffer stayed in the netlist so that every device kept
+its mismatch draw. The even and odd pattern, which is the difference between the CK latches and
+the CKB latches, stayed as large as before in the two worst seeds (4.9 and 3.4 ps), so it comes
+from the latches and not from the input buffer. The rest of the step RMS fell by about a third
+(worst 5.4 to 3.2 ps), because the real clock edges, slowed by 39 fF of wire and the gates of the latch tails on each
+clock, let each latch's mismatch move its edge further.
+
+In the second, the extracted netlist of the drawn core was changed before simulation, keeping
+the device order and so the draws: the wire capacitance of the latch outputs, the clocks and X
+was scaled, and the latch's nMOS pair and tail were doubled in width. The table gives the
+results over the same ten seeds. The unchanged netlist reproduces 2.53 to 6.14 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch outputs, clocks, X (fF)
+     - nMOS pair and tail (um)
+     - Step RMS at ss_cold (ps)
+     - Seeds over 4 ps
+     - Supply current (mA)
+   * - 43.9, 38.8, 40.2 (as drawn)
+     - 4, 8
+     - 2.53 to 6.14
+     - 5
+     - 2.80
+   * - 30, 28, 40.2
+     - 4, 8
+     - 1.91 to 4.91
+     - 2
+     - 2.66
+   * - 20, 20, 20
+     - 4, 8
+     - 1.47 to 4.21
+     - 1
+     - not run
+   * - 43.9, 38.8, 20
+     - 4, 8
+     - 2.55 to 6.41
+     - 4
+     - not run
+   * - 43.9, 38.8, 40.2
+     - 8, 16
+     - 1.47 to 3.14
+     - 0
+     - 3.02
+   * - 35, 29, 40.2
+     - 8, 16
+     - 1.63 to 2.79
+     - 0
+     - 2.90
+   * - 30, 28, 40.2
+     - 8, 16
+     - 1.56 to 2.74 (ss_hot 1.03 to 3.21)
+     - 0
+     - 2.86
+
+Less wiring alone does not meet the row, and X hardly matters. The stronger nMOS side meets it at
+ss_cold and ss_hot, and needs about 9 fF less wire on each latch output and 10 fF less on each
+clock to stay under 3 mA. The quadrant itself holds about 21 fF of each latch output's 44 fF, and
+the links round the outside of the square the rest. The next step is a floorplan with the latch
+rows turned towards the centre and the pass gates in a cell of their own, which should bring the
+latch outputs near 35 fF and the clocks near 29 fF, and then the nMOS pair at 8 um and the tail at
+16 um.
 
 14. Count bench placing a change by the wrong clock
 ===================================================
