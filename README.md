@@ -11,11 +11,13 @@ selection gives /4, moving it one phase later each period gives /4.5, and one ph
 buffer. All selection logic is on the feedback path. The main figure is the worst fractional spur
 at multiples of f_out/8, taken from both edges of OUT.
 
-Status: second cut. The core (divider, taps, multiplexer and output buffer) is drawn in Magic,
-passes DRC and LVS, and every bench of the macro simulates its extracted netlist. The feedback
-logic is in own compact cells, and the whole sign-off run fits its budget. The test mode, the
-Python spur model and two of the four planted faults are not built yet. Section 5 lists every
-row with its status, and signoff/pending holds what is open.
+Status: third cut, every part of the specification built. The core (divider, taps, multiplexer
+and output buffer) is drawn in Magic, passes DRC and LVS, and every transistor bench simulates
+its extracted netlist. The Python spur model agrees with the transistors, and the test mode is
+synthesisable SystemVerilog with Icarus testbenches and a routed OpenROAD block. Three rows stand
+in signoff/pending: the RMS phase step at the slow corners, and the test bench's rows, whose
+listed cases put an OUTT edge exactly on the test logic's synchroniser. Section 2 lists every
+row with its status, and doc/datasheet.rst has the details.
 
 ## 1. Block Diagram
 
