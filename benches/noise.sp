@@ -87,6 +87,26 @@ xstage3 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 xloads_3 q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 loads
 vf3 xstage3.xoutbuf.xoutput.mid m3 0
 
+* Every copy's divider starts its operating point in the .ic state, because a
+* static ring of latches with held clocks has more than one, and Newton then
+* needs gmin stepping at every point of the threshold sweeps (ff_cold).
+.nodeset v(xedge.d0)={vdd} v(xedge.d0b)=0
+.nodeset v(xedge.d1)={vdd} v(xedge.d1b)=0
+.nodeset v(xedge.d2)=0 v(xedge.d2b)={vdd}
+.nodeset v(xedge.d3)=0 v(xedge.d3b)={vdd}
+.nodeset v(xstage1.d0)={vdd}
+.nodeset v(xstage1.d1)={vdd} v(xstage1.d1b)=0
+.nodeset v(xstage1.d2)=0 v(xstage1.d2b)={vdd}
+.nodeset v(xstage1.d3)=0 v(xstage1.d3b)={vdd}
+.nodeset v(xstage2.d0)={vdd} v(xstage2.d0b)=0
+.nodeset v(xstage2.d1)={vdd} v(xstage2.d1b)=0
+.nodeset v(xstage2.d2)=0 v(xstage2.d2b)={vdd}
+.nodeset v(xstage2.d3)=0 v(xstage2.d3b)={vdd}
+.nodeset v(xstage3.d0)={vdd} v(xstage3.d0b)=0
+.nodeset v(xstage3.d1)={vdd} v(xstage3.d1b)=0
+.nodeset v(xstage3.d2)=0 v(xstage3.d2b)={vdd}
+.nodeset v(xstage3.d3)=0 v(xstage3.d3b)={vdd}
+
 .control
 let half = supply/2
 set half = "$&half"
@@ -94,20 +114,20 @@ set filetype = ascii
 
 * thresholds, coarse then fine: stage 1 where X equals D0B, stage 2 where
 * the inner node equals X, stage 3 where OUT equals the inner node
-dc vd1 0.4 1.4 10m
+dc vd1 0.6 1.2 20m
 meas dc trip1 when v(xstage1.x)=v(d1)
-let low1 = trip1 - 20m
-let high1 = trip1 + 20m
+let low1 = trip1 - 10m
+let high1 = trip1 + 10m
 set range1 = "$&low1 $&high1"
-dc vx2 0.4 1.4 10m
+dc vx2 0.6 1.2 20m
 meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
-let low2 = trip2 - 20m
-let high2 = trip2 + 20m
+let low2 = trip2 - 10m
+let high2 = trip2 + 10m
 set range2 = "$&low2 $&high2"
-dc vm3 0.4 1.4 10m
+dc vm3 0.6 1.2 20m
 meas dc trip3 when v(out_3)=v(m3)
-let low3 = trip3 - 20m
-let high3 = trip3 + 20m
+let low3 = trip3 - 10m
+let high3 = trip3 + 10m
 set range3 = "$&low3 $&high3"
 
 dc vd1 $range1 0.2m
