@@ -23,8 +23,9 @@ noise: output noise floor of the multiplexer and buffer path (estimate)
 .csparam supply={vdd}
 .csparam tin={1/fin}
 
-* KLU breaks .noise
-.options sparse
+* KLU breaks .noise. The tail nodes of the held latches float between two
+* off devices, so every node gets 1 Tohm to ground to keep the sweeps converging.
+.options sparse rshunt=1e12
 
 vdd vdd 0 {vdd}
 

@@ -215,6 +215,229 @@ ngspice has no periodic noise analysis. A row marked missed stands in signoff/pe
 reason, and a stretch row gates nothing.
 
 .. results begin
+
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit cd5a42c (.ci/run, 2026-12-21).
+
+The rows of the specification are listed first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+     - Status
+   * - function_tt
+     - = 0
+     - edges
+     - 0
+     - 0
+     - tt 1 GHz
+     - transistors, extracted core
+     - met
+   * - edge_count
+     - = 0
+     - edges
+     - 0
+     - 0
+     - tt 1 GHz
+     - transistors, extracted core
+     - met
+   * - defined_change
+     - = 0
+     - periods
+     - 0
+     - 0
+     - tt 1 GHz
+     - transistors, extracted core
+     - met
+   * - min_pulse
+     - >= 0.4
+     - 
+     - 2.92
+     - 2.82
+     - ss_cold 1 GHz
+     - transistors, extracted core
+     - met
+   * - startup
+     - = 0
+     - periods
+     - 0
+     - 0
+     - tt 1 GHz start=0
+     - transistors, extracted core
+     - met
+   * - spur
+     - <= -40
+     - dBc
+     - -61.2 to -46.1
+     - -43.4
+     - ss_cold 1.6 GHz ratio=3.5 sample 1
+     - transistors, extracted core
+     - met
+   * - spur_typical_stretch
+     - <= -50
+     - dBc
+     - -61.2 to -46.1
+     - -46.1
+     - tt 1.6 GHz ratio=3.5 sample 1
+     - transistors, extracted core
+     - stretch, missed
+   * - phase_steps
+     - <= 4
+     - ps
+     - 1.16 to 3.37
+     - 6.3
+     - ss_cold 1.6 GHz ratio=3.5 sample 3
+     - transistors, extracted core
+     - missed
+   * - noise_floor
+     - <= -145
+     - dBc/Hz
+     - 
+     - 
+     - 
+     - estimate, extracted core
+     - not measured
+   * - supply_current
+     - <= 3
+     - mA
+     - 2.83
+     - 2.83
+     - tt 1.6 GHz
+     - transistors, extracted core
+     - met
+   * - model_agreement
+     - <= 3
+     - dB
+     - 0.00868 to 0.0667
+     - 0.0667
+     - tt 1.6 GHz sample 5
+     - model and extracted core
+     - met
+   * - test_bench
+     - = 0
+     - checks
+     - 40
+     - 40
+     - tt
+     - Icarus, RTL
+     - missed
+   * - test_modes
+     - >= 3
+     - modes
+     - 0
+     - 0
+     - tt
+     - Icarus, RTL
+     - missed
+   * - test_reset
+     - = 0
+     - bits
+     - 0
+     - 0
+     - tt
+     - Icarus, RTL
+     - met
+   * - test_setup_slack
+     - >= 0
+     - ns
+     - 0.212
+     - 0.212
+     - tt
+     - OpenROAD, routed RTL
+     - met
+   * - test_hold_slack
+     - >= 0
+     - ns
+     - 0.0541
+     - 0.0541
+     - tt
+     - OpenROAD, routed RTL
+     - met
+   * - test_route
+     - = 0
+     - 
+     - 0
+     - 0
+     - tt
+     - OpenROAD, routed RTL
+     - met
+
+The design's own rows follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+     - Status
+   * - startup_adjacent_hold
+     - = 0
+     - periods
+     - 0
+     - 0
+     - tt 1 GHz start=6
+     - transistors, extracted core
+     - met
+   * - startup_stuck_divider
+     - = 0
+     - periods
+     - 0
+     - 0
+     - tt 1 GHz start=7
+     - transistors, extracted core
+     - met
+   * - phase_steps_nominal
+     - <= 1
+     - ps
+     - 0.116
+     - 0.415
+     - ss_cold 1.6 GHz
+     - input buffer and extracted core
+     - met
+   * - fall_steps_nominal
+     - <= 1
+     - ps
+     - 0.0823
+     - 0.277
+     - ss_hot 1.6 GHz
+     - input buffer and extracted core
+     - met
+   * - rotation_periods
+     - = 0
+     - periods
+     - 0
+     - 0
+     - tt 1 GHz ratio=4.5
+     - transistors, extracted core
+     - met
+   * - model_spur_nominal
+     - <= -55
+     - dBc
+     - -79
+     - -68.6
+     - ss_hot 1.6 GHz
+     - input buffer and extracted core
+     - met
+   * - phase_cap_spread
+     - <= 1
+     - %
+     - 0.0165
+     - 0.0165
+     - tt
+     - caps
+     - met
+
 .. results end
 
 The phase-step row is missed at the slow corners. The core's wiring (about 44 fF on each latch
@@ -398,7 +621,12 @@ synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the o
 close, and read one count off. They stay in as listed misses, and the rows test_bench and
 test_modes stand in signoff/pending. Every case 2 ps or more from such a point reads the exact
 count, and the routed netlist with its SDF read the exact count in all 574 sweep cases at both
-corners. TDONE never rises if OUTT stops, because the result registers are clocked by OUTT, so a tester
+corners. One whole window also ran on the transistor macro (extracted core) in /4.5 at 1.0 GHz and tt,
+with the RTL in Icarus reading the macro's buffered Q0, OUTT and mode bits through ngspice's
+d_cosim (`make testwindow`, test logic of commit d1a62f0). It counted 448 edges with TPASS and
+TDONE high.
+
+TDONE never rises if OUTT stops, because the result registers are clocked by OUTT, so a tester
 must treat TDONE still low 530 Q0 cycles after TEST rises as a fail. doc/testmode.rst describes the logic, its crossing and its
 flow, and doc/logic_bench.md its testbenches.
 

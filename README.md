@@ -40,31 +40,35 @@ TEST -------------------------------------------+
 
 ## 2. Results
 
-All figures below come from one run of the whole sign-off, `signoff run` on both configurations
-in a fresh clone of commit bac753a with an empty HOME (.ci/run, 2026-12-21), with the drawn core
-extracted (capacitance only) in every bench except noise, whose path is built from the leaf
-schematics with estimated wire loads. signoff labels these figures "on the schematic" because
-the cells outside the core are schematics. The run folders' netlists hold the extracted core and
-none of its former wire-load estimates. Typical is the tt corner, and worst is the worst value over
-the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -20 C; ff at 1.89 V and -20 C) and,
-where the row has them, both input frequencies, both fractional ratios and ten mismatch seeds. Rows
-marked pending stand in signoff/pending with their reason.
+The figures below come from one run of the whole sign-off, .ci/run in a fresh clone of commit
+cd5a42c with an empty HOME (2026-12-21), except the noise floor at ff_cold, which timed out in
+that run and comes from a single run of the repaired noise bench (section 3). Every transistor
+bench simulates the drawn core extracted (capacitance only) with every other block as its
+schematic. signoff labels these figures "on the schematic" because the cells outside the core
+are schematics, and the run folders' netlists hold the extracted core. Typical is the tt corner,
+and worst is the worst value over the four corners (tt; ss at 1.71 V and 85 C; ss at 1.71 V and
+-20 C; ff at 1.89 V and -20 C) and, where the row has them, both input frequencies, both
+fractional ratios and ten mismatch seeds. doc/datasheet.rst has the full tables and plots.
 
 | Row              | Limit            | Typical          | Worst            | Status   |
 |:-----------------|:-----------------|:-----------------|:-----------------|:---------|
 | function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | tt only       | met, extracted core |
 | edge_count       | 0 edges          | 0                | 0                | met, extracted core |
 | defined_change   | 0 periods        | 0                | 0                | met, extracted core |
-| min_pulse        | at least 0.4     | 2.91             | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
+| min_pulse        | at least 0.4     | 2.92             | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
 | startup          | 0 periods        | 0                | 0 (48 runs)      | met, extracted core |
 | spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met, extracted core |
 | spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed, extracted core (stretch, gates nothing) |
-| phase_steps      | at most 4 ps     | 3.37 (seed 3)    | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
-| noise_floor      | at most -145 dBc/Hz (estimate) | -154.6 | -149.5 (ss_cold) | met, schematic path |
-| supply_current   | at most 3 mA     | 2.80 mA          | tt only          | met, extracted core |
-| model_agreement  | within 3 dB      | 0.011 to 0.065 dB (5 seeds) | tt only | met, model against the macro with the extracted core (section 8.4) |
-| test_bench, test_modes, test_reset | 0 failures, 3 modes, 0 unknown bits | none | none | pending, the test logic is not built |
-| test_setup_slack, test_hold_slack, test_route | no negative slack, 0 violations | none | none | pending, the test logic is not built |
+| phase_steps      | at most 4 ps     | 1.16 to 3.37     | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold), -146.9 (ss_hot) | met, extracted core (estimate) |
+| supply_current   | at most 3 mA     | 2.825 mA         | tt only          | met, extracted core |
+| model_agreement  | within 3 dB      | 0.009 to 0.067 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
+| test_bench       | 0 failed checks  | 40               | one run          | pending, Icarus (20 listed cases at the synchroniser's sampling instant) |
+| test_modes       | 3 modes          | 0                | one run          | pending, for the same cases |
+| test_reset       | 0 unknown bits   | 0                | one run          | met, Icarus |
+| test_setup_slack | at least 0 ns    | 0.2125 (slow corner) | one run      | met, OpenROAD |
+| test_hold_slack  | at least 0 ns    | 0.0541 (fast corner) | one run      | met, OpenROAD |
+| test_route       | 0 violations     | 0                | one run          | met, OpenROAD |
 | startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
 | startup_stuck_divider (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
 | phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met, extracted core |
@@ -73,73 +77,61 @@ marked pending stand in signoff/pending with their reason.
 | model_spur_nominal (own)  | at most -55 dBc | -79.0      | -68.6 (ss_hot)   | met, model on the extracted core's delays |
 | phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met, extracted |
 
-The phase-step row is missed at two corners. Over the ten seeds it reads 2.50 to 6.30 ps at
-ss_cold (five seeds over 4 ps in each ratio) and 1.88 to 5.41 ps at ss_hot (two over), against
-1.16 to 3.37 ps at tt and 0.89 to 2.80 ps at ff_cold. The same core without its wiring gave 1.4 to
-3.2 ps at ss_cold. The core's wiring (about 44 fF on each latch output, 39 fF on each clock and
-33 fF on X) slows every phase edge by about 200 ps at ss_cold, and each device's mismatch moves
-its edge in proportion. Five changes of the latch, pass gates and clock drivers were tried
-(doc/design_failures.rst, failure 13). Each one that brings all ten seeds under 4 ps draws more
-than the 3 mA allowed at tt, so the row stays pending until a more compact core cuts the wiring.
+The phase-step row is missed at the slow corners: 2.50 to 6.30 ps at ss_cold (five seeds over
+4 ps in each ratio) and 1.88 to 5.41 ps at ss_hot (two over), against 1.16 to 3.37 ps at tt and
+0.89 to 2.80 ps at ff_cold. Studies on the drawn core's netlist (doc/design_failures.rst, failure
+13) show that the latch's nMOS pair at 8 um and tail at 16 um meet the row at both slow corners
+but draw 3.02 mA at tt, and that about 9 fF less wire on each latch output and 10 fF less on each
+clock bring that under 3 mA. The next step is a floorplan with the latch rows turned towards the
+centre. The worst spur per corner, over ten seeds, is -43.4 dBc at ss_cold, -46.1 dBc at tt and
+ss_hot and -47.2 dBc at ff_cold, so the aim of -45 dBc at every corner and the -50 dBc stretch at
+tt are missed for the same cause.
 
-The worst spur per corner, over ten seeds, is -46.1 dBc at tt, -46.1 dBc at ss_hot, -43.4 dBc
-at ss_cold and -47.2 dBc at ff_cold, all in /3.5 (the /4.5 figures lie 1.6 to 3.0 dB lower). The
-first cut's figure, rebuilt from both edges, was -43.7 dBc at ss_cold and -49.1 dBc at tt. The
-falling edges now match the rising ones, but the drawn core's slower edges took back most of the
-gain, and the aim of -45 dBc at every corner is missed at ss_cold. The line at f_out/2, an
-even-odd pattern from the CK and CKB paths, is the worst in 25 of the 80 runs, more often than
-any other.
+The test bench's two rows stand pending because of 20 listed cases of its sweep of the Q0 to
+OUTT phase with the routed delays. Each puts an OUTT edge exactly on the test logic's
+synchroniser sampling instant, with 0.6 ps of jitter drawn separately at the window's opening
+and close, and reads one count off. Every case 2 ps or more from such a point reads the exact
+count (doc/testmode.rst, doc/logic_bench.md). The planted fault short_window aims at test_modes
+and is pending with it.
 
-The count bench also prints the least select margin to the safe window (108.6 ps, ff_cold at
-1.0 GHz; 170.8 ps at tt) and the ring's settling margin (426 ps, ss_cold at 1.6 GHz; 654 ps at
-tt). Its post script places each mode change by the OUTT edges that sample the mode pins, which
-lag OUT by 113 ps (ff_cold) to 184 ps (ss_cold) in the drawn core.
-
-The figures below show the output periods through the count bench's four segments and the spurs
-of the typical corner's seeds, written by tools/plots.py from the run folders of the same run.
-
-![Output periods of the count bench](doc/img/count_periods.png)
-
-![Spurs at the typical corner](doc/img/spurs_tt.png)
+The count bench also prints the least select margin to the safe window (121.3 ps, ff_cold at
+1.0 GHz; 168.8 ps at tt) and the ring's settling margin (424 ps, ss_cold at 1.6 GHz; 647 ps at
+tt). `make testwindow` runs one test window of the transistor macro (extracted core) in /4.5 at
+1.0 GHz and tt, with the test logic's RTL in Icarus reading the macro's buffered Q0, OUTT and mode
+bits through ngspice's d_cosim. Its run on the test logic of commit d1a62f0 counted 448 edges,
+with TPASS and TDONE high (TDONE at 2.116 us), and took 87 minutes of one core on a shared
+machine.
 
 ## 3. Run Time
 
-The clean-clone run above took 37 minutes of wall time (2270 s) and 287.7 CPU minutes on 8
-cores, as .ci/run printed at its end. The first cut's recorded run took about 830 CPU minutes on
-a machine of the same kind (104 minutes of wall time), so the run now costs 35 % of it, within
-the budget of 40 %. The longest single run is count at ff_cold and 1.0 GHz, 11.6 minutes. The
-main changes are the transistor count (847 against 1292), KLU in every transient deck, spur and
-power runs of 3 settling periods and one rotation cycle, startup judged from the 10th period, and
-a last count segment of 12 periods. A run with two cycles at tt showed that one cycle holds the
-whole spur answer (section 8).
-
-The table gives each bench's runs and minutes in that run, taken from its run folders (each run
-is one ngspice process on one core, 8 at a time).
+The clean-clone run above took 52 minutes of wall time (3141 s) and 343.4 CPU minutes on 8
+cores, as .ci/run printed at its end, against the first cut's recorded 830 CPU minutes on a
+machine of the same kind. That is 41 %, over the budget of 40 % and the 45 minutes of wall time.
+Two things added to it. The noise bench at ff_cold ran its full 10 minutes and was stopped,
+because the copies of the core in its deck had no start point for their dividers and Newton
+needed gmin stepping at every point of the threshold sweeps; its deck now sets one (.nodeset)
+and sweeps fewer points. And a co-simulation of `make testwindow` shared one of the eight cores
+for the whole run. The table gives each bench's runs and minutes in that run, taken from its run
+folders (each run is one ngspice process on one core, 8 at a time).
 
 | Bench   | Runs | Minutes | Longest run (min) |
 |:--------|-----:|--------:|------------------:|
-| count   |    8 |    64.0 |              11.6 |
-| startup |   64 |    86.1 |               2.2 |
-| spur    |   80 |    98.0 |               1.7 |
-| periods |    8 |    15.0 |               2.4 |
-| phases  |    4 |     4.8 |               1.2 |
-| power, noise | 5 |   3.4 |               1.9 |
+| count   |    8 |    79.3 |              14.2 |
+| startup |   64 |   106.1 |               2.7 |
+| spur    |   80 |   101.0 |               1.9 |
+| model   |    5 |    26.8 |               5.7 |
+| noise   |    4 |    29.1 |               9.9 (stopped) |
+| periods |    8 |     8.7 |               1.5 |
+| phases  |    4 |     4.6 |               1.2 |
+| power   |    1 |     1.3 |               1.3 |
+| flow    |    1 |     1.9 |               1.9 |
+| logic   |    1 |     0.8 |               0.8 |
 
-The late_select fault reruns rotation_periods at every corner (164 s of wall time), and
-signoff/core.toml with its fault takes under a minute.
-
-One run of each bench at ff_cold was also timed alone on this machine, before (commit b449dbc)
-and after the changes (commit 1b80ca9, the first drawn core, whose wiring differs little from
-the final one). The table gives the CPU seconds of each.
-
-| Bench at ff_cold                 | Before (s) | After (s) |
-|:---------------------------------|-----------:|----------:|
-| count, 1.6 GHz                   |       1535 |       528 |
-| count, 1.0 GHz                   | about 2700 (the recorded run) | 555 |
-| startup, start 0, 1.6 GHz        |        240 |       120 |
-| spur, one seed, /3.5             |        234 |        79 |
-| power                            |        259 |        69 |
-| noise                            |        222 |       105 |
+The planted faults took 372 s of wall time (late_select reruns rotation_periods at every corner,
+receiver_short_l the phases bench, short_window the logic bench), and signoff/core.toml with its
+fault under a minute. The previous clean-clone run, of commit bac753a, took 287.7 CPU minutes
+and 37 minutes of wall time before the model, the test logic, the flow and the extracted noise
+bench were added.
 
 ## 4. Getting Started
 
@@ -173,7 +165,7 @@ The other targets are listed below.
 | `make flow`       | runs the test logic through the stock OpenROAD flow and times it              |
 | `make spectrum`   | writes the model's spectrum of a long edge train (doc/img/spectrum_tt.png)    |
 | `make crossed`    | runs the short block benches at the crossed corners (sweeps/crossed.toml)    |
-| `make testwindow` | runs one test window on the transistor macro with the test logic's RTL in Icarus (sweeps/testwindow.toml, about half an hour) |
+| `make testwindow` | runs one test window on the transistor macro with the test logic's RTL in Icarus (sweeps/testwindow.toml, about 90 minutes) |
 | `make cycles`     | checks that one rotation cycle holds the whole spur answer                   |
 | `make datasheet`  | writes the datasheet's plots and result tables from the last sign-off run     |
 
