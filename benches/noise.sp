@@ -23,9 +23,8 @@ noise: output noise floor of the multiplexer and buffer path (estimate)
 .csparam supply={vdd}
 .csparam tin={1/fin}
 
-* KLU breaks .noise. The tail nodes of the held latches float between two
-* off devices, so every node gets 1 Tohm to ground to keep the sweeps converging.
-.options sparse rshunt=1e12
+* KLU breaks .noise
+.options sparse
 
 vdd vdd 0 {vdd}
 
@@ -115,29 +114,29 @@ set filetype = ascii
 
 * thresholds, coarse then fine: stage 1 where X equals D0B, stage 2 where
 * the inner node equals X, stage 3 where OUT equals the inner node
-dc vd1 0.6 1.2 20m
+dc vd1 0.7 1.0 10m
 meas dc trip1 when v(xstage1.x)=v(d1)
 let low1 = trip1 - 10m
 let high1 = trip1 + 10m
 set range1 = "$&low1 $&high1"
-dc vx2 0.6 1.2 20m
+dc vx2 0.7 1.0 10m
 meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
 let low2 = trip2 - 10m
 let high2 = trip2 + 10m
 set range2 = "$&low2 $&high2"
-dc vm3 0.6 1.2 20m
+dc vm3 0.7 1.0 10m
 meas dc trip3 when v(out_3)=v(m3)
 let low3 = trip3 - 10m
 let high3 = trip3 + 10m
 set range3 = "$&low3 $&high3"
 
-dc vd1 $range1 0.2m
+dc vd1 $range1 0.5m
 meas dc trip1 when v(xstage1.x)=v(d1)
 set trip1 = "$&trip1"
-dc vx2 $range2 0.2m
+dc vx2 $range2 0.5m
 meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
 set trip2 = "$&trip2"
-dc vm3 $range3 0.2m
+dc vm3 $range3 0.5m
 meas dc trip3 when v(out_3)=v(m3)
 set trip3 = "$&trip3"
 
