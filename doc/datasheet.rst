@@ -440,6 +440,13 @@ The design's own rows follow.
 
 .. results end
 
+The noise row has no entry in the tables because its run at ff_cold was stopped at its
+10-minute limit in that run, so signoff kept none of its four figures. The three corners that
+finished read -151.3 dBc/Hz (tt), -146.9 dBc/Hz (ss_hot) and -146.7 dBc/Hz (ss_cold). The bench
+was then repaired (each copy of the core starts its dividers from the .ic state, and the
+threshold sweeps take fewer points), and one run of the repaired deck at ff_cold, outside
+sign-off and on one core, read -155.7 dBc/Hz in 3.6 minutes.
+
 The phase-step row is missed at the slow corners. The core's wiring (about 44 fF on each latch
 output, 39 fF on each clock and 40 fF on X at tt) slows every phase edge, and each device's
 mismatch moves its edge in proportion. Five changes of the latch, the pass gates and the clock

@@ -41,8 +41,8 @@ TEST -------------------------------------------+
 ## 2. Results
 
 The figures below come from one run of the whole sign-off, .ci/run in a fresh clone of commit
-cd5a42c with an empty HOME (2026-12-21), except the noise floor at ff_cold, which timed out in
-that run and comes from a single run of the repaired noise bench (section 3). Every transistor
+cd5a42c with an empty HOME (2026-12-21). The noise floor at ff_cold timed out in that run, and
+a single run of the repaired noise deck read -155.7 dBc/Hz there (section 3). Every transistor
 bench simulates the drawn core extracted (capacitance only) with every other block as its
 schematic. signoff labels these figures "on the schematic" because the cells outside the core
 are schematics, and the run folders' netlists hold the extracted core. Typical is the tt corner,
@@ -110,7 +110,8 @@ machine of the same kind. That is 41 %, over the budget of 40 % and the 45 minut
 Two things added to it. The noise bench at ff_cold ran its full 10 minutes and was stopped,
 because the copies of the core in its deck had no start point for their dividers and Newton
 needed gmin stepping at every point of the threshold sweeps; its deck now sets one (.nodeset)
-and sweeps fewer points. And a co-simulation of `make testwindow` shared one of the eight cores
+and sweeps fewer points, and its ff_cold deck then ran in 3.6 minutes on one core and read
+-155.7 dBc/Hz (a single run outside sign-off). And a co-simulation of `make testwindow` shared one of the eight cores
 for the whole run. The table gives each bench's runs and minutes in that run, taken from its run
 folders (each run is one ngspice process on one core, 8 at a time).
 
