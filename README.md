@@ -60,7 +60,7 @@ fractional ratios and ten mismatch seeds. doc/datasheet.rst has the full tables 
 | spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met, extracted core |
 | spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed, extracted core (stretch, gates nothing) |
 | phase_steps      | at most 4 ps     | 1.16 to 3.37     | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
-| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold), -146.9 (ss_hot) | met, extracted core (estimate) |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold); ff_cold stopped in that run, -155.7 in a single run after the repair | met at three corners, extracted core (estimate) |
 | supply_current   | at most 3 mA     | 2.825 mA         | tt only          | met, extracted core |
 | model_agreement  | within 3 dB      | 0.009 to 0.067 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
 | test_bench       | 0 failed checks  | 40               | one run          | pending, Icarus (20 listed cases at the synchroniser's sampling instant) |
