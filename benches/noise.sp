@@ -87,25 +87,26 @@ xstage3 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 xloads_3 q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 loads
 vf3 xstage3.xoutbuf.xoutput.mid m3 0
 
-* Every copy's divider starts its operating point in the .ic state, because a
+* Every copy's divider starts its operating point in the .ic state (1.7 V, a
+* guess that suits every supply), because a
 * static ring of latches with held clocks has more than one, and Newton then
 * needs gmin stepping at every point of the threshold sweeps (ff_cold).
-.nodeset v(xedge.d0)={vdd} v(xedge.d0b)=0
-.nodeset v(xedge.d1)={vdd} v(xedge.d1b)=0
-.nodeset v(xedge.d2)=0 v(xedge.d2b)={vdd}
-.nodeset v(xedge.d3)=0 v(xedge.d3b)={vdd}
-.nodeset v(xstage1.d0)={vdd}
-.nodeset v(xstage1.d1)={vdd} v(xstage1.d1b)=0
-.nodeset v(xstage1.d2)=0 v(xstage1.d2b)={vdd}
-.nodeset v(xstage1.d3)=0 v(xstage1.d3b)={vdd}
-.nodeset v(xstage2.d0)={vdd} v(xstage2.d0b)=0
-.nodeset v(xstage2.d1)={vdd} v(xstage2.d1b)=0
-.nodeset v(xstage2.d2)=0 v(xstage2.d2b)={vdd}
-.nodeset v(xstage2.d3)=0 v(xstage2.d3b)={vdd}
-.nodeset v(xstage3.d0)={vdd} v(xstage3.d0b)=0
-.nodeset v(xstage3.d1)={vdd} v(xstage3.d1b)=0
-.nodeset v(xstage3.d2)=0 v(xstage3.d2b)={vdd}
-.nodeset v(xstage3.d3)=0 v(xstage3.d3b)={vdd}
+.nodeset v(xedge.d0)=1.7 v(xedge.d0b)=0
+.nodeset v(xedge.d1)=1.7 v(xedge.d1b)=0
+.nodeset v(xedge.d2)=0 v(xedge.d2b)=1.7
+.nodeset v(xedge.d3)=0 v(xedge.d3b)=1.7
+.nodeset v(xstage1.d0)=1.7
+.nodeset v(xstage1.d1)=1.7 v(xstage1.d1b)=0
+.nodeset v(xstage1.d2)=0 v(xstage1.d2b)=1.7
+.nodeset v(xstage1.d3)=0 v(xstage1.d3b)=1.7
+.nodeset v(xstage2.d0)=1.7 v(xstage2.d0b)=0
+.nodeset v(xstage2.d1)=1.7 v(xstage2.d1b)=0
+.nodeset v(xstage2.d2)=0 v(xstage2.d2b)=1.7
+.nodeset v(xstage2.d3)=0 v(xstage2.d3b)=1.7
+.nodeset v(xstage3.d0)=1.7 v(xstage3.d0b)=0
+.nodeset v(xstage3.d1)=1.7 v(xstage3.d1b)=0
+.nodeset v(xstage3.d2)=0 v(xstage3.d2b)=1.7
+.nodeset v(xstage3.d3)=0 v(xstage3.d3b)=1.7
 
 .control
 let half = supply/2
