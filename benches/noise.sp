@@ -115,20 +115,20 @@ set filetype = ascii
 
 * thresholds, coarse then fine: stage 1 where X equals D0B, stage 2 where
 * the inner node equals X, stage 3 where OUT equals the inner node
-dc vd1 0.7 1.0 10m
+dc vd1 0.75 0.95 10m
 meas dc trip1 when v(xstage1.x)=v(d1)
-let low1 = trip1 - 10m
-let high1 = trip1 + 10m
+let low1 = trip1 - 5m
+let high1 = trip1 + 5m
 set range1 = "$&low1 $&high1"
-dc vx2 0.7 1.0 10m
+dc vx2 0.75 0.95 10m
 meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
-let low2 = trip2 - 10m
-let high2 = trip2 + 10m
+let low2 = trip2 - 5m
+let high2 = trip2 + 5m
 set range2 = "$&low2 $&high2"
-dc vm3 0.7 1.0 10m
+dc vm3 0.75 0.95 10m
 meas dc trip3 when v(out_3)=v(m3)
-let low3 = trip3 - 10m
-let high3 = trip3 + 10m
+let low3 = trip3 - 5m
+let high3 = trip3 + 5m
 set range3 = "$&low3 $&high3"
 
 dc vd1 $range1 0.5m
