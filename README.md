@@ -114,7 +114,8 @@ and sweeps fewer points, and its ff_cold deck then ran in 3.6 minutes on one cor
 -155.7 dBc/Hz (a single run of plain ngspice outside sign-off). Run through `signoff sim`, the
 same deck at ff_cold still needed gmin stepping at most sweep points and had finished one of its
 six sweeps after 4 minutes, so the bench's limit is now 30 minutes, over the budget's 20 for a
-single run. The cause of the difference was not found. And a co-simulation of `make testwindow` shared one of the eight cores
+single run. The cause of the difference was not found. The sweeps were then cut to half their
+points again, which was run at tt only (-151.3 dBc/Hz, unchanged). And a co-simulation of `make testwindow` shared one of the eight cores
 for the whole run. The table gives each bench's runs and minutes in that run, taken from its run
 folders (each run is one ngspice process on one core, 8 at a time).
 
