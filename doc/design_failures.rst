@@ -271,3 +271,14 @@ Start and stop now cross as two identical rising strobes, each four Q0 cycles lo
 domain takes the first rise as the opening and the second as the close. The sweep then reads the
 exact count everywhere except at the synchroniser's sampling instant itself, where an edge with
 0.6 ps of jitter falls on either side at each end (20 listed cases, pending under test_bench).
+
+18. Noise bench stopped at ff_cold
+==================================
+
+In the clean-clone run of cd5a42c the noise bench at ff_cold ran its whole 10 minutes and was
+stopped. The held copies of the core in its deck left the divider latches and their tail nodes
+without a defined operating point, and Newton needed gmin stepping at almost every point of the
+threshold sweeps. The deck now gives each copy's divider a start point (.nodeset) and sweeps
+about an eighth of the points, and the bench's limit is 30 minutes. Plain ngspice then ran the
+ff_cold deck in 3.6 minutes, but through `signoff sim` it still stepped gmin at most points, for
+a reason not found, so this repair is not confirmed at ff_cold.
