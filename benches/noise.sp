@@ -69,28 +69,30 @@ xloads_e q0_e q1_e q2_e q3_e q4_e q5_e q6_e q7_e out_e outt_e vdd 0 loads
 * Stages at threshold, clocks held with the tails of latch 0 off
 * ---------------------------------------------------------------------------
 
-vd1 d1 0 dc 0.9 ac 1
+vd1 d1a 0 dc 0 ac 1
+e1 d1 d1a xstage1.x 0 1
 xstage1 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + q0_1 q1_1 q2_1 q3_1 q4_1 q5_1 q6_1 q7_1 out_1 outt_1 vdd 0 core
 xloads_1 q0_1 q1_1 q2_1 q3_1 q4_1 q5_1 q6_1 q7_1 out_1 outt_1 vdd 0 loads
 vf1 xstage1.d0b d1 0
 
-vx2 x2 0 dc 0.9 ac 1
+vx2 x2a 0 dc 0 ac 1
+e2 x2 x2a xstage2.xoutbuf.xoutput.mid 0 1
 xstage2 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + q0_2 q1_2 q2_2 q3_2 q4_2 q5_2 q6_2 q7_2 out_2 outt_2 vdd 0 core
 xloads_2 q0_2 q1_2 q2_2 q3_2 q4_2 q5_2 q6_2 q7_2 out_2 outt_2 vdd 0 loads
 vf2 xstage2.x x2 0
 
-vm3 m3 0 dc 0.9 ac 1
+vm3 m3a 0 dc 0 ac 1
+e3 m3 m3a out_3 0 1
 xstage3 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 core
 xloads_3 q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 out_3 outt_3 vdd 0 loads
 vf3 xstage3.xoutbuf.xoutput.mid m3 0
 
 * Every copy's divider starts its operating point in the .ic state (1.7 V, a
-* guess that suits every supply), because a
-* static ring of latches with held clocks has more than one, and Newton then
-* needs gmin stepping at every point of the threshold sweeps (ff_cold).
+* guess that suits every supply), because a static ring of latches with held
+* clocks has more than one.
 .nodeset v(xedge.d0)=1.7 v(xedge.d0b)=0
 .nodeset v(xedge.d1)=1.7 v(xedge.d1b)=0
 .nodeset v(xedge.d2)=0 v(xedge.d2b)=1.7
@@ -113,35 +115,21 @@ let half = supply/2
 set half = "$&half"
 set filetype = ascii
 
-* thresholds, coarse then fine: stage 1 where X equals D0B, stage 2 where
-* the inner node equals X, stage 3 where OUT equals the inner node
-dc vd1 0.75 0.95 10m
-meas dc trip1 when v(xstage1.x)=v(d1)
-let low1 = trip1 - 5m
-let high1 = trip1 + 5m
-set range1 = "$&low1 $&high1"
-dc vx2 0.75 0.95 10m
-meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
-let low2 = trip2 - 5m
-let high2 = trip2 + 5m
-set range2 = "$&low2 $&high2"
-dc vm3 0.75 0.95 10m
-meas dc trip3 when v(out_3)=v(m3)
-let low3 = trip3 - 5m
-let high3 = trip3 + 5m
-set range3 = "$&low3 $&high3"
-
-dc vd1 $range1 0.5m
-meas dc trip1 when v(xstage1.x)=v(d1)
+* thresholds: each stage's output fed back onto its input, so that one
+* operating point settles all three at Vin = Vout. Threshold sweeps needed
+* gmin stepping at most points at ff_cold (-20 C) and took over 30 minutes.
+op
+let trip1 = v(xstage1.x)
+let trip2 = v(xstage2.xoutbuf.xoutput.mid)
+let trip3 = v(out_3)
 set trip1 = "$&trip1"
-dc vx2 $range2 0.5m
-meas dc trip2 when v(xstage2.xoutbuf.xoutput.mid)=v(x2)
 set trip2 = "$&trip2"
-dc vm3 $range3 0.5m
-meas dc trip3 when v(out_3)=v(m3)
 set trip3 = "$&trip3"
 
-* bias at threshold
+* bias at threshold, loops opened
+alter e1 gain = 0
+alter e2 gain = 0
+alter e3 gain = 0
 alter vd1 dc = $trip1
 alter vx2 dc = $trip2
 alter vm3 dc = $trip3

@@ -276,9 +276,13 @@ exact count everywhere except at the synchroniser's sampling instant itself, whe
 ==================================
 
 In the clean-clone run of cd5a42c the noise bench at ff_cold ran its whole 10 minutes and was
-stopped. The held copies of the core in its deck left the divider latches and their tail nodes
-without a defined operating point, and Newton needed gmin stepping at almost every point of the
-threshold sweeps. The deck now gives each copy's divider a start point (.nodeset) and sweeps
-about an eighth of the points, and the bench's limit is 30 minutes. Plain ngspice then ran the
-ff_cold deck in 3.6 minutes, but through `signoff sim` it still stepped gmin at most points, for
-a reason not found, so this repair is not confirmed at ff_cold.
+stopped, and after start points (.nodeset) and shorter sweeps it still passed a 30-minute limit
+in the next clean-clone run. The cause was the threshold search. Each stage's threshold was
+found by DC sweeps of its input, and at -20 C Newton failed to converge from the previous point
+at about half the points of every sweep, whatever the start points, iteration limits or gmin,
+so each of those points fell back to gmin stepping. At 27 C the same sweep ran without it. Each
+stage's output is now fed back onto its input through a voltage-controlled source of gain 1,
+so one operating point settles all three stages at their thresholds, and the loops are then
+opened (gain 0) for the biased operating point and the noise analyses. The thresholds agree with
+the sweeps to 0.02 mV, and the bench took 2.3 minutes at ff_cold (-155.7 dBc/Hz) and 1.6 at tt
+(-151.3 dBc/Hz, as before) under `signoff sim`.
