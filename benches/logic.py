@@ -214,7 +214,7 @@ def main():
                 print(line)
         if name == "testmode_tb":
             print("\n".join(crossing_summary(cases, output)))
-        counted = dict(re.findall(r"^(cases|checks|reset checks) = (\d+)$", output, re.MULTILINE))
+        counted = dict(re.findall(r"^(cases|checks|late results|reset checks) = (\d+)$", output, re.MULTILINE))
         print(f"{name}: " + ", ".join(f"{value} {key}" for key, value in counted.items()))
         values = figures(name, output, names)
         if len(values) < len(names):

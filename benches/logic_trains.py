@@ -56,14 +56,17 @@ Q0, OUTT, TEST, MODE, CHECK, DELAY = 0, 1, 2, 3, 4, 5
 
 # Routed delays of the window crossing, late (5 % derate), from the routed
 # design of flow/run.sh timed by OpenSTA at its slow and fast Liberty corners.
-# The strobe is launched by Q0 falling at the pin and reaches the first
-# synchroniser stage with the strobe flop's rise and fall delays, and OUTT
-# rising at the pin reaches that stage's clock. Start and stop both take the
+# The early strobe is launched by Q0 falling at the pin and the late one by
+# the Q0 rise after it, and each reaches its first synchroniser stage with its
+# flop's rise and fall delays, while OUTT rising at the pin reaches the early
+# stage's clock (the late stage's within 5 ps). Start and stop both take the
 # rise delay. The values are typed in, so they must be taken again after any
 # change of the RTL or the flow.
 CROSSING = {
-    "slow": {"rise": 1.5313e-9, "fall": 1.4304e-9, "clock": 0.7440e-9},
-    "fast": {"rise": 0.5899e-9, "fall": 0.5493e-9, "clock": 0.2926e-9},
+    "slow": {"rise": 1.5559e-9, "fall": 1.4537e-9, "late_rise": 1.3974e-9,
+             "late_fall": 1.4964e-9, "clock": 0.8917e-9},
+    "fast": {"rise": 0.5998e-9, "fall": 0.5578e-9, "late_rise": 0.4890e-9,
+             "late_fall": 0.5137e-9, "clock": 0.3541e-9},
 }
 
 # Sweep of the Q0 to OUTT phase, as OUTT's delay after Q0 rises at the pins
@@ -239,8 +242,9 @@ def write_case(path, case):
     lines = [(time, kind, (value, 0, 0, 0, 0)) for time, kind, value in events]
     if case.get("crossing"):
         delays = case["crossing"]
-        fields = tuple(int(round(delays[edge] * 1e15)) for edge in ("rise", "fall", "clock"))
-        lines.append((0.0, DELAY, (*fields, 0, 0)))
+        fields = tuple(int(round(delays[edge] * 1e15))
+                       for edge in ("rise", "fall", "clock", "late_rise", "late_fall"))
+        lines.append((0.0, DELAY, fields))
     lines += [(time, MODE, (*MODE_BITS[ratio], 0, 0, 0)) for time, ratio in case["modes"]]
     for rise, fall in case["episodes"]:
         lines += [(rise, TEST, (1, 0, 0, 0, 0)), (fall, TEST, (0, 0, 0, 0, 0))]
@@ -300,19 +304,22 @@ def sweep_span(ratio):
 def critical_shifts(ratio, rise, delays):
     """OUTT shifts at which an OUTT edge meets a strobe edge at the first stage.
 
-    The opening strobe rises on the Q0 fall after the 10th Q0 rise after TEST
-    (two for the release, eight of lead) and falls STROBE_CYCLES Q0 cycles
-    later. The closing strobe meets OUTT at the same positions 504 Q0 cycles
-    on. Each strobe edge has its own point.
+    The early opening strobe rises on the Q0 fall after the 10th Q0 rise after
+    TEST (two for the release, eight of lead) and falls STROBE_CYCLES Q0 cycles
+    later, and the late one follows on the next Q0 rise with its own delays.
+    The closing strobes meet OUTT at the same positions 504 Q0 cycles on. Each
+    strobe edge has its own point.
     """
     ratios, _ = ratio_list([(ratio, rise + 80e-9)], SWEEP_START)
     train = awarot_model.edge_train(ratios, FIN, rise_delays=RISE_DELAYS,
                                     fall_delays=FALL_DELAYS, start=SWEEP_START)
     opening = train["q0_rise"][train["q0_rise"] > rise][RELEASE_EDGES + OPEN_CYCLES - 1]
-    opening += awarot_model.HIGH * T_IN
-    launches = {"rise": opening, "fall": opening + STROBE_CYCLES * Q0_PERIOD}
+    early = opening + awarot_model.HIGH * T_IN
+    late = opening + Q0_PERIOD
+    launches = [("rise", early), ("fall", early + STROBE_CYCLES * Q0_PERIOD),
+                ("late_rise", late), ("late_fall", late + STROBE_CYCLES * Q0_PERIOD)]
     points = []
-    for edge, launch in launches.items():
+    for edge, launch in launches:
         shifts = launch + delays[edge] - delays["clock"] - train["out_rise"]
         points += list(shifts[(shifts >= 0) & (shifts < sweep_span(ratio))])
     return sorted(points)
@@ -332,9 +339,10 @@ def sweep_points(ratio, delays):
     offsets = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
     for position in range(round(2 * ratio) if ratio != 4.0 else 1):
         rise = SWEEP_TEST + position * Q0_PERIOD
+        # fine steps wrap round one output period, which holds the same train
         for point in critical_shifts(ratio, rise, delays):
-            points.update((rise, shift) for shift in np.round(point + offsets, 15)
-                          if 0 <= shift < span)
+            points.update((rise, shift)
+                          for shift in np.round(np.mod(point + offsets, ratio * T_IN), 15))
     return sorted(points)
 
 

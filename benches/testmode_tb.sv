@@ -49,31 +49,44 @@ module testmode_tb;
     initial $sdf_annotate(`SDF, dut);
 
     task automatic set_crossing(input integer rise_fs, input integer fall_fs,
-                                input integer clock_fs);
+                                input integer clock_fs, input integer late_rise_fs,
+                                input integer late_fall_fs);
     endtask
 
     task automatic clear_crossing();
     endtask
 `else
-    // A case may set the routed delays of the window crossing. The strobe is
+    // A case may set the routed delays of the window crossing. Both strobes are
     // then rebuilt here from the DUT's decode and forced onto the DUT's own, so
-    // that its rising and falling edges reach the first synchroniser stage with
-    // their own delays after Q0 falls, and OUTT reaches the OUTT flip-flops late
-    // by its clock delay. Other cases see the RTL without delays.
+    // that their rising and falling edges reach the first synchroniser stages
+    // with their own delays after the launching Q0 edge, and OUTT reaches the
+    // OUTT flip-flops late by its clock delay. Other cases see the RTL without
+    // delays.
     logic    crossing       = 1'b0;
     realtime strobe_rise    = 0.0;
     realtime strobe_fall    = 0.0;
     realtime clock_delay    = 0.0;
+    realtime late_rise      = 0.0;
+    realtime late_fall      = 0.0;
     logic    strobe         = 1'b0;
     logic    strobe_at_sync = 1'b0;
+    logic    late           = 1'b0;
+    logic    late_at_sync   = 1'b0;
     logic    outt_late      = 1'b0;
 
     always @(negedge q0 or negedge dut.q0_reset_n)
         if (!dut.q0_reset_n) strobe <= 1'b0;
         else                 strobe <= dut.strobe_decoded;
 
+    always @(posedge q0 or negedge dut.q0_reset_n)
+        if (!dut.q0_reset_n) late <= 1'b0;
+        else                 late <= strobe;
+
     always @(strobe)
         strobe_at_sync <= #(strobe ? strobe_rise : strobe_fall) strobe;
+
+    always @(late)
+        late_at_sync <= #(late ? late_rise : late_fall) late;
 
     always @(outt)
         outt_late <= #(clock_delay) outt;
@@ -81,21 +94,28 @@ module testmode_tb;
     assign outt_at_clock = crossing ? outt_late : outt;
 
     task automatic set_crossing(input integer rise_fs, input integer fall_fs,
-                                input integer clock_fs);
+                                input integer clock_fs, input integer late_rise_fs,
+                                input integer late_fall_fs);
         strobe_rise = rise_fs / 1000.0;
         strobe_fall = fall_fs / 1000.0;
         clock_delay = clock_fs / 1000.0;
+        late_rise   = late_rise_fs / 1000.0;
+        late_fall   = late_fall_fs / 1000.0;
         crossing    = 1'b1;
         force dut.strobe = strobe_at_sync;
+        force dut.strobe_late = late_at_sync;
     endtask
 
     task automatic clear_crossing();
         if (crossing) begin
             release dut.strobe;
+            release dut.strobe_late;
             crossing    = 1'b0;
             strobe_rise = 0.0;
             strobe_fall = 0.0;
             clock_delay = 0.0;
+            late_rise   = 0.0;
+            late_fall   = 0.0;
         end
     endtask
 `endif
@@ -103,8 +123,17 @@ module testmode_tb;
     integer cases          = 0;
     integer checks         = 0;
     integer failures       = 0;
+    integer late_results   = 0;
     integer exact_checks   [MODES];
     integer exact_failures [MODES];
+
+    // Results taken from the late window, where the early one was not exact
+    // (the routed netlist keeps none of these names)
+`ifndef GATES
+    always @(posedge tdone)
+        if (!dut.exact && dut.late_exact)
+            late_results = late_results + 1;
+`endif
 
     // ------------------------------------------------------------------------
     // Checks
@@ -182,7 +211,7 @@ module testmode_tb;
                 KIND_TEST:  test = a[0];
                 KIND_MODE:  {mode0, mode1} = {a[0], b[0]};
                 KIND_CHECK: check(name, event_fs, a, b, c, d, e);
-                KIND_DELAY: set_crossing(a, b, c);
+                KIND_DELAY: set_crossing(a, b, c, d, e);
                 default: begin
                     $display("error: %0s: unknown event kind %0d", path, kind);
                     $fatal(1);
@@ -231,6 +260,7 @@ module testmode_tb;
 
         $display("cases = %0d", cases);
         $display("checks = %0d", checks);
+        $display("late results = %0d", late_results);
         $display("failures = %0d", failures);
         $display("modes_passed = %0d", modes_passed);
         $finish;

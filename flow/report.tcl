@@ -39,12 +39,18 @@ set endpoints [llength [sta::endpoints]]
 puts "timed endpoints: $endpoints"
 
 # Window crossing
-# The strobe from q0's falling edge to the first OUTT synchroniser stage is cut
-# by the clock groups, so its routed delay and the OUTT latency are printed for
+# The strobes from q0's edges to the first OUTT synchroniser stages are cut by
+# the clock groups, so their routed delays and the OUTT latency are printed for
 # the sweep of the q0 to OUTT phase.
 foreach corner {slow fast} {
-    report_checks -scenes $corner -unconstrained -path_delay min_max \
-        -through [get_pins {strobe_sync[0]*/D}] -format full_clock_expanded
+    foreach stage {strobe_sync late_sync} {
+        foreach edge {rise fall} {
+            report_checks -scenes $corner -unconstrained -path_delay max -digits 4 \
+                -${edge}_through [get_pins "${stage}\[0\]*/D"] -format full_clock_expanded
+        }
+        report_checks -scenes $corner -path_delay max -digits 4 \
+            -to [get_pins "${stage}\[1\]*/D"] -format full_clock_expanded
+    }
     report_clock_latency -clocks {q0 outt} -scenes $corner
 }
 

@@ -71,16 +71,22 @@ module testmode (
             strobe_decoded <= gate ^ gate_history[STROBE_CYCLES-1];
         end
 
-    // While the ring holds R0 (its state in /4 after start-up) OUTT rises a few
-    // hundred ps after q0 rises, so the strobe is launched on q0's falling edge
-    // and reaches the synchroniser about half a q0 period clear of that OUTT
-    // edge. Both rising edges meet OUTT at the same position, because 504 q0
-    // cycles are whole rotation cycles in every mode.
+    // Each strobe is launched twice, on q0's falling edge (early) and on the
+    // rising edge after it (late), half a q0 period (2 T_in) apart. OUTT edges
+    // are at least 3.5 T_in apart, so an OUTT edge can meet at most one of the
+    // two at the first synchroniser stage, and the other window's count is
+    // exact. Both rising edges of one launch meet OUTT at the same position,
+    // because 504 q0 cycles are whole rotation cycles in every mode.
     logic strobe;
+    logic strobe_late;
 
     always_ff @(negedge q0 or negedge q0_reset_n)
         if (!q0_reset_n) strobe <= 1'b0;
         else             strobe <= strobe_decoded;
+
+    always_ff @(posedge q0 or negedge q0_reset_n)
+        if (!q0_reset_n) strobe_late <= 1'b0;
+        else             strobe_late <= strobe;
 
     // -----------------------------------------------------------------------
     // OUTT domain
@@ -99,6 +105,7 @@ module testmode (
     // Synchronisers
     // The third strobe stage only finds the rising edge.
     logic [2:0] strobe_sync;
+    logic [2:0] late_sync;
     logic [1:0] mode_meta;
     logic [1:0] mode_sync;
     logic [1:0] mode_last;
@@ -107,12 +114,14 @@ module testmode (
     always_ff @(posedge outt or negedge outt_reset_n)
         if (!outt_reset_n) begin
             strobe_sync <= '0;
+            late_sync   <= '0;
             mode_meta   <= '0;
             mode_sync   <= '0;
             mode_last   <= '0;
             mode_valid  <= '0;
         end else begin
             strobe_sync <= {strobe_sync[1:0], strobe};
+            late_sync   <= {late_sync[1:0], strobe_late};
             mode_meta   <= {mode1, mode0};
             mode_sync   <= mode_meta;
             mode_last   <= mode_sync;
@@ -136,51 +145,38 @@ module testmode (
         endcase
     end
 
-    // Window in the OUTT domain
-    // The first strobe opens the count and the second closes it.
-    logic strobe_rise;
-    logic opened;
-    logic counting;
-    logic closed;
+    // Windows in the OUTT domain
+    // The first strobe opens a count and the second closes it, one window for
+    // each launch.
+    logic       strobe_rise;
+    logic       late_rise;
+    logic       opened;
+    logic       late_opened;
+    logic       closed;
+    logic       late_closed;
+    logic [9:0] count;
+    logic [9:0] late_count;
 
     assign strobe_rise = strobe_sync[1] && !strobe_sync[2];
+    assign late_rise   = late_sync[1] && !late_sync[2];
 
-    always_ff @(posedge outt or negedge outt_reset_n)
-        if (!outt_reset_n) begin
-            opened   <= 1'b0;
-            counting <= 1'b0;
-            closed   <= 1'b0;
-        end else if (strobe_rise) begin
-            opened   <= 1'b1;
-            counting <= !opened;
-            closed   <= opened;
-        end
+    window early_window (
+        .outt         (outt),
+        .reset_n      (outt_reset_n),
+        .strobe_rise  (strobe_rise),
+        .opened       (opened),
+        .closed       (closed),
+        .count        (count)
+    );
 
-    // Edge count
-    // Segments of 4, 3 and 3 bits, each stepped by a carry registered one count
-    // ahead, keep the increment within one OUTT period at the slow corner. The
-    // count holds at 1023 so that an overflow never wraps onto a good count.
-    logic low_full;
-    logic middle_full;
-    logic full;
-
-    always_ff @(posedge outt or negedge outt_reset_n)
-        if (!outt_reset_n) begin
-            tcnt        <= '0;
-            low_full    <= 1'b0;
-            middle_full <= 1'b0;
-            full        <= 1'b0;
-        end else if (counting && !full) begin
-            tcnt[3:0] <= tcnt[3:0] + 4'd1;
-            low_full  <= (tcnt[3:0] == 4'he);
-            full      <= (tcnt == 10'h3fe);
-
-            if (low_full) begin
-                tcnt[6:4]   <= tcnt[6:4] + 3'd1;
-                middle_full <= (tcnt[6:4] == 3'd6);
-                if (middle_full) tcnt[9:7] <= tcnt[9:7] + 3'd1;
-            end
-        end
+    window late_window (
+        .outt         (outt),
+        .reset_n      (outt_reset_n),
+        .strobe_rise  (late_rise),
+        .opened       (late_opened),
+        .closed       (late_closed),
+        .count        (late_count)
+    );
 
     // Mode watch
     // A decoded change taken on OUTT edge n first alters the period ending on
@@ -209,14 +205,87 @@ module testmode (
         end
 
     // Result, held until TEST falls
+    // Both counts are final on the edge after their closes, and are compared
+    // there, so that the result is taken one edge later from registers.
+    // TCNT follows the early count and takes the late one only where the
+    // early count is not exact and the late one is.
+    logic settled;
+    logic exact;
+    logic late_exact;
+
     always_ff @(posedge outt or negedge outt_reset_n)
         if (!outt_reset_n) begin
-            tdone <= 1'b0;
-            tpass <= 1'b0;
-        end else if (closed && !tdone) begin
-            tdone <= 1'b1;
-            tpass <= mode_legal && !mixed && !recent_change[0] && (tcnt == expected);
+            settled    <= 1'b0;
+            exact      <= 1'b0;
+            late_exact <= 1'b0;
+            tdone      <= 1'b0;
+            tpass      <= 1'b0;
+            tcnt       <= '0;
+        end else if (!tdone) begin
+            settled    <= closed && late_closed;
+            exact      <= (count == expected);
+            late_exact <= (late_count == expected);
+            tcnt       <= count;
+            if (settled) begin
+                tdone <= 1'b1;
+                tpass <= mode_legal && !mixed && !recent_change[0] && (exact || late_exact);
+                if (!exact && late_exact) tcnt <= late_count;
+            end
         end
 
 endmodule
 
+
+// ---------------------------------------------------------------------------
+// One counting window, opened and closed by strobe rises
+// ---------------------------------------------------------------------------
+
+module window (
+    input  logic       outt,
+    input  logic       reset_n,
+    input  logic       strobe_rise,
+    output logic       opened,
+    output logic       closed,
+    output logic [9:0] count
+);
+
+    logic counting;
+
+    always_ff @(posedge outt or negedge reset_n)
+        if (!reset_n) begin
+            opened   <= 1'b0;
+            counting <= 1'b0;
+            closed   <= 1'b0;
+        end else if (strobe_rise) begin
+            opened   <= 1'b1;
+            counting <= !opened;
+            closed   <= opened;
+        end
+
+    // Edge count
+    // Segments of 4, 3 and 3 bits, each stepped by a carry registered one count
+    // ahead, keep the increment within one OUTT period at the slow corner. The
+    // count holds at 1023 so that an overflow never wraps onto a good count.
+    logic low_full;
+    logic middle_full;
+    logic full;
+
+    always_ff @(posedge outt or negedge reset_n)
+        if (!reset_n) begin
+            count       <= '0;
+            low_full    <= 1'b0;
+            middle_full <= 1'b0;
+            full        <= 1'b0;
+        end else if (counting && !full) begin
+            count[3:0] <= count[3:0] + 4'd1;
+            low_full   <= (count[3:0] == 4'he);
+            full       <= (count == 10'h3fe);
+
+            if (low_full) begin
+                count[6:4]  <= count[6:4] + 3'd1;
+                middle_full <= (count[6:4] == 3'd6);
+                if (middle_full) count[9:7] <= count[9:7] + 3'd1;
+            end
+        end
+
+endmodule

@@ -102,11 +102,12 @@ def test_count_past_ten_bits_holds_at_1023():
 SLOW = logic_trains.CROSSING["slow"]
 
 
-# In /4 OUTT rises with P0, so an edge meets the strobe where OUTT lags Q0's
-# fall by the strobe's rise or fall delay less the clock delay.
+# In /4 OUTT rises with P0, so an edge meets the early strobe where OUTT lags
+# Q0's fall by the strobe's rise or fall delay less the clock delay, and the
+# late strobe, with its own delays, from the Q0 rise half a Q0 period on.
 def test_critical_points_in_div4():
     points = logic_trains.critical_shifts(4.0, logic_trains.SWEEP_TEST, SLOW)
-    assert np.allclose(points, [2.6864e-9, 2.7873e-9], atol=1e-15)
+    assert np.allclose(points, [0.5057e-9, 0.6047e-9, 2.5620e-9, 2.6642e-9], atol=1e-15)
 
 
 # The closing strobe rises 504 Q0 cycles after the opening one, a whole
@@ -134,9 +135,11 @@ def test_sweep_covers_whole_period_with_fine_steps_at_critical_points(ratio, spa
     assert np.max(np.diff(shifts)) <= 50e-12 + 1e-15
     for rise in {rise for rise, _ in points}:
         near = np.array(sorted(shift for time, shift in points if time == rise))
+        period = ratio * logic_trains.T_IN
         for point in logic_trains.critical_shifts(ratio, rise, SLOW):
-            close = near[np.abs(near - point) <= logic_trains.FINE_SPAN + 1e-15]
-            assert len(close) == 9 and np.max(np.diff(close)) <= 2e-12 + 1e-15
+            distance = np.mod(near - point + period / 2, period) - period / 2
+            close = np.sort(distance[np.abs(distance) <= logic_trains.FINE_SPAN + 1e-15])
+            assert len(close) >= 9 and np.max(np.diff(close)) <= 2e-12 + 1e-15
 
 
 # An OUTT shift meets the gate's rise with the OUTT edge of one ring position,
@@ -162,7 +165,7 @@ def test_case_file_carries_crossing_delays(tmp_path):
     logic_trains.write_case(path, case)
     table = np.loadtxt(path, dtype=np.int64)
     delays = table[table[:, 1] == logic_trains.DELAY]
-    assert [tuple(row) for row in delays] == [(0, 5, 1531300, 1430400, 744000, 0, 0)]
+    assert [tuple(row) for row in delays] == [(0, 5, 1555900, 1453700, 891700, 1397400, 1496400)]
 
 
 # Misses are joined into runs of neighbouring shifts with the same count
