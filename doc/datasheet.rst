@@ -588,8 +588,11 @@ independently.
 The test logic (rtl/testmode.sv) counts the rising edges of OUTT over a window of 504 Q0 cycles
 (2016 input cycles) and compares the count with 504 (/4), 576 (/3.5) or 448 (/4.5) for the mode
 that modectl has decoded. The window opens 8 Q0 cycles after a synchronised TEST edge. Start and
-stop cross into the OUTT domain as two identical rising strobes through one shared two-flop
-synchroniser, so both ends of the window see the same path. A mode change from three OUTT edges
+stop cross into the OUTT domain as two identical rising strobes through one two-flop
+synchroniser, so both ends of the window see the same path. Each end is launched twice, from Q0
+falling and from the next Q0 rise, into two synchronisers with a count each, and the result
+takes the count that is exact, because an OUTT edge can meet the aperture of only one of them. A
+mode change from three OUTT edges
 before the first counted edge until TDONE clears TPASS. TEST low resets the logic asynchronously,
 with a synchronised release in each clock domain, and TEST must stay high until the result is
 read. In normal operation the logic is held reset and draws leakage only, so the transistor
@@ -605,33 +608,33 @@ The table gives the logic's figures from the runs named in section 6.
      - Value
      - Source
    * - Cells, area (sky130hd)
-     - 156 cells, 2145 um²
+     - 281 cells, 3657 um²
      - OpenROAD, routed
    * - Worst setup slack, slow corner, 5 % derate
-     - 0.2125 ns
+     - 0.1406 ns
      - OpenROAD, routed
    * - Worst hold slack, fast corner, 5 % derate
-     - 0.0541 ns
+     - 0.0677 ns
      - OpenROAD, routed
    * - Routing and antenna violations
      - 0
      - OpenROAD, routed
-   * - Testbench cases (checks)
-     - 1305 (5234)
+   * - Testbench cases (checks), failed checks
+     - 1953 (7826), 0
      - Icarus, RTL with routed crossing delays
    * - Output bits unknown after reset
      - 0
      - Icarus, RTL
 
-Twenty cases of the testbench's sweep of the Q0 to OUTT phase put an OUTT edge exactly on the
-synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the opening and at the
-close, and read one count off. They stay in as listed misses, and the rows test_bench and
-test_modes stand in signoff/pending. Every case 2 ps or more from such a point reads the exact
-count, and the routed netlist with its SDF read the exact count in all 574 sweep cases at both
-corners. One whole window also ran on the transistor macro (extracted core) in /4.5 at 1.0 GHz and tt,
-with the RTL in Icarus reading the macro's buffered Q0, OUTT and mode bits through ngspice's
-d_cosim (`make testwindow`, test logic of commit d1a62f0). It counted 448 edges with TPASS and
-TDONE high.
+In 25 cases of the testbench's sweep of the Q0 to OUTT phase an OUTT edge lies exactly on the
+early synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the opening and
+at the close, and the early count reads one off. The late count is exact in each of them and is
+reported. The routed netlist with its SDF read the exact count in all 898 sweep cases at each
+corner. An edge dropped or added in the 2 T_in at either end of the window that only one launch
+covers would pass. One whole window also ran on the transistor macro (extracted core) in /4.5 at
+1.0 GHz and tt, with the single-launch RTL of commit d1a62f0 in Icarus reading the macro's
+buffered Q0, OUTT and mode bits through ngspice's d_cosim (`make testwindow`). It counted 448
+edges with TPASS and TDONE high, and was not run again with the present logic.
 
 TDONE never rises if OUTT stops, because the result registers are clocked by OUTT, so a tester
 must treat TDONE still low 530 Q0 cycles after TEST rises as a fail. doc/testmode.rst describes the logic, its crossing and its

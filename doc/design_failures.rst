@@ -270,7 +270,12 @@ logic bench's sweep of the Q0 to OUTT phase with those delays read one count low
 Start and stop now cross as two identical rising strobes, each four Q0 cycles long, and the OUTT
 domain takes the first rise as the opening and the second as the close. The sweep then reads the
 exact count everywhere except at the synchroniser's sampling instant itself, where an edge with
-0.6 ps of jitter falls on either side at each end (20 listed cases, pending under test_bench).
+0.6 ps of jitter falls on either side at each end (20 listed cases, 40 failed checks). No single
+crossing can resolve its two ends alike for an OUTT edge inside its aperture, so each end is now
+launched twice, from Q0 falling and from the next Q0 rise, through two synchronisers with a count
+each. The launches reach their first stages about 1.8 ns apart, and OUTT edges are at least
+3.5 ns apart, so at least one count is exact, and the result takes it. The bench then read 0
+failures in 1953 cases, 25 of them taken from the late launch.
 
 18. Noise bench stopped at ff_cold
 ==================================

@@ -124,12 +124,14 @@ The table gives each failing case, its severity, the fix taken and the bench or 
      - high
      - Separate start and stop synchronisers with unequal delays can catch start and stop on
        different OUTT phases, so a good macro counts 505 in /4 at some ring positions.
-     - Both strobes pass one shared synchroniser, launched from a Q phase away from the OUTT
-       sampling edge, with the Q0 to OUTT phase swept in a bench with routed delays.
-     - logic bench (test_bench): eight ring start phases and three OUTT lags in every mode, on
-       the RTL without cell delays; the flow's timing of the crossing (test_setup_slack,
-       test_hold_slack). The run with routed delays is pending (testmode_timed_sweep), and the
-       hazard left at the synchroniser's metastable point is described in doc/testmode.rst
+     - Start and stop of the window pass one synchroniser as identical rising strobes. No
+       launch phase keeps every OUTT edge out of the first stage's aperture at every corner, so
+       each end is launched twice, from Q0 falling and from the next Q0 rise, through two
+       synchronisers with a count each, and the result takes the count that is exact.
+     - logic bench (test_bench, test_modes): the crossing sweep of the Q0 to OUTT phase with
+       the routed delays of both launches at the slow and fast corners (1796 cases), eight ring
+       start phases and three OUTT lags in every mode; the flow's timing (test_setup_slack,
+       test_hold_slack); the gate-level sweep with the SDF (outside CI, doc/logic_bench.md)
 
 3. Review of the Run Budget, the Layout and the Faults
 ======================================================

@@ -13,7 +13,7 @@ The test logic counts the rising edges of OUTT over a window of 504 Q0 cycles (2
 cycles) and compares the count with the exact result for the decoded mode. It is synthesisable
 SystemVerilog (rtl/testmode.sv, module testmode) with two clock domains. The Q0 domain times the
 window, and the OUTT domain counts, compares and holds the result. Both domains are built from
-flip-flops with an asynchronous clear, 55 in all.
+flip-flops with an asynchronous clear, 88 in all.
 
 2. Ports
 ========
@@ -58,11 +58,13 @@ The module has the ports below.
 TEST low clears both domains at once. When TEST rises, each domain releases its own clear through
 a two-stage synchroniser on its own clock. The window opens on the falling edge of Q0 that follows
 the eighth rising edge after the Q0 release, and closes 504 Q0 cycles later. Each end is sent to
-the OUTT domain as a rising strobe (section 4). The OUTT domain counts the OUTT rising edges from
-the opening strobe to the closing one, and sets TDONE one OUTT edge after the last count, when
-the count is final. TPASS and TCNT are taken at that edge and do not change until TEST falls.
-TDONE rises about 517 Q0 cycles after TEST rises (517.1 in an RTL simulation in /3.5). TEST must
-stay high until the result is read, and a new window needs TEST low and high again.
+the OUTT domain as a rising strobe, launched twice half a Q0 period apart (section 4). The OUTT
+domain keeps one count for each launch, from its opening strobe to its closing one. On the edge
+after both counts have closed, it compares each with the expected count, and on the next edge it
+sets TDONE. TPASS is then high when either count is exact, and TCNT shows the exact count, or the
+early launch's count where neither is. Both hold until TEST falls. TDONE rises about 519 Q0
+cycles after TEST rises (518.3 in /4, 518.5 in /3.5 and 519.5 in /4.5 in an RTL simulation).
+TEST must stay high until the result is read, and a new window needs TEST low and high again.
 
 The expected count follows the synchronised mode bits as the table shows. The code with both
 bits high is not a legal decode and never passes.
@@ -95,49 +97,59 @@ wraps onto a good count.
 4. Clock Crossing
 =================
 
-Start and stop cross into the OUTT domain as identical rising strobes on one signal. The Q0
-domain decodes the window gate from its timer and sends a strobe four Q0 cycles long (16 ns) at
-each edge of the gate, launched from a register on the falling edge of Q0. In the OUTT domain the
-strobe passes a two-flop synchroniser (strobe_sync), and a third stage finds its rising edge. The
-first rising edge starts the count and the second stops it. A strobe spans more than three
-periods of the slowest OUTT (4.5 ns), so each one is sampled high at least three times.
+Start and stop cross into the OUTT domain as identical rising strobes. The Q0 domain decodes the
+window gate from its timer and makes a strobe four Q0 cycles long (16 ns) at each edge of the
+gate. The early launch sends it from a register on the falling edge of Q0, and the late launch
+sends the early strobe again from a register on the next rising edge of Q0, 2 T_in later. In the
+OUTT domain each launch passes its own two-flop synchroniser (strobe_sync and late_sync), and a
+third stage finds its rising edges. The first rising edge starts that launch's count and the
+second stops it. A strobe spans more than three periods of the slowest OUTT (4.5 ns), so each
+one is sampled high at least three times.
 
-Both ends take the same rising edge through the same flip-flops and wires, and because the
-window is a whole number of rotation cycles, both meet OUTT at the same position. The count is
-therefore exact at every phase of Q0 against OUTT, except where an OUTT edge falls within the
-first stage's aperture as the strobe arrives. There start and stop resolve independently, and a
-window can read one count high or low (503 or 505 in /4). In /4 the ring holds its position, so
-a part at that point would repeat the hazard in every window, but each window resolves afresh.
+Both ends of one launch take the same rising edge through the same flip-flops and wires, and
+because the window is a whole number of rotation cycles, both meet OUTT at the same position. A
+launch's count is therefore exact at every phase of Q0 against OUTT, except where an OUTT edge
+falls within its first stage's aperture as the strobe arrives. There start and stop resolve
+independently, and the count can read one high or low (503 or 505 in /4). In /4 the ring holds
+its position, so a part at that point would meet the hazard in every window. The two launches
+reach their first stages 1.84 ns (slow) and 1.89 ns (fast) apart, while OUTT edges are at least
+3.5 T_in (3.5 ns at 1.0 GHz) apart, so no OUTT edge can meet both, and at least one count is
+exact. The result takes that one.
 
-While the ring holds R0, its state in /4 after start-up, OUTT rises a few hundred ps after Q0
-rises, so the strobe reaches the synchroniser about half a Q0 period clear of the OUTT edge that
-samples it. With the routed delays below, the aperture lies where OUTT rises 0.30 ns (fast) to
-0.79 ns (slow) after Q0 falls at the pins. With OUTT lagging OUT by 113 to 184 ps, the nearest
-held ring position (R5 at the slow corner, R4 at the fast corner) lies at least 100 ps from that
-point. The Liberty corners of the flow are not the macro's corners, so this margin is an
-estimate.
+The result is taken from either count, so an edge dropped or added by the macro in the 2 T_in at
+either end of the window that only one launch covers would not fail the test. Every edge in the
+rest of the window counts in both.
 
 The mode bits come from modectl's register on OUTT and pass their own two-flop synchroniser, so
-no path from them is timed. The routed delays of the crossing, early and late with the 5 %
-derate, are given below for the sweep of the Q0 to OUTT phase. Q0 and OUTT reach the pins with a
-0.3 ns transition.
+no path from them is timed. The routed delays of the crossing, late with the 5 % derate, are
+given below for the sweep of the Q0 to OUTT phase. The early values are about 10 % shorter. Q0
+and OUTT reach the pins with a 0.3 ns transition.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 14 14
 
-   * - Delay (ns)
+   * - Delay (ns), late
      - slow
      - fast
-   * - Q0 falling at the pin to the strobe rising at the first synchroniser stage
-     - 1.39 to 1.53
-     - 0.53 to 0.59
-   * - Q0 falling at the pin to the strobe falling at the first synchroniser stage
-     - 1.29 to 1.43
-     - 0.50 to 0.55
-   * - OUTT rising at the pin to the first synchroniser stage's clock
-     - 0.67 to 0.74
-     - 0.26 to 0.29
+   * - Q0 falling at the pin to the early strobe rising at strobe_sync[0]
+     - 1.5559
+     - 0.5998
+   * - Q0 falling at the pin to the early strobe falling at strobe_sync[0]
+     - 1.4537
+     - 0.5578
+   * - Q0 rising at the pin to the late strobe rising at late_sync[0]
+     - 1.3974
+     - 0.4890
+   * - Q0 rising at the pin to the late strobe falling at late_sync[0]
+     - 1.4964
+     - 0.5137
+   * - OUTT rising at the pin to the clock of strobe_sync[0]
+     - 0.8917
+     - 0.3541
+   * - OUTT rising at the pin to the clock of late_sync[0]
+     - 0.8963
+     - 0.3563
 
 5. Mode Changes
 ===============
@@ -201,9 +213,9 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run on commit 44ccf77, made with `signoff sim` (flow bench,
-tt) on a machine shared with other jobs. The worst setup path runs from the window timer through
-the gate decode into the strobe register.
+The table gives the results of one run on commit 576a989, made with `signoff sim` (flow bench,
+tt). The worst setup path runs through the window timer's carry at the slow corner, and the
+worst hold check is the removal of the Q0 domain's clear at the timer at the fast corner.
 
 .. list-table::
    :header-rows: 1
@@ -212,17 +224,17 @@ the gate decode into the strobe register.
    * - Figure
      - Value
    * - setup slack, worst (slow)
-     - 0.2125 ns
+     - 0.1406 ns
    * - hold slack, worst (fast)
-     - 0.0541 ns
+     - 0.0677 ns
    * - routing violations
      - 0
    * - cells after synthesis
-     - 156 (2145 um²)
+     - 281 (3657 um²)
    * - die
-     - 75.2 by 75.2 um
+     - 97.6 by 97.6 um
    * - run time
-     - 78 s over the flow's steps, under 2 min wall with the timing report
+     - about 2 min wall with the timing report
 
 The clock trees are rooted in a clkbuf_4, because the stock clkbuf_16 puts 7.5 fF of pin on the
 macro's weak Q0 and OUTT drivers. The table gives the load that each input presents, the input
@@ -239,24 +251,24 @@ fast corner differs by under 0.1 fF).
      - Total (fF)
    * - q0
      - 2.22
-     - 4.60
-     - 6.82
+     - 6.11
+     - 8.33
    * - outt
      - 2.22
-     - 7.04
-     - 9.26
+     - 9.42
+     - 11.64
    * - mode0
      - 2.28
-     - 0.51
-     - 2.79
+     - 0.33
+     - 2.61
    * - mode1
      - 2.28
-     - 0.30
-     - 2.58
+     - 0.57
+     - 2.84
    * - test
      - 2.28
-     - 0.25
-     - 2.53
+     - 0.40
+     - 2.68
 
 The command bench flow in signoff/awarot.toml runs the same script and feeds the rows
 test_setup_slack, test_hold_slack and test_route. It exits non-zero when the flow fails and

@@ -77,40 +77,46 @@ A mode excursion takes 64 input cycles, as sixteen periods of /4 do, so the coun
 | every_period_doubled_* | 2 | a 400 ps pulse in every period of /4 and /3.5 | 1008, and 1023 held in /3.5, TPASS low |
 | test_before_change_* | 39 | TEST 20 to 44 ns before a decoded change in 2 ns steps, in three changes | new mode's count and TPASS high up to 22 to 26 ns, TPASS not checked beyond |
 | excursion_in_window_* | 4 | eight periods of /4.5 and eight of /3.5 inside a /4 window, 0.1, 1.0 and 1.95 us after TEST | 504, TPASS low |
-| crossing_* | 1148 | each mode, the Q0 to OUTT phase swept with the routed crossing delays at the slow and fast corners (section 5) | exact count, TPASS high |
+| crossing_* | 1796 | each mode, the Q0 to OUTT phase swept with the routed crossing delays at the slow and fast corners (section 5) | exact count, TPASS high |
 
 ## 5. Crossing Sweep
 
-Start and stop reach the OUTT domain as the two rising edges of one strobe, launched by Q0
-falling, which pass the two-stage synchroniser strobe_sync. The sweep cases run the RTL with the
-routed delays of this crossing. The testbench rebuilds the strobe from the DUT's own decode
-(strobe_decoded), delays its rising and falling edges separately and forces the result onto the
-DUT's strobe, and it delays OUTT into the DUT by the clock delay of the first synchroniser stage.
-The Q0 domain sees Q0 at the pin, and every other case runs the RTL without delays.
+Start and stop reach the OUTT domain as the two rising edges of a strobe, which is launched twice:
+early by Q0 falling and late by the next Q0 rise. Each launch passes its own two-stage
+synchroniser (strobe_sync and late_sync). The sweep cases run the RTL with the routed delays of
+this crossing. The testbench rebuilds both strobes from the DUT's own decode (strobe_decoded),
+delays their rising and falling edges separately and forces the results onto the DUT's strobes,
+and it delays OUTT into the DUT by the clock delay of the early first stage (the late one's is
+within 5 ps). The Q0 domain sees Q0 at the pin, and every other case runs the RTL without
+delays.
 
 The delays were taken from the routed design of the flow bench (`signoff sim
 signoff/awarot.toml flow --corner tt -j 1 --out build/flow_sim`, flow/run.sh on the
-rtl/testmode.sv of 44ccf77), whose figures are those of section 7 of doc/testmode.rst. It was
-timed by OpenSTA with the same Liberty files, extracted wiring, 0.3 ns input transition and 5 %
-derate as flow/report.tcl. The strobe delays come from `report_checks -unconstrained` through
-the D pin of strobe_sync[0] for each edge, and the clock delay from the path into
-strobe_sync[1], whose launch clock passes the CLK pin of strobe_sync[0]. The sweep uses the late
-values, given in the table below. The early values are about 10 % shorter, which moves the
-critical points by about 75 ps (slow) and 28 ps (fast) but changes nothing else, because start
-and stop take the same path.
+rtl/testmode.sv of 576a989), whose figures are those of section 7 of doc/testmode.rst. The
+timing report of flow/report.tcl prints them with OpenSTA, the flow's Liberty files, the
+extracted wiring, 0.3 ns input transition and the 5 % derate: the strobe delays from
+`report_checks -unconstrained` through the D pin of each first stage, once for each edge, and
+the clock delays from the paths into the second stages, whose launch clocks pass the first
+stages' CLK pins. The sweep uses the late values, given in the table below. The early values are
+about 10 % shorter, which moves the critical points but changes nothing else, because start and
+stop take the same path.
 
-| Delay (ns), late                                                | slow   | fast   |
-|:----------------------------------------------------------------|-------:|-------:|
-| Q0 falling at the pin to the strobe rising at strobe_sync[0]/D  | 1.5313 | 0.5899 |
-| Q0 falling at the pin to the strobe falling at strobe_sync[0]/D | 1.4304 | 0.5493 |
-| OUTT rising at the pin to strobe_sync[0]/CLK                    | 0.7440 | 0.2926 |
+| Delay (ns), late                                                  | slow   | fast   |
+|:------------------------------------------------------------------|-------:|-------:|
+| Q0 falling at the pin to the early strobe rising at strobe_sync[0] | 1.5559 | 0.5998 |
+| Q0 falling at the pin to the early strobe falling at strobe_sync[0] | 1.4537 | 0.5578 |
+| Q0 rising at the pin to the late strobe rising at late_sync[0]     | 1.3974 | 0.4890 |
+| Q0 rising at the pin to the late strobe falling at late_sync[0]    | 1.4964 | 0.5137 |
+| OUTT rising at the pin to strobe_sync[0]/CLK                       | 0.8917 | 0.3541 |
 
 The phase is given as the OUTT shift, the delay of OUTT's first rising edge after Q0 rises at
 the pins, which includes the macro's lag. The critical points are the shifts at which an OUTT
-edge reaches the first stage together with the strobe's rising or falling edge. The opening
-strobe rises on the Q0 fall that follows the 10th Q0 rising edge after TEST rises (two for the
-release, eight of lead) and falls four Q0 cycles later. The closing strobe meets OUTT at the same
-positions 504 Q0 cycles on. Each mode gets the steps below at each corner.
+edge reaches a first stage together with a strobe's rising or falling edge, four points for each
+OUTT edge. The early opening strobe rises on the Q0 fall that follows the 10th Q0 rising edge
+after TEST rises (two for the release, eight of lead) and falls four Q0 cycles later, and the
+late one follows on the next Q0 rise. The closing strobes meet OUTT at the same positions 504 Q0
+cycles on. Each mode gets the steps below at each corner. Fine steps that pass either end of
+the span wrap round by one output period, which holds the same train.
 
 | Steps | TEST rising | Shifts |
 |:------|:------------|:-------|
@@ -140,7 +146,7 @@ ignores the cases' crossing delays, and only that corner's sweep cases are run. 
 model file is copied without the specify path of its bleeder cell, which names a VPWR pin that
 the models without power pins lack, because Icarus otherwise rejects the whole file. Icarus
 does not support timing checks, so the gate-level run has a zero-width aperture as well. It
-takes about 80 s of CPU time and writes into build/logic_gates.
+takes a few minutes of CPU time and writes into build/logic_gates.
 
 ## 6. Figures
 
@@ -166,78 +172,67 @@ a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no
 ## 8. Planted Fault
 
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
-cycle low, so the window lasts 503 Q0 cycles. The patch was regenerated for the strobe RTL and
-applied to a copy of the tree of 9fee21c, and the command bench gave 2342 failures and 0 modes
-passed, against 40 failures and 0 modes without the fault (section 9). 266 failures come from the
-157 cases outside the sweep and 2076 from the sweep, where every missed count was low (447, 503,
-574 or 575). The row test_modes does not tell the fault apart while the design without it also
-reads 0 modes, and test_bench fails in both.
+cycle low, so both windows last 503 Q0 cycles. The patch was applied to a copy of the tree of
+576a989, and the command bench gave 3420 failures and 0 modes passed, against 0 failures and 3
+modes without the fault (section 9). Every missed count was low. Near some phases one of the
+two launches still reads the exact count of a whole window (448 in /4.5 at 9 of 36 fine steps
+of a TEST time, for example), but no mode passes.
 
 ## 9. Results
 
-The command bench was run with `signoff sim` on the tree of commit 9fee21c (rtl/testmode.sv of
-44ccf77). It took 58 s of wall time. The table gives the figures.
+The command bench was run with `signoff sim` on the tree of commit 576a989. It took about 70 s
+of wall time. The table gives the figures.
 
 | Figure | Value | Row |
 |:-------|------:|:----|
-| failures | 40 | test_bench, missed |
-| modes_passed | 0 | test_modes, missed |
+| failures | 0 | test_bench, met |
+| modes_passed | 3 | test_modes, met |
 | unknown_outputs | 0 | test_reset, met |
 
-The testbench ran 1305 cases with 5234 checks, and the reset test 10 checks. All 157 cases
-outside the crossing sweep passed. Of the 1148 sweep cases, 1128 read the exact count. The other
-20 missed both count checks by one count (12 high, 8 low), and each lies exactly on a critical
-point of the strobe's rising edge, the fine step with no offset. The sweep holds 40 such cases.
-No case 2 ps or more from a point missed, and none on a point of the strobe's falling edge. The
-table gives the misses per corner and mode, as OUTT shift and count read.
+The testbench ran 1953 cases with 7826 checks, and the reset test 10 checks. All 157 cases
+outside the crossing sweep passed, and all 1796 sweep cases read the exact count. In 25 windows
+the early launch's count was not exact and the result came from the late launch (the testbench
+counts them and logic.py prints them as "late results"). Each of those lies on a critical point
+of the early strobe's rising edge, where the model's edge jitter (0.60 ps RMS, drawn separately
+for the OUTT edges at the opening and the close) puts the two ends on different sides of the
+strobe. Such a case read one count off (503 or 505 in /4) in the single-launch logic of 9fee21c,
+whose bench listed 40 failed checks in 20 of them.
 
-| Corner | Mode | Cases | Exact | Missed cases (ps, count) |
-|:-------|:-----|------:|------:|:-------------------------|
-| slow | /4   |  98 |  97 | 2787.3 (505) |
-| slow | /3.5 | 224 | 218 | 3286.9 (577), 286.2 (575), 3789.5 (577), 1284.8 (575), 1788.5 (575), 2285.5 (575) |
-| slow | /4.5 | 252 | 247 | 286.2 (449), 4286.2 (449), 2285.5 (447), 1788.5 (447), 1284.8 (449) |
-| fast | /4   |  98 |  97 | 2297.3 (505) |
-| fast | /3.5 | 224 | 221 | 2796.9 (577), 297.9 (577), 794.8 (577) |
-| fast | /4.5 | 252 | 248 | 3796.2 (447), 2297.3 (449), 1298.5 (449), 794.8 (447) |
+The table gives the cases of the sweep per corner and mode.
 
-On a rising point the nominal OUTT edge reaches the first stage exactly with the strobe. Every
-case carries the model's edge jitter (0.60 ps RMS), and the OUTT edges that meet the opening and
-the closing strobe have their own draws, so each end falls on either side of the strobe
-independently and about half of these cases read one count off. This is the RTL's form of the
-first stage's aperture, which a real flip-flop has at tens of ps, and within which it also
-resolves each end independently. The slow /4 case at 2787.3 ps was also built without jitter and
-at 0.3 and 1 ps either side, outside the command bench, and all five read 504. With jitter, the
-case 0.3 ps after the point read 505. A crossing that samples start and stop separately cannot
-give the exact count in every run for an OUTT edge inside the aperture, so test_bench and
-test_modes stay missed while the sweep keeps a case on each rising point. A launch edge chosen
-from the OUTT phase, so that no OUTT edge lies near the strobe, would avoid it, and was not
-built.
+| Corner | Mode | Cases | Exact |
+|:-------|:-----|------:|------:|
+| slow | /4   | 116 | 116 |
+| slow | /3.5 | 368 | 368 |
+| slow | /4.5 | 414 | 414 |
+| fast | /4   | 116 | 116 |
+| fast | /3.5 | 368 | 368 |
+| fast | /4.5 | 414 | 414 |
 
-The single-gate crossing that the strobe replaces (commit 095cf8d) read 654 failures from 327
+The single-gate crossing that the strobe replaced (commit 095cf8d) read 654 failures from 327
 sweep cases, each one count low, between the gate's rise and fall points at every TEST time and
 ring position. That gap was the gate's rise delay less its fall delay, 100 ps at the slow corner
 and 39 ps at the fast corner.
 
 The gate-level run (`python3 benches/logic.py --gates
-build/flow_sim/spec/flow/tt/flow/results/sky130hd/testmode/base`, on the flow results above) read
-the exact count in all 574 sweep cases at each corner. Its fine steps are placed for the RTL, so
-the netlist's own points lie between them. A separate run of the gate-level testbench in /4 at
-2 ps steps, outside the command bench, read the exact count in all 150 cases from 2.60 to
-2.90 ns (slow) and all 126 cases from 2.15 to 2.40 ns (fast). The single-gate crossing read one
-low from 2606 to 2700 ps (slow) and 2228 to 2264 ps (fast) in the same kind of run.
-
-The gate-level run missed the reset check 1 ns after TEST falls in all 574 cases at the slow
-corner and in none at the fast corner. On the annotated netlist TCNT reaches 0 about 2.7 ns
-after TEST falls at the slow corner (0.97 ns at the fast corner, measured on the single-gate
-netlist), while the check's 1 ns was written for the RTL, which clears at once.
+build/flow_sim/spec/flow/tt/flow/results/sky130hd/testmode/base`, on the flow results of
+576a989) read the exact count in all 898 sweep cases at each corner. It missed the reset check
+1 ns after TEST falls in all 898 cases at the slow corner and in none at the fast corner, as the
+single-launch netlist did. TEST low clears the OUTT domain through its release flip-flops and
+the buffered clear, and at the slow corner the outputs fall later than the 1 ns that the check
+allows (about 2.7 ns for TCNT on the single-gate netlist, not measured again here), while the
+check was written for the RTL, which clears at once.
 
 The sweep does not show the following.
 
 - Metastability and the real aperture. The RTL and the gate-level models sample with a
   zero-width aperture, and neither the aperture nor the flip-flop at transistor level was
   simulated.
-- Spread of the strobe's delay between the early and late derate, beyond using the late values.
-  Start and stop take the same path, so a spread moves the critical point and leaves the count.
+- Spread of the strobes' delays between the early and late derate, beyond using the late values.
+  Start and stop take the same path, so a spread moves the critical points and leaves the count.
+- An edge dropped or added by the macro in the 2 T_in at either end of the window that only one
+  launch covers. The result takes either exact count, so such a slip would pass, and no case
+  places one there.
 
 On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 modes passed from
 157 cases. On commit ec928e2, with 114 cases, the bench read 8 failures from four cases
