@@ -63,10 +63,10 @@ Q0, OUTT, TEST, MODE, CHECK, DELAY = 0, 1, 2, 3, 4, 5
 # rise delay. The values are typed in, so they must be taken again after any
 # change of the RTL or the flow.
 CROSSING = {
-    "slow": {"rise": 1.5559e-9, "fall": 1.4537e-9, "late_rise": 1.3974e-9,
-             "late_fall": 1.4964e-9, "clock": 0.8917e-9},
-    "fast": {"rise": 0.5998e-9, "fall": 0.5578e-9, "late_rise": 0.4890e-9,
-             "late_fall": 0.5137e-9, "clock": 0.3541e-9},
+    "slow": {"rise": 1.5951e-9, "fall": 1.4901e-9, "late_rise": 1.4277e-9,
+             "late_fall": 1.5264e-9, "clock": 0.8634e-9},
+    "fast": {"rise": 0.6171e-9, "fall": 0.5726e-9, "late_rise": 0.5019e-9,
+             "late_fall": 0.5262e-9, "clock": 0.3425e-9},
 }
 
 # Sweep of the Q0 to OUTT phase, as OUTT's delay after Q0 rises at the pins

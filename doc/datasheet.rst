@@ -630,8 +630,9 @@ In 25 cases of the testbench's sweep of the Q0 to OUTT phase an OUTT edge lies e
 early synchroniser's sampling instant, with 0.6 ps of jitter drawn separately at the opening and
 at the close, and the early count reads one off. The late count is exact in each of them and is
 reported. The routed netlist with its SDF read the exact count in all 898 sweep cases at each
-corner. An edge dropped or added in the 2 T_in at either end of the window that only one launch
-covers would pass. One whole window also ran on the transistor macro (extracted core) in /4.5 at
+corner. An edge dropped or added in the span at either end of the window that only one launch
+covers (about 1.9 ns) would pass, and so would a single dropped or added edge in a part whose
+phase lies within one launch's aperture, where that launch's count can be one off the other way. One whole window also ran on the transistor macro (extracted core) in /4.5 at
 1.0 GHz and tt, with the single-launch RTL of commit d1a62f0 in Icarus reading the macro's
 buffered Q0, OUTT and mode bits through ngspice's d_cosim (`make testwindow`). It counted 448
 edges with TPASS and TDONE high, and was not run again with the present logic.

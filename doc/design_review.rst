@@ -237,7 +237,60 @@ would read them.
      - make demo, one rotation run at tt that prints period, spurs, steps and current.
      - README
 
-5. Found Sound
+5. Review of the Two-Launch Test Crossing
+=========================================
+
+The test logic's crossing was changed after the first cut, so that each end of the window is
+launched twice, from Q0 falling and from the next Q0 rise, with a count for each launch and the
+result taken from the exact one. One reviewer who had no part in the change read the
+requirements, the plan's test-mode section, rtl/testmode.sv and doc/testmode.rst, worked the
+cases by arithmetic, and ran a small Icarus testbench of its own on a copy of the RTL with ideal
+clocks and the routed strobe delays. It did not run the project's benches or the gate-level
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 36 30 22
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - med
+     - In /4, the early strobe reaches its first stage 1 ps before an OUTT edge at the opening
+       and 1 ps after one at the close, and the macro drops one edge 1 us into the window. The
+       late count reads the true 503, the early one 504, and TPASS is high. An added edge
+       cancels the same way, and /4.5 and /3.5 behave alike.
+     - None. The escape needs a single one-off error in a part whose phase lies within one
+       launch's aperture (a few ps of the 4 ns Q0 period) with the split in the cancelling
+       direction, and the single-launch crossing of the plan has the same property. A third
+       launch from Q2 with a two-of-three vote would close it, and was not built.
+     - listed in doc/testmode.rst section 4 and in the limits of doc/logic_bench.md; no bench
+       case
+   * - T2
+     - low
+     - An OUTT edge dropped within the span that only one launch covers at either end of the
+       window passes. The span is the launches' spacing at the first stages (1.83 ns slow,
+       1.88 ns fast, with the present routing), not 2 T_in.
+     - None, for the reason of T1. The documents give the spacing.
+     - doc/testmode.rst section 4; no bench case
+   * - T3
+     - low
+     - Where the early launch is in its hazard, TCNT, TPASS and TDONE changed on the same OUTT
+       edge (TCNT from 505 to 504, TPASS from 0 to 1), so a tester taking them on TDONE's
+       rising edge could read the old values.
+     - TDONE rises one OUTT edge after TPASS and TCNT are taken.
+     - logic bench (test_bench), which checks TDONE, TPASS and TCNT 510 and 530 Q0 cycles after
+       TEST rises
+
+The crossing's separation (no OUTT edge can meet both launches' apertures, because the nearest
+other OUTT edge is at least 1.66 ns away), the later captures of the late launch, the mode watch's
+reach at both ends of the window, the reset and restart, the overflow hold at 1023 and the
+illegal mode code were found sound.
+
+6. Found Sound
 ==============
 
 The selection windows of the plan hold in both directions. The spur arithmetic reproduces: a

@@ -13,7 +13,7 @@ The test logic counts the rising edges of OUTT over a window of 504 Q0 cycles (2
 cycles) and compares the count with the exact result for the decoded mode. It is synthesisable
 SystemVerilog (rtl/testmode.sv, module testmode) with two clock domains. The Q0 domain times the
 window, and the OUTT domain counts, compares and holds the result. Both domains are built from
-flip-flops with an asynchronous clear, 88 in all.
+flip-flops with an asynchronous clear, 89 in all.
 
 2. Ports
 ========
@@ -61,10 +61,11 @@ the eighth rising edge after the Q0 release, and closes 504 Q0 cycles later. Eac
 the OUTT domain as a rising strobe, launched twice half a Q0 period apart (section 4). The OUTT
 domain keeps one count for each launch, from its opening strobe to its closing one. On the edge
 after both counts have closed, it compares each with the expected count, and on the next edge it
-sets TDONE. TPASS is then high when either count is exact, and TCNT shows the exact count, or the
-early launch's count where neither is. Both hold until TEST falls. TDONE rises about 519 Q0
-cycles after TEST rises (518.3 in /4, 518.5 in /3.5 and 519.5 in /4.5 in an RTL simulation).
-TEST must stay high until the result is read, and a new window needs TEST low and high again.
+takes TPASS and TCNT. TDONE rises one edge later, so that both are settled when it rises. TPASS
+is high when either count is exact, and TCNT shows the exact count, or the early launch's count
+where neither is. All three hold until TEST falls. TDONE rises about 520 Q0 cycles after TEST
+rises (519.3 in /4, 519.4 in /3.5 and 520.6 in /4.5 in an RTL simulation). TEST must stay high
+until the result is read, and a new window needs TEST low and high again.
 
 The expected count follows the synchronised mode bits as the table shows. The code with both
 bits high is not a legal decode and never passes.
@@ -112,13 +113,17 @@ launch's count is therefore exact at every phase of Q0 against OUTT, except wher
 falls within its first stage's aperture as the strobe arrives. There start and stop resolve
 independently, and the count can read one high or low (503 or 505 in /4). In /4 the ring holds
 its position, so a part at that point would meet the hazard in every window. The two launches
-reach their first stages 1.84 ns (slow) and 1.89 ns (fast) apart, while OUTT edges are at least
+reach their first stages 1.83 ns (slow) and 1.88 ns (fast) apart, while OUTT edges are at least
 3.5 T_in (3.5 ns at 1.0 GHz) apart, so no OUTT edge can meet both, and at least one count is
 exact. The result takes that one.
 
-The result is taken from either count, so an edge dropped or added by the macro in the 2 T_in at
-either end of the window that only one launch covers would not fail the test. Every edge in the
-rest of the window counts in both.
+The result is taken from either count, so an edge dropped or added by the macro in the span
+that only one launch covers at either end of the window (the launches' spacing, 1.83 ns slow and
+1.88 ns fast) would not fail the test. Every edge in the rest of the window counts in both, but
+in a part whose phase lies within one launch's aperture, that launch's count can be one off in
+the direction that cancels a single dropped or added edge, and the window then passes. The
+single-launch crossing has the same property. A third launch from another Q phase with a
+two-of-three vote would close both cases, and was not built.
 
 The mode bits come from modectl's register on OUTT and pass their own two-flop synchroniser, so
 no path from them is timed. The routed delays of the crossing, late with the 5 % derate, are
@@ -133,23 +138,23 @@ and OUTT reach the pins with a 0.3 ns transition.
      - slow
      - fast
    * - Q0 falling at the pin to the early strobe rising at strobe_sync[0]
-     - 1.5559
-     - 0.5998
+     - 1.5951
+     - 0.6171
    * - Q0 falling at the pin to the early strobe falling at strobe_sync[0]
-     - 1.4537
-     - 0.5578
+     - 1.4901
+     - 0.5726
    * - Q0 rising at the pin to the late strobe rising at late_sync[0]
-     - 1.3974
-     - 0.4890
+     - 1.4277
+     - 0.5019
    * - Q0 rising at the pin to the late strobe falling at late_sync[0]
-     - 1.4964
-     - 0.5137
+     - 1.5264
+     - 0.5262
    * - OUTT rising at the pin to the clock of strobe_sync[0]
-     - 0.8917
-     - 0.3541
+     - 0.8634
+     - 0.3425
    * - OUTT rising at the pin to the clock of late_sync[0]
-     - 0.8963
-     - 0.3563
+     - 0.8667
+     - 0.3442
 
 5. Mode Changes
 ===============
@@ -213,9 +218,10 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run on commit 576a989, made with `signoff sim` (flow bench,
-tt). The worst setup path runs through the window timer's carry at the slow corner, and the
-worst hold check is the removal of the Q0 domain's clear at the timer at the fast corner.
+The table gives the results of one run on commit COMMIT, made with `signoff sim` (flow bench,
+tt). The worst setup path runs from the window timer into the strobe decode at the slow corner,
+and the worst hold check is the removal of the Q0 domain's clear at the timer at the fast
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -224,15 +230,15 @@ worst hold check is the removal of the Q0 domain's clear at the timer at the fas
    * - Figure
      - Value
    * - setup slack, worst (slow)
-     - 0.1406 ns
+     - 0.1083 ns
    * - hold slack, worst (fast)
-     - 0.0677 ns
+     - 0.0706 ns
    * - routing violations
      - 0
    * - cells after synthesis
-     - 281 (3657 um²)
+     - 280 (3672 um²)
    * - die
-     - 97.6 by 97.6 um
+     - 104.4 by 104.4 um
    * - run time
      - about 2 min wall with the timing report
 
@@ -251,24 +257,24 @@ fast corner differs by under 0.1 fF).
      - Total (fF)
    * - q0
      - 2.22
-     - 6.11
-     - 8.33
+     - 5.47
+     - 7.69
    * - outt
      - 2.22
-     - 9.42
-     - 11.64
+     - 9.46
+     - 11.69
    * - mode0
      - 2.28
-     - 0.33
-     - 2.61
+     - 0.55
+     - 2.83
    * - mode1
      - 2.28
-     - 0.57
-     - 2.84
+     - 0.74
+     - 3.01
    * - test
      - 2.28
-     - 0.40
-     - 2.68
+     - 0.61
+     - 2.89
 
 The command bench flow in signoff/awarot.toml runs the same script and feeds the rows
 test_setup_slack, test_hold_slack and test_route. It exits non-zero when the flow fails and

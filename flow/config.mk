@@ -11,7 +11,7 @@ export SDC_FILE           = $(AWAROT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 # Slow and fast corners, repaired together

@@ -206,31 +206,37 @@ module testmode (
 
     // Result, held until TEST falls
     // Both counts are final on the edge after their closes, and are compared
-    // there, so that the result is taken one edge later from registers.
-    // TCNT follows the early count and takes the late one only where the
-    // early count is not exact and the late one is.
+    // there, so that the result is taken one edge later from registers. TDONE
+    // follows one edge after TPASS and TCNT, so that a tester taking them on
+    // TDONE's rising edge reads settled values. TCNT follows the early count
+    // and takes the late one only where the early count is not exact and the
+    // late one is.
     logic settled;
     logic exact;
     logic late_exact;
+    logic taken;
 
     always_ff @(posedge outt or negedge outt_reset_n)
         if (!outt_reset_n) begin
             settled    <= 1'b0;
             exact      <= 1'b0;
             late_exact <= 1'b0;
+            taken      <= 1'b0;
             tdone      <= 1'b0;
             tpass      <= 1'b0;
             tcnt       <= '0;
-        end else if (!tdone) begin
+        end else if (!taken) begin
             settled    <= closed && late_closed;
             exact      <= (count == expected);
             late_exact <= (late_count == expected);
             tcnt       <= count;
             if (settled) begin
-                tdone <= 1'b1;
+                taken <= 1'b1;
                 tpass <= mode_legal && !mixed && !recent_change[0] && (exact || late_exact);
                 if (!exact && late_exact) tcnt <= late_count;
             end
+        end else begin
+            tdone <= 1'b1;
         end
 
 endmodule

@@ -42,11 +42,11 @@ xtm0b   mode0_n TMODE0 VDD VSS inv_drive
 xtm1a   MODE1 mode1_n VDD VSS inv
 xtm1b   mode1_n TMODE1 VDD VSS inv_drive
 * pin and routed wire of the flowed block at its slow corner (flow report)
-ctq0    TQ0    VSS 8.33f
-ctoutt  TOUTT  VSS 11.64f
-ctm0    TMODE0 VSS 2.61f
-ctm1    TMODE1 VSS 2.84f
-cttest  TEST   VSS 2.68f
+ctq0    TQ0    VSS 7.69f
+ctoutt  TOUTT  VSS 11.69f
+ctm0    TMODE0 VSS 2.83f
+ctm1    TMODE1 VSS 3.01f
+cttest  TEST   VSS 2.89f
 
 * estimated wire loads, feedback side
 * ring outputs run about 60 um to the retimers; OUTT and SHIFT/DIR about 100 um

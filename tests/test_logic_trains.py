@@ -107,7 +107,7 @@ SLOW = logic_trains.CROSSING["slow"]
 # late strobe, with its own delays, from the Q0 rise half a Q0 period on.
 def test_critical_points_in_div4():
     points = logic_trains.critical_shifts(4.0, logic_trains.SWEEP_TEST, SLOW)
-    assert np.allclose(points, [0.5057e-9, 0.6047e-9, 2.5620e-9, 2.6642e-9], atol=1e-15)
+    assert np.allclose(points, [0.5643e-9, 0.6630e-9, 2.6267e-9, 2.7317e-9], atol=1e-15)
 
 
 # The closing strobe rises 504 Q0 cycles after the opening one, a whole
@@ -165,7 +165,7 @@ def test_case_file_carries_crossing_delays(tmp_path):
     logic_trains.write_case(path, case)
     table = np.loadtxt(path, dtype=np.int64)
     delays = table[table[:, 1] == logic_trains.DELAY]
-    assert [tuple(row) for row in delays] == [(0, 5, 1555900, 1453700, 891700, 1397400, 1496400)]
+    assert [tuple(row) for row in delays] == [(0, 5, 1595100, 1490100, 863400, 1427700, 1526400)]
 
 
 # Misses are joined into runs of neighbouring shifts with the same count

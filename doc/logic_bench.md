@@ -230,9 +230,12 @@ The sweep does not show the following.
   simulated.
 - Spread of the strobes' delays between the early and late derate, beyond using the late values.
   Start and stop take the same path, so a spread moves the critical points and leaves the count.
-- An edge dropped or added by the macro in the 2 T_in at either end of the window that only one
-  launch covers. The result takes either exact count, so such a slip would pass, and no case
-  places one there.
+- An edge dropped or added by the macro in the span at either end of the window that only one
+  launch covers (1.83 ns slow, 1.88 ns fast). The result takes either exact count, so such a
+  slip would pass, and no case places one there.
+- A part whose phase lies within one launch's aperture and which also drops or adds one edge.
+  That launch's count can be one off in the cancelling direction, so the window would pass (case
+  T1 of doc/design_review.rst). No case combines the two.
 
 On commit dfcf114, before the crossing sweep, the bench read 0 failures and 3 modes passed from
 157 cases. On commit ec928e2, with 114 cases, the bench read 8 failures from four cases
