@@ -717,7 +717,7 @@ its waveforms into figures.
      - idd_ma
    * - periods
      - rotation.sp, periods_post.py
-     - /4.5 at 1.0 and 1.6 GHz, nominal devices
+     - /4.5 at 1.0 GHz, nominal devices
      - wrong_periods
    * - phases
      - phases.sp, phases_post.py
@@ -725,7 +725,7 @@ its waveforms into figures.
      - rise0_ps to fall7_ps, step_rms_ps, fall_step_rms_ps, predicted_worst_dbc, model_worst_dbc
    * - noise
      - noise.sp
-     - latch, pass gate, X and outbuf each at its switching threshold, .noise, and a .tran for slews
+     - latch, pass gate, X and outbuf each at its switching threshold (found with the stage's output fed back to its input), .noise, and a .tran for slews
      - floor_dbc_hz (an estimate)
    * - caps
      - core_caps_post.py (core.toml)
@@ -770,11 +770,11 @@ The own rows below guard cases that the locked rows do not reach.
      - Limit
      - Guards against
    * - startup_adjacent_hold
-     - startup, start 6, both input frequencies
+     - startup, start 6, 1.6 GHz
      - 0 periods
      - R4 and R5 set in /4, where the ring never shifts
    * - startup_stuck_divider
-     - startup, start 7, both input frequencies
+     - startup, start 7, 1.6 GHz
      - 0 periods
      - divider latches held with equal outputs, a state the complementary latch can keep
    * - phase_steps_nominal
@@ -786,7 +786,7 @@ The own rows below guard cases that the locked rows do not reach.
      - at most 1 ps
      - the same on the falling edges
    * - rotation_periods
-     - periods, /4.5 at 1.0 and 1.6 GHz
+     - periods, /4.5 at 1.0 GHz, where a late select counts 12 or 13 wrong periods at every corner
      - 0 periods
      - a select that moves late
    * - model_spur_nominal
@@ -815,8 +815,9 @@ lines say that it is a deliberate test bug.
    * - receiver_short_l
      - the receiver's INP input nMOS drawn at L 0.15 instead of 0.3
      - model_spur_nominal, every corner (-29.2 to -40.7 dBc against -55 dBc)
-
-The test logic's fault comes with the test logic.
+   * - short_window
+     - the test window closed one Q0 cycle early (503 Q0 cycles)
+     - test_modes (0 modes against 3, 3424 failed checks of the logic bench)
 
 11.3 Crossed Corners
 --------------------

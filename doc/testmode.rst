@@ -218,7 +218,7 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run on commit COMMIT, made with `signoff sim` (flow bench,
+The table gives the results of one run on commit 60ccb1f, made with `signoff sim` (flow bench,
 tt). The worst setup path runs from the window timer into the strobe decode at the slow corner,
 and the worst hold check is the removal of the Q0 domain's clear at the timer at the fast
 corner.

@@ -92,7 +92,7 @@ delays.
 
 The delays were taken from the routed design of the flow bench (`signoff sim
 signoff/awarot.toml flow --corner tt -j 1 --out build/flow_sim`, flow/run.sh on the
-rtl/testmode.sv of 576a989), whose figures are those of section 7 of doc/testmode.rst. The
+rtl/testmode.sv of 60ccb1f), whose figures are those of section 7 of doc/testmode.rst. The
 timing report of flow/report.tcl prints them with OpenSTA, the flow's Liberty files, the
 extracted wiring, 0.3 ns input transition and the 5 % derate: the strobe delays from
 `report_checks -unconstrained` through the D pin of each first stage, once for each edge, and
@@ -173,14 +173,14 @@ a window and inside one. OUTT runs at 3.5 ns, started 613 ps after Q0 so that no
 
 The fault short_window (tests/cases/short_window.patch) sets the window's closing count one Q0
 cycle low, so both windows last 503 Q0 cycles. The patch was applied to a copy of the tree of
-576a989, and the command bench gave 3420 failures and 0 modes passed, against 0 failures and 3
+60ccb1f, and the command bench gave 3424 failures and 0 modes passed, against 0 failures and 3
 modes without the fault (section 9). Every missed count was low. Near some phases one of the
-two launches still reads the exact count of a whole window (448 in /4.5 at 9 of 36 fine steps
+two launches still reads the exact count of a whole window (448 in /4.5 at 10 of 36 fine steps
 of a TEST time, for example), but no mode passes.
 
 ## 9. Results
 
-The command bench was run with `signoff sim` on the tree of commit 576a989. It took about 70 s
+The command bench was run with `signoff sim` on the tree of commit 60ccb1f. It took about 70 s
 of wall time. The table gives the figures.
 
 | Figure | Value | Row |
