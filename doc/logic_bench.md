@@ -216,7 +216,7 @@ and 39 ps at the fast corner.
 
 The gate-level run (`python3 benches/logic.py --gates
 build/flow_sim/spec/flow/tt/flow/results/sky130hd/testmode/base`, on the flow results of
-576a989) read the exact count in all 898 sweep cases at each corner. It missed the reset check
+60ccb1f) read the exact count in all 898 sweep cases at each corner. It missed the reset check
 1 ns after TEST falls in all 898 cases at the slow corner and in none at the fast corner, as the
 single-launch netlist did. TEST low clears the OUTT domain through its release flip-flops and
 the buffered clear, and at the slow corner the outputs fall later than the 1 ns that the check
