@@ -291,3 +291,14 @@ so one operating point settles all three stages at their thresholds, and the loo
 opened (gain 0) for the biased operating point and the noise analyses. The thresholds agree with
 the sweeps to 0.02 mV, and the bench took 2.3 minutes at ff_cold (-155.7 dBc/Hz) and 1.6 at tt
 (-151.3 dBc/Hz, as before) under `signoff sim`.
+
+19. Test logic flow stuck in detailed routing
+=============================================
+
+After the TDONE register was added to the two-launch test logic (89 flip-flops), the stock flow
+at 40 % core utilisation left six violations in the detailed router's stubborn-tile iterations
+and did not finish within the flow bench's 15-minute limit, where the same flow had routed the
+logic one register smaller in about 80 s. Which tiles failed and why was not looked into. The
+die is sized from the utilisation, and at 35 % (104.4 um square) the flow routes in about 80 s
+with no violation. A trial at 40 % with a placement density of 0.5 routed as well. The
+utilisation is now 35 %.
