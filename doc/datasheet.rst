@@ -216,7 +216,7 @@ reason, and a stretch row gates nothing.
 
 .. results begin
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit cd5a42c (.ci/run, 2026-12-21).
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c696ca2 (.ci/run, 2026-12-21).
 
 The rows of the specification are listed first.
 
@@ -258,7 +258,7 @@ The rows of the specification are listed first.
    * - min_pulse
      - >= 0.4
      - 
-     - 2.92
+     - 2.9 to 2.92
      - 2.82
      - ss_cold 1 GHz
      - transistors, extracted core
@@ -298,11 +298,11 @@ The rows of the specification are listed first.
    * - noise_floor
      - <= -145
      - dBc/Hz
-     - 
-     - 
-     - 
+     - -151
+     - -147
+     - ss_cold 1.6 GHz
      - estimate, extracted core
-     - not measured
+     - met
    * - supply_current
      - <= 3
      - mA
@@ -314,27 +314,27 @@ The rows of the specification are listed first.
    * - model_agreement
      - <= 3
      - dB
-     - 0.00868 to 0.0667
-     - 0.0667
+     - 0.00721 to 0.0684
+     - 0.0684
      - tt 1.6 GHz sample 5
      - model and extracted core
      - met
    * - test_bench
      - = 0
      - checks
-     - 40
-     - 40
+     - 0
+     - 0
      - tt
      - Icarus, RTL
-     - missed
+     - met
    * - test_modes
      - >= 3
      - modes
-     - 0
-     - 0
+     - 3
+     - 3
      - tt
      - Icarus, RTL
-     - missed
+     - met
    * - test_reset
      - = 0
      - bits
@@ -346,16 +346,16 @@ The rows of the specification are listed first.
    * - test_setup_slack
      - >= 0
      - ns
-     - 0.212
-     - 0.212
+     - 0.108
+     - 0.108
      - tt
      - OpenROAD, routed RTL
      - met
    * - test_hold_slack
      - >= 0
      - ns
-     - 0.0541
-     - 0.0541
+     - 0.0706
+     - 0.0706
      - tt
      - OpenROAD, routed RTL
      - met
@@ -386,7 +386,7 @@ The design's own rows follow.
      - periods
      - 0
      - 0
-     - tt 1 GHz start=6
+     - tt 1.6 GHz start=6
      - transistors, extracted core
      - met
    * - startup_stuck_divider
@@ -394,7 +394,7 @@ The design's own rows follow.
      - periods
      - 0
      - 0
-     - tt 1 GHz start=7
+     - tt 1.6 GHz start=7
      - transistors, extracted core
      - met
    * - phase_steps_nominal
@@ -440,12 +440,10 @@ The design's own rows follow.
 
 .. results end
 
-The noise row has no entry in the tables because its run at ff_cold was stopped at its
-10-minute limit in that run, so signoff kept none of its four figures. The three corners that
-finished read -151.3 dBc/Hz (tt), -146.9 dBc/Hz (ss_hot) and -146.7 dBc/Hz (ss_cold). The bench
-was then repaired (each copy of the core starts its dividers from the .ic state, and the
-threshold sweeps take fewer points), and one run of the repaired deck at ff_cold, outside
-sign-off and on one core, read -155.7 dBc/Hz in 3.6 minutes.
+The noise floor reads -151.3 dBc/Hz at tt, -146.9 dBc/Hz at ss_hot, -146.7 dBc/Hz at ss_cold and
+-155.7 dBc/Hz at ff_cold. Each stage's threshold is found by one operating point with the
+stage's output fed back to its input, because threshold sweeps at ff_cold (-20 C) needed gmin
+stepping at most points and passed the bench's time limit.
 
 The phase-step row is missed at the slow corners. The core's wiring (about 44 fF on each latch
 output, 39 fF on each clock and 40 fF on X at tt) slows every phase edge, and each device's

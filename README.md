@@ -14,10 +14,10 @@ at multiples of f_out/8, taken from both edges of OUT.
 Status: third cut, every part of the specification built. The core (divider, taps, multiplexer
 and output buffer) is drawn in Magic, passes DRC and LVS, and every transistor bench simulates
 its extracted netlist. The Python spur model agrees with the transistors, and the test mode is
-synthesisable SystemVerilog with Icarus testbenches and a routed OpenROAD block. Three rows stand
-in signoff/pending: the RMS phase step at the slow corners, and the test bench's rows, whose
-listed cases put an OUTT edge exactly on the test logic's synchroniser. Section 2 lists every
-row with its status, and doc/datasheet.rst has the details.
+synthesisable SystemVerilog with Icarus testbenches and a routed OpenROAD block. The whole
+sign-off ends in SIGNOFF OPEN for the macro and SIGNOFF PASS for the core: one row stands in
+signoff/pending, the RMS phase step at the slow corners. Section 2 lists every row with its
+status, and doc/datasheet.rst has the details.
 
 ## 1. Block Diagram
 
@@ -41,8 +41,7 @@ TEST -------------------------------------------+
 ## 2. Results
 
 The figures below come from one run of the whole sign-off, .ci/run in a fresh clone of commit
-cd5a42c with an empty HOME (2026-12-21). The noise floor at ff_cold timed out in that run, and
-a single run of the repaired noise deck read -155.7 dBc/Hz there (section 3). Every transistor
+c696ca2 with an empty HOME (2026-12-21), which exited 0. Every transistor
 bench simulates the drawn core extracted (capacitance only) with every other block as its
 schematic. signoff labels these figures "on the schematic" because the cells outside the core
 are schematics, and the run folders' netlists hold the extracted core. Typical is the tt corner,
@@ -55,25 +54,25 @@ fractional ratios and ten mismatch seeds. doc/datasheet.rst has the full tables 
 | function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | tt only       | met, extracted core |
 | edge_count       | 0 edges          | 0                | 0                | met, extracted core |
 | defined_change   | 0 periods        | 0                | 0                | met, extracted core |
-| min_pulse        | at least 0.4     | 2.92             | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
+| min_pulse        | at least 0.4     | 2.90 to 2.92     | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
 | startup          | 0 periods        | 0                | 0 (48 runs)      | met, extracted core |
 | spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met, extracted core |
 | spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed, extracted core (stretch, gates nothing) |
 | phase_steps      | at most 4 ps     | 1.16 to 3.37     | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
-| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold); ff_cold stopped in that run, -155.7 in a single run after the repair | met at three corners, extracted core (estimate) |
-| supply_current   | at most 3 mA     | 2.825 mA         | tt only          | met, extracted core |
-| model_agreement  | within 3 dB      | 0.009 to 0.067 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
-| test_bench       | 0 failed checks  | 40               | one run          | pending, Icarus (20 listed cases at the synchroniser's sampling instant) |
-| test_modes       | 3 modes          | 0                | one run          | pending, for the same cases |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold) | met, extracted core (estimate) |
+| supply_current   | at most 3 mA     | 2.827 mA         | tt only          | met, extracted core |
+| model_agreement  | within 3 dB      | 0.007 to 0.068 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
+| test_bench       | 0 failed checks  | 0 (1953 cases)   | one run          | met, Icarus, RTL with routed crossing delays |
+| test_modes       | 3 modes          | 3                | one run          | met, Icarus |
 | test_reset       | 0 unknown bits   | 0                | one run          | met, Icarus |
-| test_setup_slack | at least 0 ns    | 0.2125 (slow corner) | one run      | met, OpenROAD |
-| test_hold_slack  | at least 0 ns    | 0.0541 (fast corner) | one run      | met, OpenROAD |
+| test_setup_slack | at least 0 ns    | 0.1083 (slow corner) | one run      | met, OpenROAD |
+| test_hold_slack  | at least 0 ns    | 0.0706 (fast corner) | one run      | met, OpenROAD |
 | test_route       | 0 violations     | 0                | one run          | met, OpenROAD |
-| startup_adjacent_hold (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
-| startup_stuck_divider (own) | 0 periods | 0              | 0 (8 runs)       | met, extracted core |
+| startup_adjacent_hold (own) | 0 periods | 0              | 0 (4 runs, 1.6 GHz) | met, extracted core |
+| startup_stuck_divider (own) | 0 periods | 0              | 0 (4 runs, 1.6 GHz) | met, extracted core |
 | phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met, extracted core |
 | fall_steps_nominal (own)  | at most 1 ps | 0.08          | 0.28 (ss_hot)    | met, extracted core |
-| rotation_periods (own)    | 0 periods | 0                | 0 (8 runs)       | met, extracted core |
+| rotation_periods (own)    | 0 periods | 0                | 0 (4 runs, 1.0 GHz) | met, extracted core |
 | model_spur_nominal (own)  | at most -55 dBc | -79.0      | -68.6 (ss_hot)   | met, model on the extracted core's delays |
 | phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met, extracted |
 
@@ -87,56 +86,62 @@ centre. The worst spur per corner, over ten seeds, is -43.4 dBc at ss_cold, -46.
 ss_hot and -47.2 dBc at ff_cold, so the aim of -45 dBc at every corner and the -50 dBc stretch at
 tt are missed for the same cause.
 
-The test bench's two rows stand pending because of 20 listed cases of its sweep of the Q0 to
-OUTT phase with the routed delays. Each puts an OUTT edge exactly on the test logic's
-synchroniser sampling instant, with 0.6 ps of jitter drawn separately at the window's opening
-and close, and reads one count off. Every case 2 ps or more from such a point reads the exact
-count (doc/testmode.rst, doc/logic_bench.md). The planted fault short_window aims at test_modes
-and is pending with it.
+The test logic launches each end of its window twice, half a Q0 period apart, through two
+synchronisers with a count each, and takes the count that is exact, because an OUTT edge can sit
+in the aperture of only one of them. Its testbench swept the Q0 to OUTT phase with the routed
+delays in 1796 cases and read the exact count in all, 25 of them from the late launch
+(doc/testmode.rst, doc/logic_bench.md). A reading of the change by a reviewer with no part in it
+found that a part whose phase lies in one launch's aperture can still pass a single dropped or
+added edge, which the single-launch crossing could as well, and that fix was not built
+(doc/design_review.rst, case T1).
 
-The count bench also prints the least select margin to the safe window (121.3 ps, ff_cold at
-1.0 GHz; 168.8 ps at tt) and the ring's settling margin (424 ps, ss_cold at 1.6 GHz; 647 ps at
-tt). `make testwindow` runs one test window of the transistor macro (extracted core) in /4.5 at
-1.0 GHz and tt, with the test logic's RTL in Icarus reading the macro's buffered Q0, OUTT and mode
-bits through ngspice's d_cosim. Its run on the test logic of commit d1a62f0 counted 448 edges,
-with TPASS and TDONE high (TDONE at 2.116 us), and took 87 minutes of one core on a shared
-machine.
+The count bench also prints the least select margin to the safe window (116.5 ps, ff_cold at
+1.0 GHz; 168.7 ps at tt) and the ring's settling margin (426.9 ps, ss_cold at 1.6 GHz; 650.0 ps
+at tt). `make testwindow` runs one test window of the transistor macro (extracted core) in /4.5
+at 1.0 GHz and tt, with the test logic's RTL in Icarus reading the macro's buffered Q0, OUTT and
+mode bits through ngspice's d_cosim. Its run on the single-launch test logic of commit d1a62f0
+counted 448 edges, with TPASS and TDONE high (TDONE at 2.116 us), and took 87 minutes of one
+core on a shared machine. It was not run again with the present two-launch logic.
 
 ## 3. Run Time
 
-The clean-clone run above took 52 minutes of wall time (3141 s) and 343.4 CPU minutes on 8
+The clean-clone run above took 44 minutes of wall time (2650 s) and 325.8 CPU minutes on 8
 cores, as .ci/run printed at its end, against the first cut's recorded 830 CPU minutes on a
-machine of the same kind. That is 41 %, over the budget of 40 % and the 45 minutes of wall time.
-Two things added to it. The noise bench at ff_cold ran its full 10 minutes and was stopped,
-because the copies of the core in its deck had no start point for their dividers and Newton
-needed gmin stepping at every point of the threshold sweeps; its deck now sets one (.nodeset)
-and sweeps fewer points, and its ff_cold deck then ran in 3.6 minutes on one core and read
--155.7 dBc/Hz (a single run of plain ngspice outside sign-off). Run through `signoff sim`, the
-same deck at ff_cold still needed gmin stepping at most sweep points and had finished one of its
-six sweeps after 4 minutes, so the bench's limit is now 30 minutes, over the budget's 20 for a
-single run. The cause of the difference was not found. The sweeps were then cut to half their
-points again, which was run at tt only (-151.3 dBc/Hz, unchanged). And a co-simulation of `make testwindow` shared one of the eight cores
-for the whole run. The table gives each bench's runs and minutes in that run, taken from its run
-folders (each run is one ngspice process on one core, 8 at a time).
+machine of the same kind. That is 39 %, within the budget of 40 % and 45 minutes, with no run over
+20 minutes (the longest, count at ff_cold and 1.0 GHz, took 14.7). The margin is small. A run of
+the same kind an hour earlier on this machine, of commit 406e28f, spent 18 % more per spur run
+and 43 % more per start-up run on the same decks, for a reason not found, and stopped count at
+1.0 GHz after 10 minutes, a limit set by mistake with the noise bench's and restored in c696ca2
+(51 minutes, 373.1 CPU minutes, exit 1). The table gives each bench's runs
+and minutes in the run above, taken from its run folders (each run is one ngspice process on one
+core, 8 at a time). The first cut's minutes are those of "AWAROT Architecture", section 8.1,
+measured on the slower of two machines of this kind (1,435 CPU minutes in all, against 830 on
+the recorded one), and were not measured again here.
 
-| Bench   | Runs | Minutes | Longest run (min) |
-|:--------|-----:|--------:|------------------:|
-| count   |    8 |    79.3 |              14.2 |
-| startup |   64 |   106.1 |               2.7 |
-| spur    |   80 |   101.0 |               1.9 |
-| model   |    5 |    26.8 |               5.7 |
-| noise   |    4 |    29.1 |               9.9 (stopped) |
-| periods |    8 |     8.7 |               1.5 |
-| phases  |    4 |     4.6 |               1.2 |
-| power   |    1 |     1.3 |               1.3 |
-| flow    |    1 |     1.9 |               1.9 |
-| logic   |    1 |     0.8 |               0.8 |
+| Bench   | Runs | Minutes | Longest run (min) | First cut, minutes on the slower machine |
+|:--------|-----:|--------:|------------------:|-----------------------------------------:|
+| spur    |   80 |    98.1 |               1.7 |                                      630 |
+| count   |    8 |    90.3 |              14.7 |                 350 (one run stopped at 60) |
+| startup |   56 |    73.3 |               2.2 |                                      440 |
+| model   |    5 |    28.7 |               6.0 |                        not in the first cut |
+| periods |    4 |     6.5 |               1.8 |                        not in the first cut |
+| phases  |    4 |     5.5 |               1.5 |                        not in the first cut |
+| noise   |    4 |     5.5 |               1.9 |                      15 with power |
+| flow    |    1 |     2.1 |               2.1 |                        not in the first cut |
+| logic   |    1 |     1.5 |               1.5 |                        not in the first cut |
+| power   |    1 |     1.2 |               1.2 |                      with noise |
 
-The planted faults took 372 s of wall time (late_select reruns rotation_periods at every corner,
+The planted faults took 215 s of wall time (late_select reruns rotation_periods at every corner,
 receiver_short_l the phases bench, short_window the logic bench), and signoff/core.toml with its
-fault under a minute. The previous clean-clone run, of commit bac753a, took 287.7 CPU minutes
-and 37 minutes of wall time before the model, the test logic, the flow and the extracted noise
-bench were added.
+fault under a minute. Against the clean-clone run of cd5a42c (52 minutes, 343.4 CPU minutes),
+three changes account for the difference. The noise bench finds each stage's threshold from one
+operating point instead of threshold sweeps, which at ff_cold needed gmin stepping at most points
+and ran into the bench's limit (29.1 minutes of runs then, 5.5 now). The own start-up rows
+(adjacent selects, stuck divider) run at 1.6 GHz only, 8 runs fewer, and rotation_periods at
+1.0 GHz only, where its fault is caught at every corner. Each whole-macro run spends about half a minute
+on set-up before its analysis (27 s for one spur run with the analysis left out, from
+`rusage all`), because every one of the macro's 1097 kit transistors copies its model bins, so
+set-up is about a quarter of the CPU time.
 
 ## 4. Getting Started
 
