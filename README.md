@@ -123,12 +123,12 @@ the recorded one), and were not measured again here.
 | spur    |   80 |    98.1 |               1.7 |                                      630 |
 | count   |    8 |    90.3 |              14.7 |                 350 (one run stopped at 60) |
 | startup |   56 |    73.3 |               2.2 |                                      440 |
-| model   |    5 |    28.7 |               6.0 |                        not in the first cut |
-| periods |    4 |     6.5 |               1.8 |                        not in the first cut |
-| phases  |    4 |     5.5 |               1.5 |                        not in the first cut |
+| model   |    5 |    28.7 |               6.0 |                               not listed |
+| periods |    4 |     6.5 |               1.8 |                               not listed |
+| phases  |    4 |     5.5 |               1.5 |                               not listed |
 | noise   |    4 |     5.5 |               1.9 |                      15 with power |
-| flow    |    1 |     2.1 |               2.1 |                        not in the first cut |
-| logic   |    1 |     1.5 |               1.5 |                        not in the first cut |
+| flow    |    1 |     2.1 |               2.1 |                               not listed |
+| logic   |    1 |     1.5 |               1.5 |                               not listed |
 | power   |    1 |     1.2 |               1.2 |                      with noise |
 
 The planted faults took 215 s of wall time (late_select reruns rotation_periods at every corner,
