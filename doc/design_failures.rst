@@ -288,9 +288,10 @@ at about half the points of every sweep, whatever the start points, iteration li
 so each of those points fell back to gmin stepping. At 27 C the same sweep ran without it. Each
 stage's output is now fed back onto its input through a voltage-controlled source of gain 1,
 so one operating point settles all three stages at their thresholds, and the loops are then
-opened (gain 0) for the biased operating point and the noise analyses. The thresholds agree with
-the sweeps to 0.02 mV, and the bench took 2.3 minutes at ff_cold (-155.7 dBc/Hz) and 1.6 at tt
-(-151.3 dBc/Hz, as before) under `signoff sim`.
+opened (gain 0) for the biased operating point and the noise analyses. Stage 1's threshold at
+ff_cold agreed with its sweep to 0.02 mV (the other stages were not compared), and the bench took
+2.3 minutes at ff_cold (-155.7 dBc/Hz) and 1.6 at tt (-151.3 dBc/Hz, as before) under
+`signoff sim`, and 1.9 minutes at most in the clean-clone run of c696ca2.
 
 19. Test logic flow stuck in detailed routing
 =============================================
