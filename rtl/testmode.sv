@@ -151,7 +151,6 @@ module testmode (
     logic       strobe_rise;
     logic       late_rise;
     logic       opened;
-    logic       late_opened;
     logic       closed;
     logic       late_closed;
     logic [9:0] count;
@@ -173,7 +172,7 @@ module testmode (
         .outt         (outt),
         .reset_n      (outt_reset_n),
         .strobe_rise  (late_rise),
-        .opened       (late_opened),
+        .opened       (),
         .closed       (late_closed),
         .count        (late_count)
     );

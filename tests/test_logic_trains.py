@@ -138,8 +138,8 @@ def test_sweep_covers_whole_period_with_fine_steps_at_critical_points(ratio, spa
         period = ratio * logic_trains.T_IN
         for point in logic_trains.critical_shifts(ratio, rise, SLOW):
             distance = np.mod(near - point + period / 2, period) - period / 2
-            close = np.sort(distance[np.abs(distance) <= logic_trains.FINE_SPAN + 1e-15])
-            assert len(close) >= 9 and np.max(np.diff(close)) <= 2e-12 + 1e-15
+            for offset in np.arange(-4, 5) * logic_trains.FINE_STEP:
+                assert np.min(np.abs(distance - offset)) < 1e-15
 
 
 # An OUTT shift meets the gate's rise with the OUTT edge of one ring position,
