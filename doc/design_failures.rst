@@ -303,3 +303,12 @@ logic one register smaller in about 80 s. Which tiles failed and why was not loo
 die is sized from the utilisation, and at 35 % (104.4 um square) the flow routes in about 80 s
 with no violation. A trial at 40 % with a placement density of 0.5 routed as well. The
 utilisation is now 35 %.
+
+20. Count runs stopped by a limit cut by mistake
+================================================
+
+The clean-clone run of 406e28f stopped count at 1.0 GHz at every corner after 10 minutes, so
+edge_count, defined_change, min_pulse and function_tt had no figure there and CI failed. When
+the noise bench's limit was set back from 30 to 10 minutes, one substitution changed every
+"minutes = 30" in signoff/awarot.toml, and count's was one of them. Count at 1.0 GHz takes up to
+about 15 minutes. Its limit is 30 minutes again (c696ca2), and the next clean-clone run passed.
