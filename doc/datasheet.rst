@@ -216,7 +216,7 @@ reason, and a stretch row gates nothing.
 
 .. results begin
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c696ca2 (.ci/run, 2026-12-21).
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8314936 (.ci/run, 2026-12-21).
 
 The rows of the specification are listed first.
 

@@ -16,8 +16,9 @@ and output buffer) is drawn in Magic, passes DRC and LVS, and every transistor b
 its extracted netlist. The Python spur model agrees with the transistors, and the test mode is
 synthesisable SystemVerilog with Icarus testbenches and a routed OpenROAD block. The whole
 sign-off ends in SIGNOFF OPEN for the macro and SIGNOFF PASS for the core: one row stands in
-signoff/pending, the RMS phase step at the slow corners. Section 2 lists every row with its
-status, and doc/datasheet.rst has the details.
+signoff/pending, the RMS phase step at the slow corners. The last clean-clone run took 53
+minutes and 48 % of the first cut's CPU time, over the run budget, which the run before it met
+(section 3). Section 2 lists every row with its status, and doc/datasheet.rst has the details.
 
 ## 1. Block Diagram
 
@@ -41,7 +42,8 @@ TEST -------------------------------------------+
 ## 2. Results
 
 The figures below come from one run of the whole sign-off, .ci/run in a fresh clone of commit
-c696ca2 with an empty HOME (2026-12-21), which exited 0. Every transistor
+8314936 with an empty HOME (2026-12-21), which exited 0. The run of c696ca2 an hour earlier,
+on the same decks, gave the same figures. Every transistor
 bench simulates the drawn core extracted (capacitance only) with every other block as its
 schematic. signoff labels these figures "on the schematic" because the cells outside the core
 are schematics, and the run folders' netlists hold the extracted core. Typical is the tt corner,
@@ -105,14 +107,16 @@ core on a shared machine. It was not run again with the present two-launch logic
 
 ## 3. Run Time
 
-The clean-clone run above took 44 minutes of wall time (2650 s) and 325.8 CPU minutes on 8
+The clean-clone run above took 53 minutes of wall time (3215 s) and 395.8 CPU minutes on 8
 cores, as .ci/run printed at its end, against the first cut's recorded 830 CPU minutes on a
-machine of the same kind. That is 39 %, within the budget of 40 % and 45 minutes, with no run over
-20 minutes (the longest, count at ff_cold and 1.0 GHz, took 14.7). The margin is small. A run of
-the same kind an hour earlier on this machine, of commit 406e28f, spent 18 % more per spur run
-and 43 % more per start-up run on the same decks, for a reason not found, and stopped count at
-1.0 GHz after 10 minutes, a limit set by mistake with the noise bench's and restored in c696ca2
-(51 minutes, 373.1 CPU minutes, exit 1). The table gives each bench's runs
+machine of the same kind. That is 48 %, so this run misses the budget of 40 % and 45 minutes,
+with no run over 20 minutes (the longest, count at ff_cold and 1.0 GHz, took 16.4). The run of
+c696ca2 an hour earlier, whose decks and netlists differ only in an unconnected RTL port, took
+44 minutes (2650 s) and 325.8 CPU minutes (39 %), within the budget, and one of 406e28f before
+it 51 minutes and 373.1 CPU minutes. The machine's speed per ngspice run moved by about 20 %
+between these runs, for a reason not found, so the budget is met only on its faster runs. The
+earlier run of 406e28f also stopped count at 1.0 GHz after 10 minutes, a limit set by mistake
+with the noise bench's and restored in c696ca2 (design failure 20). The table gives each bench's runs
 and minutes in the run above, taken from its run folders (each run is one ngspice process on one
 core, 8 at a time). The first cut's minutes are those of "AWAROT Architecture", section 8.1,
 measured on the slower of two machines of this kind (1,435 CPU minutes in all, against 830 on
@@ -120,21 +124,21 @@ the recorded one), and were not measured again here.
 
 | Bench   | Runs | Minutes | Longest run (min) | First cut, minutes on the slower machine |
 |:--------|-----:|--------:|------------------:|-----------------------------------------:|
-| spur    |   80 |    98.1 |               1.7 |                                      630 |
-| count   |    8 |    90.3 |              14.7 |                 350 (one run stopped at 60) |
-| startup |   56 |    73.3 |               2.2 |                                      440 |
-| model   |    5 |    28.7 |               6.0 |                               not listed |
-| periods |    4 |     6.5 |               1.8 |                               not listed |
-| phases  |    4 |     5.5 |               1.5 |                               not listed |
-| noise   |    4 |     5.5 |               1.9 |                      15 with power |
+| spur    |   80 |   114.2 |               1.8 |                                      630 |
+| startup |   56 |   104.8 |               3.2 |                                      440 |
+| count   |    8 |    93.8 |              16.4 |                 350 (one run stopped at 60) |
+| model   |    5 |    36.3 |               7.6 |                               not listed |
+| periods |    4 |     9.7 |               2.6 |                               not listed |
+| phases  |    4 |     7.1 |               2.0 |                               not listed |
+| noise   |    4 |     6.2 |               2.3 |                            15 with power |
 | flow    |    1 |     2.1 |               2.1 |                               not listed |
-| logic   |    1 |     1.5 |               1.5 |                               not listed |
-| power   |    1 |     1.2 |               1.2 |                      with noise |
+| power   |    1 |     1.5 |               1.5 |                               with noise |
+| logic   |    1 |     1.4 |               1.4 |                               not listed |
 
-The planted faults took 215 s of wall time (late_select reruns rotation_periods at every corner,
+The planted faults took 280 s of wall time (late_select reruns rotation_periods at every corner,
 receiver_short_l the phases bench, short_window the logic bench), and signoff/core.toml with its
 fault under a minute. Against the clean-clone run of cd5a42c (52 minutes, 343.4 CPU minutes),
-three changes account for the difference. The noise bench finds each stage's threshold from one
+three changes cut the work. The noise bench finds each stage's threshold from one
 operating point instead of threshold sweeps, which at ff_cold needed gmin stepping at most points
 and ran into the bench's limit (29.1 minutes of runs then, 5.5 now). The own start-up rows
 (adjacent selects, stuck divider) run at 1.6 GHz only, 8 runs fewer, and rotation_periods at
