@@ -7,7 +7,7 @@ AWAROT count bench
 .include benches/fixture.spice
 .include benches/state.spice
 
-.options klu
+.options klu bypass=1
 
 .param fin=1.6e9
 .param ramp=0 tramp=10p stuck=0

@@ -9,7 +9,7 @@ AWAROT model bench
 .include @ROOT@/benches/fixture.spice
 .include @ROOT@/benches/state.spice
 
-.options klu
+.options klu bypass=1
 
 .param fin=@FIN@ ratio=4 start=0
 .param ramp=0 tramp=10p stuck=0

@@ -13,7 +13,7 @@ AWAROT phases bench
 .param phase=0
 .param settle=8 periods=2
 
-.options klu
+.options klu bypass=1
 
 * ---------------------------------------------------------------------------
 * Supply and clock source

@@ -7,7 +7,7 @@ AWAROT rotation bench
 .include benches/fixture.spice
 .include benches/state.spice
 
-.options klu
+.options klu bypass=1
 
 .param fin=1.6e9 ratio=4.5
 .param ramp=0 tramp=10p stuck=0

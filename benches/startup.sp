@@ -7,7 +7,7 @@ AWAROT startup bench
 .include benches/fixture.spice
 .include benches/state.spice
 
-.options klu
+.options klu bypass=1
 
 .param fin=1.6e9 start=0
 .param tramp=10n

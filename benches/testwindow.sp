@@ -13,7 +13,7 @@ AWAROT test window on the transistor macro
 .include benches/fixture.spice
 .include benches/state.spice
 
-.options klu
+.options klu bypass=1
 
 .param fin=1.0e9 ratio=4.5
 .param ramp=0 tramp=10p stuck=0
