@@ -7,25 +7,25 @@
 # ---------------------------------------------------------------------------
 
 array set size {
-    MTAIL   {n 2.0  0.15 4}
-    MIN     {n 2.0  0.15 2}
+    MTAIL   {n 4.0  0.15 2}
+    MIN     {n 4.0  0.15 1}
     MNQ     {n 0.8  0.15 1}
-    MPTAIL  {p 3.0  0.15 8}
-    MIP     {p 3.0  0.15 4}
+    MPTAIL  {p 12.0  0.15 2}
+    MIP     {p 12.0  0.15 1}
     MPQ     {p 2.0  0.15 1}
-    MPPH    {p 3.0  0.15 10}
-    MNPH    {n 3.25 0.15 4}
+    MPPH    {p 10.0  0.15 3}
+    MNPH    {n 6.5  0.15 2}
     TAPP    {p 2.0  0.15 1}
     TAPN    {n 1.0  0.15 1}
-    PASSP   {p 2.0  0.15 4}
+    PASSP   {p 4.0  0.15 2}
     PASSN   {n 4.0  0.15 1}
-    OUTP1   {p 2.0  0.15 4}
-    OUTN1   {n 2.0  0.15 2}
-    OUTP2   {p 3.0  0.15 4}
-    OUTN2   {n 2.0  0.15 3}
+    OUTP1   {p 8.0  0.15 1}
+    OUTN1   {n 4.0  0.15 1}
+    OUTP2   {p 6.0  0.15 2}
+    OUTN2   {n 6.0  0.15 1}
     FBP1    {p 1.0  0.15 1}
     FBN1    {n 0.5  0.15 1}
-    FBP2    {p 1.5  0.15 2}
+    FBP2    {p 3.0  0.15 1}
     FBN2    {n 1.5  0.15 1}
 }
 
@@ -47,14 +47,14 @@ set x_vss     2.7
 # Extra wire that evens out matched nets, set from the extracted table of
 # tools/core_caps.py: the inverted phases, CK against CKB, the true wire of
 # the column links and both wires of each gap link
-set trim_phase 2.0
+set trim_phase 1.5
 set trim_clock 1.4
 array set trim_link {
-    column_q  16.1
-    across_q  12.86
-    across_qb 14.03
-    wrap_q    10.53
-    wrap_qb   15.76
+    column_q  15.33
+    across_q  23.9
+    across_qb 24.23
+    wrap_q    22.23
+    wrap_qb   25.52
 }
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -277,6 +277,13 @@ set y_out_qb [expr {$top_nl + 3.6}]
 set y_out_s  [expr {($y_out_q + $y_out_qb) / 2.0}]
 set y_guard  [expr {$top_nl + 0.8}]
 
+# lanes above the rows for the incoming links, and the rings beyond them
+set link_top_a   [expr {$y_out_qb + 1.9}]
+set link_top_b   [expr {$link_top_a + 1.6}]
+set link_top_s   [expr {($link_top_a + $link_top_b) / 2.0}]
+set ring_top_vss [expr {$link_top_b + 1.5}]
+set ring_top_vdd [expr {$ring_top_vss + 1.0}]
+
 # Row-end dummies take the size of one finger of their neighbour.
 foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
     set size($dummy) [lreplace $size($key) 3 3 1]
@@ -288,8 +295,13 @@ set tail [column {MPTAIL MTAIL}]
 set half 0.9
 foreach keys $slice_columns { set half [expr {$half + [column $keys] + $gap}] }
 set half [expr {$half - $gap}]
+set latch_half [expr {$tail / 2.0 + $gap}]
+foreach keys $core_columns { set latch_half [expr {$latch_half + [column $keys] + $gap}] }
+set half [expr {max($half, $latch_half - $gap)}]
 set axis [expr {$row_start + $half}]
 set row_end [expr {2 * $axis - $row_start}]
+
+# lanes beside the rows for the column links, and the rings beyond them
 set link_a   [expr {$row_end + 2.5}]
 set link_b   [expr {$link_a + 1.6}]
 set link_s   [expr {($link_a + $link_b) / 2.0}]
@@ -388,8 +400,8 @@ foreach side {0 1} {
     run metal2 $ex $ey $ex [expr {$ey + 0.45}]
     run metal2 $ex [expr {$ey + 0.45}] $dx [expr {$ey + 0.45}]
     via2 $dx [expr {$ey + 0.45}]
-    run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_b : $link_a}]
-    via3 $dx [expr {$side ? $link_b : $link_a}]
+    run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_top_b : $link_top_a}]
+    via3 $dx [expr {$side ? $link_top_b : $link_top_a}]
 
     # phase inverter gates from the storage node
     lassign [gate mpph$s top] ax ay
@@ -397,6 +409,10 @@ foreach side {0 1} {
     run metal2 $ax $y_ch $trunk $y_ch
     via2 $ax $y_ch
     via2 $trunk $y_ch
+    # A narrow phase inverter brings its gate's via closer to the trunk's via
+    # than metal3 spacing allows, so one plate covers both.
+    shape metal3 [expr {min($ax, $trunk) - 0.19}] [expr {$y_ch - 0.325}] \
+        [expr {max($ax, $trunk) + 0.19}] [expr {$y_ch + 0.325}]
     lassign [gate mnph$s top] bx by
     run metal2 $bx $by $bx [expr {$by + 0.5}]
     run metal2 $bx [expr {$by + 0.5}] $ax [expr {$by + 0.5}]
@@ -685,9 +701,9 @@ proc shield_tie {k x1 y1 x2 y2} {
 # A column link's true wire starts back along its inner lane by its trim,
 # where it runs beside nothing but VSS.
 foreach source {0 2} {
-    set q  [expr {$far - $link_a}]
-    set qb [expr {$far - $link_b}]
-    set qs [expr {$far - $link_s}]
+    set q  [expr {$far - $link_top_a}]
+    set qb [expr {$far - $link_top_b}]
+    set qs [expr {$far - $link_top_s}]
     set q_start [expr {$q_trunk - $trim_link(column_q)}]
     qvia3 $source $q_trunk $y_out_q
     qvia3 $source $trunk $y_out_qb
@@ -700,7 +716,7 @@ foreach source {0 2} {
 # and off the lanes of the incoming link above them. The gap links cross the
 # clock and run beside the incoming lanes for other lengths than the column
 # links. The lower guard's tie to the ring also takes the column link shield.
-set y_guard_top [expr {($y_out_qb + $link_a) / 2.0}]
+set y_guard_top [expr {($y_out_qb + $link_top_a) / 2.0}]
 foreach k {0 1 2 3} {
     set x_tie [expr {$row_end + 0.5}]
     qpath $k metal4 [list -0.5 $y_guard $x_tie $y_guard]
@@ -742,9 +758,9 @@ foreach source {1 3} kind {across wrap} {
     lassign $outer out_net out_x out_y
     qvia3 $source $in_x $in_y
     qvia3 $source $out_x $out_y
-    qpath $source metal4 [list $in_x $y_out_q $x_jog_in $y_out_q $x_jog_in $link_a $end_a $link_a]
-    qpath $source metal4 [list $out_x $y_out_qb $x_jog_out $y_out_qb $x_jog_out $link_b $end_b $link_b]
-    qpath $source metal4 [list [expr {$trunk - 0.7}] $y_out_s -$h $y_out_s -$h $link_s $end_a $link_s]
+    qpath $source metal4 [list $in_x $y_out_q $x_jog_in $y_out_q $x_jog_in $link_top_a $end_a $link_top_a]
+    qpath $source metal4 [list $out_x $y_out_qb $x_jog_out $y_out_qb $x_jog_out $link_top_b $end_b $link_top_b]
+    qpath $source metal4 [list [expr {$trunk - 0.7}] $y_out_s -$h $y_out_s -$h $link_top_s $end_a $link_top_s]
 
     # The gap under the link holds a VSS plate on metal2, tied to the ring,
     # and each wire's trim is a metal3 strip over it. The plate's strap to
@@ -752,8 +768,8 @@ foreach source {1 3} kind {across wrap} {
     lassign [qpoint $source [expr {$far + $plate_edge}] $plate_low] x1 y1
     lassign [qpoint $source [expr {-$plate_edge}] $plate_top] x2 y2
     shape metal2 $x1 $y1 $x2 $y2
-    qpath $source metal2 [list -$h $plate_top -$h $ring_vss] 1.0
-    shield_tie $source -$h [expr {$link_s - 0.4}] -$h [expr {$link_s - 1.4}]
+    qpath $source metal2 [list -$h $plate_top -$h $ring_top_vss] 1.0
+    shield_tie $source -$h [expr {$link_top_s - 0.4}] -$h [expr {$link_top_s - 1.4}]
 
     # Magic couples wires up to 8 um apart, and the strips are closer than
     # that to the clock risers of both quadrants, so VSS guards on metal3
@@ -820,12 +836,13 @@ run metal2 $xp 0 $xf 0
 run metal2 $xf 0 $xf $x_ring
 
 # supply rings
-foreach r [list $ring_vss $ring_vdd] {
+foreach r [list $ring_vss $ring_vdd] t [list $ring_top_vss $ring_top_vdd] {
     set e [expr {$r + $hole}]
-    run metal2 [expr {-$e}] [expr {-$e}] $e [expr {-$e}] 0.6
-    run metal2 [expr {-$e}] $e $e $e 0.6
-    run metal2 [expr {-$e}] [expr {-$e}] [expr {-$e}] $e 0.6
-    run metal2 $e [expr {-$e}] $e $e 0.6
+    set f [expr {$t + $hole}]
+    run metal2 [expr {-$e}] [expr {-$f}] $e [expr {-$f}] 0.6
+    run metal2 [expr {-$e}] $f $e $f 0.6
+    run metal2 [expr {-$e}] [expr {-$f}] [expr {-$e}] $f 0.6
+    run metal2 $e [expr {-$f}] $e $f 0.6
 }
 
 # ---------------------------------------------------------------------------
