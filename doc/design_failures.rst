@@ -312,3 +312,16 @@ edge_count, defined_change, min_pulse and function_tt had no figure there and CI
 the noise bench's limit was set back from 30 to 10 minutes, one substitution changed every
 "minutes = 30" in signoff/awarot.toml, and count's was one of them. Count at 1.0 GHz takes up to
 about 15 minutes. Its limit is 30 minutes again (c696ca2), and the next clean-clone run passed.
+
+21. Taller fingers crossing the fixed routing
+=============================================
+
+The core was redrawn with fewer, taller fingers of the same total widths, so that the extracted
+core holds 169 transistors instead of 330 and every whole-macro run loads fewer devices. Each
+quadrant became about 19 um wide and 55 um tall. The lanes of the incoming links and the supply
+rings had been placed from the row width in both directions, so they crossed the latch rows and
+shorted CK to both supplies in LVS. They are now placed above the rows, from the rows' height.
+With three fingers, the gate via of each phase inverter came 0.16 um from the storage trunk's via
+on metal3, so one plate now covers both. The longer column links raise each latch output from
+43.9 to 47.1 fF and each clock from 38.8 to 39.6 fF, X falls from 40.2 to 37.4 fF, and the
+supply current at tt rises from 2.83 to 2.88 mA.
