@@ -31,8 +31,8 @@ C {lab_pin.sym} 420 -490 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -430 0 1 {name=l2 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 380 -460 0 0 {name=l3 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 420 -460 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pMOS tail, 3x the nMOS tail
-for equal pull-up and pull-down} 490 -480 0 0 0.2 0.2 {}
+T {pMOS tail, 1.5x the nMOS tail,
+held down for the clock load} 490 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MIP
 L=0.15
 W=12
@@ -80,13 +80,13 @@ C {lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {equal to MIP} 690 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MIN
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd=0
 nrs=0
 sa=0
@@ -103,13 +103,13 @@ T {pulls QB down against
 the 2 um keeper pMOS} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MINB
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd=0
 nrs=0
 sa=0
@@ -125,13 +125,13 @@ C {lab_pin.sym} 620 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {equal to MIN} 690 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MTAIL
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
-ad=2.32
-as=2.32
-pd=16.58
-ps=16.58
+ad=4.64
+as=4.64
+pd=32.58
+ps=32.58
 nrd=0
 nrs=0
 sa=0
@@ -191,8 +191,7 @@ C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1020 90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 60 0 0 {name=l31 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {keeper, 2.5x weaker than its pMOS
-like the tails} 1090 40 0 0 0.2 0.2 {}
+T {keeper, 2.5x narrower than its pMOS} 1090 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MPQ
 L=0.15
 W=2
@@ -239,13 +238,13 @@ C {lab_pin.sym} 1420 60 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {equal to MNQB} 1490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPPH
 L=0.15
-W=30
+W=24
 nf=1
 mult=1
-ad=8.7
-as=8.7
-pd=60.58
-ps=60.58
+ad=6.96
+as=6.96
+pd=48.58
+ps=48.58
 nrd=0
 nrs=0
 sa=0
@@ -259,16 +258,17 @@ C {lab_pin.sym} 1820 -270 0 1 {name=l42 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 1780 -300 0 0 {name=l43 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1820 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {drives the selected pass gate into X,
-wide for its flicker noise at threshold} 1890 -320 0 0 0.2 0.2 {}
+wide for its flicker noise at threshold,
+narrow for the latch output load} 1890 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=MNPH
 L=0.15
-W=13
+W=10.4
 nf=1
 mult=1
-ad=3.77
-as=3.77
-pd=26.58
-ps=26.58
+ad=3.016
+as=3.016
+pd=21.38
+ps=21.38
 nrd=0
 nrs=0
 sa=0
@@ -285,13 +285,13 @@ T {falling phase edge, sized with MPPH
 for equal rise and fall} 1890 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=MPPHB
 L=0.15
-W=30
+W=24
 nf=1
 mult=1
-ad=8.7
-as=8.7
-pd=60.58
-ps=60.58
+ad=6.96
+as=6.96
+pd=48.58
+ps=48.58
 nrd=0
 nrs=0
 sa=0
@@ -307,13 +307,13 @@ C {lab_pin.sym} 2320 -300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {equal to MPPH} 2390 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 60 0 0 {name=MNPHB
 L=0.15
-W=13
+W=10.4
 nf=1
 mult=1
-ad=3.77
-as=3.77
-pd=26.58
-ps=26.58
+ad=3.016
+as=3.016
+pd=21.38
+ps=21.38
 nrd=0
 nrs=0
 sa=0
