@@ -222,6 +222,50 @@ rows turned towards the centre and the pass gates in a cell of their own, which 
 latch outputs near 35 fF and the clocks near 29 fF, and then the nMOS pair at 8 um and the tail at
 16 um.
 
+The core was then redrawn with fewer, wider fingers for the run time (failure 21). That floorplan
+did not shorten the wiring (latch outputs 47.1 fF, clocks 39.6 fF), but the row improved all the
+same: 2.00 to 4.51 ps at ss_cold over the ten seeds in /3.5 and /4.5, four of the twenty runs over
+4 ps. The kit's nfet_01v8 model multiplies each finger's threshold shift by a factor that falls
+with the finger's width, (0.035 x 7 / w + 0.965)(0.056 / (w l) + 0.999), about 1.29 for the old 2
+um latch fingers and 1.12 for the new 4 um ones. Only the nfet model was read for this. The seeds
+draw in device order, so they do not compare one to one with the old core, only their ranges do.
+
+Three changes were tried on the redrawn core, each with the spur bench at ss_cold (ten seeds) and
+the power bench at tt. The table gives the step RMS of the ten seeds in /3.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Step RMS at ss_cold (ps)
+     - Seeds over 4 ps
+     - Supply current (mA)
+   * - none (fewer fingers only)
+     - 2.00 to 4.51
+     - 2
+     - 2.88
+   * - latch nMOS pair 8 and tail 16
+     - 1.26 to 5.09
+     - 1
+     - 3.09
+   * - the same with the pMOS tail at 16
+     - not run
+     - not run
+     - not run
+   * - latch nMOS pair 8 and tail 16, phase inverters p 24 and n 10.4
+     - 0.75 to 4.20
+     - 1
+     - 2.98
+
+The third change did not pass LVS: with the pMOS tail in two 8 um fingers, its strap joined the
+tail node to the clock, and it was not drawn again. The phase inverters' gates load each latch
+output about as much as its wiring, so narrower inverters pay for the stronger nMOS side and
+speed the latch up. With them the row is met at ss_hot (0.60 to 3.19 ps) and tt (0.35 to 2.48 ps), the worst
+spur at tt in /3.5 falls to -52.8 dBc, and the noise floor at ss_cold rises from -146.9 to
+-145.4 dBc/Hz, 0.4 dB inside its limit, because X's edge is slower. This is the design now. One
+seed of ten at ss_cold still reads 4.20 ps, with no single pattern in its eight steps, so the row
+stays pending.
+
 14. Count bench placing a change by the wrong clock
 ===================================================
 
