@@ -7,8 +7,8 @@
 # ---------------------------------------------------------------------------
 
 array set size {
-    MTAIL   {n 8.0  0.15 2}
-    MIN     {n 8.0  0.15 1}
+    MTAIL   {n 4.0  0.15 2}
+    MIN     {n 4.0  0.15 1}
     MNQ     {n 0.8  0.15 1}
     MPTAIL  {p 12.0  0.15 2}
     MIP     {p 12.0  0.15 1}
@@ -51,10 +51,10 @@ set trim_phase 1.5
 set trim_clock 1.4
 array set trim_link {
     column_q  15.33
-    across_q  23.9
-    across_qb 24.23
-    wrap_q    22.23
-    wrap_qb   25.52
+    across_q  22.12
+    across_qb 22.45
+    wrap_q    20.45
+    wrap_qb   23.74
 }
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]

@@ -12,13 +12,13 @@ clock_driver.sch    inverter driving one divider clock
 ------------------------------------------------------------} -300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
 L=0.15
-W=12
+W=16
 nf=1
 mult=1
-ad=3.48
-as=3.48
-pd=24.58
-ps=24.58
+ad=4.64
+as=4.64
+pd=32.58
+ps=32.58
 nrd=0
 nrs=0
 sa=0
@@ -32,16 +32,17 @@ C {lab_pin.sym} 220 -170 0 1 {name=l2 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {drives two nMOS tails, two pMOS tails
-(64 um of gate) and the trunk} 290 -220 0 0 0.2 0.2 {}
+(64 um of gate) and the trunk, with
+fast edges for the phase steps} 290 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN
 L=0.15
-W=6
+W=8
 nf=1
 mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd=0
 nrs=0
 sa=0

@@ -31,8 +31,8 @@ C {lab_pin.sym} 420 -490 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -430 0 1 {name=l2 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 380 -460 0 0 {name=l3 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 420 -460 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pMOS tail, 1.5x the nMOS tail,
-held down for the clock load} 490 -480 0 0 0.2 0.2 {}
+T {pMOS tail, 3x the nMOS tail
+for equal pull-up and pull-down} 490 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MIP
 L=0.15
 W=12
@@ -80,13 +80,13 @@ C {lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {equal to MIP} 690 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MIN
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
-ad=2.32
-as=2.32
-pd=16.58
-ps=16.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0
 nrs=0
 sa=0
@@ -103,13 +103,13 @@ T {pulls QB down against
 the 2 um keeper pMOS} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MINB
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
-ad=2.32
-as=2.32
-pd=16.58
-ps=16.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0
 nrs=0
 sa=0
@@ -125,13 +125,13 @@ C {lab_pin.sym} 620 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {equal to MIN} 690 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MTAIL
 L=0.15
-W=16
+W=8
 nf=1
 mult=1
-ad=4.64
-as=4.64
-pd=32.58
-ps=32.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd=0
 nrs=0
 sa=0
@@ -191,7 +191,8 @@ C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1020 90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 60 0 0 {name=l31 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {keeper, 2.5x narrower than its pMOS} 1090 40 0 0 0.2 0.2 {}
+T {keeper, 2.5x weaker than its pMOS
+like the tails} 1090 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MPQ
 L=0.15
 W=2
