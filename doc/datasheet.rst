@@ -128,7 +128,8 @@ ff at 1.89 V and -20 C.
 Each block is one file. Leaf cells are xschem schematics in xschem/, the sources a designer
 edits, with the reason for each size written beside its device. ``make netlists`` turns them into
 SPICE, and the blocks above them are hand-written SPICE in spice/. The macro flattens to 847
-transistors (1292 in the first cut).
+transistors (1292 in the first cut). With the drawn core extracted, in which every finger and
+dummy is a device of its own, a whole-macro run holds 936.
 
 The table lists the blocks with their main sizes (W/L in um, L = 0.15 where not given) and
 their transistor counts.
@@ -142,11 +143,11 @@ their transistor counts.
      - Transistors
    * - inbuf
      - receiver, clock_driver
-     - one inverter per side (n 10/0.3, p 12) with a weak cross-coupled pair (p 2, n 1), drivers n 6, p 12
+     - one inverter per side (n 10/0.3, p 12) with a weak cross-coupled pair (p 2, n 1), drivers n 8, p 16
      - 12
    * - div4
      - latch
-     - four complementary clocked latches in a Johnson ring: nMOS tail 8 and pair 4, pMOS tail 24 and pair 12 on the opposite clock, keeper p 2, n 0.8, phase inverters p 30, n 13
+     - four complementary clocked latches in a Johnson ring: nMOS tail 8 and pair 4, pMOS tail 24 and pair 12 on the opposite clock, keeper p 2, n 0.8, phase inverters p 24, n 10.4
      - 56
    * - mux8
      - pass_gate
@@ -649,6 +650,12 @@ latches are on one diagonal and the CKB latches on the other, both clocks fed fr
 equal branches, and dummies close every device row. Each ring link runs as a pair of metal4
 wires with a grounded shield between them. The eight pass gates sit round a short X at the
 centre with outbuf beside it, and every phase net has the same length, layer and neighbours.
+Every device is drawn in at most three fingers, the wide ones 4 to 12 um each, because
+each finger is a device of its own in the extracted netlist and every simulation of the macro
+loads every device at every iteration. The quadrants are therefore taller than wide, and the
+extracted core holds 169 transistors, 32 of them dummies. The two gap links, which are shorter
+than the column links, are evened out by metal3 trim strips over grounded metal2 plates in the
+gaps they cross.
 
 .. image:: img/core_layout.png
 
@@ -664,17 +671,17 @@ Only capacitance is extracted. The table gives the extracted capacitance of the 
      - Mean (fF)
      - Largest deviation from the mean
    * - D0..D3, D0B..D3B (latch outputs)
-     - 43.885
-     - 0.28 %
+     - 45.778
+     - 0.06 %
    * - CK, CKB
-     - 38.783
-     - 0.00 %
+     - 38.428
+     - 0.01 %
    * - P0..P7
-     - 20.537
+     - 19.101
      - 0.02 %
    * - Q0..Q7
-     - 1.945
-     - 0.00 %
+     - 2.141
+     - 0.03 %
 
 The views of the core are the layout script, the extracted netlist that `signoff run` writes into
 each run folder, and the LVS netlist build/netlists/core_lvs.spice. The test logic is a separate

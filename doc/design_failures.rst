@@ -230,8 +230,9 @@ with the finger's width, (0.035 x 7 / w + 0.965)(0.056 / (w l) + 0.999), about 1
 um latch fingers and 1.12 for the new 4 um ones. Only the nfet model was read for this. The seeds
 draw in device order, so they do not compare one to one with the old core, only their ranges do.
 
-Three changes were tried on the redrawn core, each with the spur bench at ss_cold (ten seeds) and
-the power bench at tt. The table gives the step RMS of the ten seeds in /3.5.
+Six changes were tried on the redrawn core, each with the spur bench at ss_cold (ten seeds in
+/3.5) and the power bench at tt. The sizes change but not the device order, so each seed draws
+the same mismatch in every row of the table below.
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +257,28 @@ the power bench at tt. The table gives the step RMS of the ten seeds in /3.5.
      - 0.75 to 4.20
      - 1
      - 2.98
+   * - the same with the keeper nMOS at 1.6
+     - not run
+     - not run
+     - 3.04
+   * - phase inverters p 24 and n 10.4 only
+     - 1.94 to 3.99
+     - 0
+     - 2.76
+   * - the same with clock drivers p 16 and n 8
+     - 1.88 to 3.75
+     - 0
+     - 2.83
 
-The third change did not pass LVS: with the pMOS tail in two 8 um fingers, its strap joined the
-tail node to the clock, and it was not drawn again. The phase inverters' gates load each latch
-output about as much as its wiring, so narrower inverters pay for the stronger nMOS side and
-speed the latch up. With them the row is met at ss_hot (0.60 to 3.19 ps) and tt (0.35 to 2.48 ps), the worst
-spur at tt in /3.5 falls to -52.8 dBc, and the noise floor at ss_cold rises from -146.9 to
--145.4 dBc/Hz, 0.4 dB inside its limit, because X's edge is slower. This is the design now. One
-seed of ten at ss_cold still reads 4.20 ps, with no single pattern in its eight steps, so the row
-stays pending.
+The first row's seeds come from an earlier device order and compare only as a range. The third
+change did not pass LVS: with the pMOS tail in two 8 um fingers, its strap joined the tail node
+to the clock, and it was not drawn again. The phase inverters' gates load each latch output
+about as much as its wiring, so narrower inverters speed the latch up and save current. The
+stronger nMOS side then met the row at ss_hot and tt but held the stuck divider state (failure
+22), and a keeper strong enough to break that state passed the supply limit. The last row is the
+design now. Its ten seeds read 1.88 to 3.76 ps at ss_cold in both ratios, with a worst spur of
+-47.0 dBc, and the noise floor at ss_cold rises from -146.9 to -145.8 dBc/Hz because X's edge is
+slower.
 
 14. Count bench placing a change by the wrong clock
 ===================================================
@@ -369,3 +383,17 @@ With three fingers, the gate via of each phase inverter came 0.16 um from the st
 on metal3, so one plate now covers both. The longer column links raise each latch output from
 43.9 to 47.1 fF and each clock from 38.8 to 39.6 fF, X falls from 40.2 to 37.4 fF, and the
 supply current at tt rises from 2.83 to 2.88 mA.
+
+22. Stronger latch nMOS side holding the stuck divider state
+============================================================
+
+With the latch's nMOS pair at 8 um and tail at 16 um, the own row startup_stuck_divider failed
+at every corner: started with every latch's outputs equal, the divider stayed stuck for all 16
+judged periods. In the transparent phase the pair copies equal inputs to equal outputs, and only
+the keeper can pull them apart in the hold phase. With twice the pair's drain on each output and
+the keeper's nMOS at a tenth of the pair instead of a fifth, the keeper no longer did within the
+hold phase. A keeper nMOS of 1.6 um resolved the state at every corner but raised the supply
+current at tt to 3.04 mA, over the limit. The pair and tail are 4 and 8 um again, and the phase
+steps at ss_cold are brought under 4 ps by narrower phase inverters and stronger clock drivers
+instead (failure 13).
+
