@@ -835,9 +835,8 @@ supply). The macro holds no kit resistor or capacitor, so corners of passives ag
 transistors change nothing. ``make crossed`` runs sweeps/crossed.toml, with the extracted core:
 the phases bench (nominal devices), the periods bench in /3.5 and /4.5 at both input frequencies,
 and startup from a supply ramp, an all-zero ring, an all-one ring and stuck divider latches at
-1.6 GHz. The table gives the result of that run, made on commit 9fccb4c, whose circuits, benches and
-layout are those signed off above (the later commits changed the count post script and
-documents).
+1.6 GHz. The table gives the result of that run, made on commit 4e05e76, whose circuits, benches and
+layout are those signed off above.
 
 .. list-table::
    :header-rows: 1
@@ -848,33 +847,33 @@ documents).
      - Wrong periods (4 runs)
      - Bad start-up periods (4 runs)
    * - tt
-     - -79.0
-     - 0.12
+     - -73.7
+     - 0.23
      - 0
      - 0
    * - sf_cold
-     - -69.6
-     - 0.21
+     - -69.7
+     - 0.27
      - 0
      - 0
    * - sf_hot
-     - -75.3
-     - 0.15
+     - -73.1
+     - 0.27
      - 0
      - 0
    * - fs_cold
-     - -78.2
-     - 0.13
+     - -75.4
+     - 0.25
      - 0
      - 0
    * - fs_hot
-     - -77.4
-     - 0.18
+     - -73.2
+     - 0.31
      - 0
      - 0
    * - ff_hot_low
-     - -78.8
-     - 0.12
+     - -74.1
+     - 0.23
      - 0
      - 0
 

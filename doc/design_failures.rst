@@ -280,6 +280,14 @@ design now. Its ten seeds read 1.88 to 3.76 ps at ss_cold in both ratios, with a
 -47.0 dBc, and the noise floor at ss_cold rises from -146.9 to -145.8 dBc/Hz because X's edge is
 slower.
 
+Before failure 22 was found, a second set of variants kept the nMOS pair at 8 um and changed the
+pMOS tail (16 or 20 um) and the pass gates. With the pMOS tail at 16 um and the pass gates at n 6
+and p 12, all ten seeds at ss_cold read 0.69 to 3.62 ps in both ratios at 2.96 mA, with the noise
+floor at -145.40 dBc/Hz. Studies on fixed draws, made by changing widths in copies of the run
+folders, found the largest single step of the worst seeds in one phase's pass gate, and pass
+gates half as wide again lowered those seeds by 8 to 14 %. These variants hold the stronger nMOS
+side and were not carried over to the present sizing.
+
 14. Count bench placing a change by the wrong clock
 ===================================================
 
