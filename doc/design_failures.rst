@@ -278,7 +278,9 @@ stronger nMOS side then met the row at ss_hot and tt but held the stuck divider 
 22), and a keeper strong enough to break that state passed the supply limit. The last row is the
 design now. Its ten seeds read 1.88 to 3.76 ps at ss_cold in both ratios, with a worst spur of
 -47.0 dBc, and the noise floor at ss_cold rises from -146.9 to -145.8 dBc/Hz because X's edge is
-slower.
+slower. The trims of the gap links were then set again for the new latch outputs (failure 21),
+which changed each latch output by up to 0.9 fF, and in the clean-clone run that followed seed 2
+read 4.05 ps in /3.5 and 4.06 ps in /4.5 at ss_cold, so the row stays pending by one seed.
 
 Before failure 22 was found, a second set of variants kept the nMOS pair at 8 um and changed the
 pMOS tail (16 or 20 um) and the pass gates. With the pMOS tail at 16 um and the pass gates at n 6
@@ -402,6 +404,20 @@ the keeper can pull them apart in the hold phase. With twice the pair's drain on
 the keeper's nMOS at a tenth of the pair instead of a fifth, the keeper no longer did within the
 hold phase. A keeper nMOS of 1.6 um resolved the state at every corner but raised the supply
 current at tt to 3.04 mA, over the limit. The pair and tail are 4 and 8 um again, and the phase
-steps at ss_cold are brought under 4 ps by narrower phase inverters and stronger clock drivers
-instead (failure 13).
+steps at ss_cold are brought down by narrower phase inverters and stronger clock drivers instead
+(failure 13).
+
+23. Stuck divider state held at ss_hot by the redrawn core
+==========================================================
+
+The clean-clone run of 4e05e76 failed the own row startup_stuck_divider at ss_hot: started with
+every divider latch's outputs equal, the divider stayed stuck for all 16 judged periods at 1.6
+GHz, while tt, ss_cold and ff_cold resolved. The same run at ss_hot on the core drawn with fewer
+fingers but with the old sizes fails the same way, and the core drawn before it passed at every
+corner, so the cause is the layout and not the resizing. With nominal devices only the wiring can
+make a latch's two outputs differ, and the redrawn core balances each pair to about 0.1 fF, so
+the keeper has almost nothing to regenerate within one hold phase and the equal state goes round
+the ring. The row stands in signoff/pending. A keeper that resolves the state from the wiring's
+own imbalance, or a deliberate, small imbalance between the keeper's two sides, has not been
+tried yet.
 
