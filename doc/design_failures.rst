@@ -414,10 +414,10 @@ The clean-clone run of 4e05e76 failed the own row startup_stuck_divider at ss_ho
 every divider latch's outputs equal, the divider stayed stuck for all 16 judged periods at 1.6
 GHz, while tt, ss_cold and ff_cold resolved. The same run at ss_hot on the core drawn with fewer
 fingers but with the old sizes fails the same way, and the core drawn before it passed at every
-corner, so the cause is the layout and not the resizing. With nominal devices only the wiring can
-make a latch's two outputs differ, and the redrawn core balances each pair to about 0.1 fF, so
-the keeper has almost nothing to regenerate within one hold phase and the equal state goes round
-the ring. The row stands in signoff/pending. A keeper that resolves the state from the wiring's
+corner, so the cause is the layout and not the resizing. Which difference of the layout matters was
+not found. With nominal devices only the wiring can make a latch's two outputs differ, so one
+explanation, not checked, is that the keeper of the redrawn core finds too little imbalance to
+regenerate within one hold phase at ss_hot, and the equal state goes round the ring. The row stands in signoff/pending. A keeper that resolves the state from the wiring's
 own imbalance, or a deliberate, small imbalance between the keeper's two sides, has not been
 tried yet.
 
