@@ -217,7 +217,7 @@ reason, and a stretch row gates nothing.
 
 .. results begin
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8314936 (.ci/run, 2026-12-21).
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 02beeba (.ci/run, 2026-12-21).
 
 The rows of the specification are listed first.
 
@@ -259,8 +259,8 @@ The rows of the specification are listed first.
    * - min_pulse
      - >= 0.4
      - 
-     - 2.9 to 2.92
-     - 2.82
+     - 2.9 to 2.91
+     - 2.81
      - ss_cold 1 GHz
      - transistors, extracted core
      - met
@@ -275,32 +275,32 @@ The rows of the specification are listed first.
    * - spur
      - <= -40
      - dBc
-     - -61.2 to -46.1
-     - -43.4
+     - -62.1 to -51.2
+     - -48.2
      - ss_cold 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
      - met
    * - spur_typical_stretch
      - <= -50
      - dBc
-     - -61.2 to -46.1
-     - -46.1
+     - -62.1 to -51.2
+     - -51.2
      - tt 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
-     - stretch, missed
+     - stretch, met
    * - phase_steps
      - <= 4
      - ps
-     - 1.16 to 3.37
-     - 6.3
-     - ss_cold 1.6 GHz ratio=3.5 sample 3
+     - 0.845 to 2.44
+     - 4.06
+     - ss_cold 1.6 GHz ratio=4.5 sample 2
      - transistors, extracted core
      - missed
    * - noise_floor
      - <= -145
      - dBc/Hz
      - -151
-     - -147
+     - -146
      - ss_cold 1.6 GHz
      - estimate, extracted core
      - met
@@ -315,9 +315,9 @@ The rows of the specification are listed first.
    * - model_agreement
      - <= 3
      - dB
-     - 0.00721 to 0.0684
-     - 0.0684
-     - tt 1.6 GHz sample 5
+     - 0.00224 to 0.127
+     - 0.127
+     - tt 1.6 GHz sample 1
      - model and extracted core
      - met
    * - test_bench
@@ -394,24 +394,24 @@ The design's own rows follow.
      - = 0
      - periods
      - 0
-     - 0
-     - tt 1.6 GHz start=7
+     - 16
+     - ss_hot 1.6 GHz start=7
      - transistors, extracted core
-     - met
+     - missed
    * - phase_steps_nominal
      - <= 1
      - ps
-     - 0.116
-     - 0.415
-     - ss_cold 1.6 GHz
+     - 0.231
+     - 0.457
+     - ss_hot 1.6 GHz
      - input buffer and extracted core
      - met
    * - fall_steps_nominal
      - <= 1
      - ps
-     - 0.0823
-     - 0.277
-     - ss_hot 1.6 GHz
+     - 0.253
+     - 0.253
+     - tt 1.6 GHz
      - input buffer and extracted core
      - met
    * - rotation_periods
@@ -425,32 +425,37 @@ The design's own rows follow.
    * - model_spur_nominal
      - <= -55
      - dBc
-     - -79
-     - -68.6
+     - -73.7
+     - -69.7
      - ss_hot 1.6 GHz
      - input buffer and extracted core
      - met
    * - phase_cap_spread
      - <= 1
      - %
-     - 0.0165
-     - 0.0165
+     - 0.0235
+     - 0.0235
      - tt
      - caps
      - met
 
 .. results end
 
-The noise floor reads -151.3 dBc/Hz at tt, -146.9 dBc/Hz at ss_hot, -146.7 dBc/Hz at ss_cold and
--155.7 dBc/Hz at ff_cold. Each stage's threshold is found by one operating point with the
+The noise floor reads -151.2 dBc/Hz at tt, -146.0 dBc/Hz at ss_hot, -145.8 dBc/Hz at ss_cold and
+-156.3 dBc/Hz at ff_cold. Each stage's threshold is found by one operating point with the
 stage's output fed back to its input, because threshold sweeps at ff_cold (-20 C) needed gmin
 stepping at most points and passed the bench's time limit.
 
-The phase-step row is missed at the slow corners. The core's wiring (about 44 fF on each latch
-output, 39 fF on each clock and 40 fF on X at tt) slows every phase edge, and each device's
-mismatch moves its edge in proportion. Five changes of the latch, the pass gates and the clock
-drivers were tried (doc/design_failures.rst, failure 13), and each one that brings all ten seeds
-under 4 ps draws more than the 3 mA allowed at tt. A more compact core comes next.
+The phase-step row is missed at ss_cold by one seed of ten (4.05 ps in /3.5 and 4.06 ps in
+/4.5). The core's wiring (about 46 fF on each latch output, 38 fF on each clock and 37 fF on X)
+slows every phase edge, and each device's mismatch moves its edge in proportion. The core drawn
+in wider fingers, narrower phase inverters (p 24, n 10.4) and stronger clock drivers (p 16, n 8)
+brought the slow corners down from 2.50 to 6.30 ps, at 2.83 mA (doc/design_failures.rst, failures
+13 and 22).
+
+The own start-up row with stuck divider latches fails at ss_hot, where the divider stays stuck
+for all 16 judged periods. The core drawn before the fingers were cut passed it at every corner,
+and the cause in the redrawn layout was not found (failure 23).
 
 The figure below shows the worst spur of every seed at each corner, and the one after it the RMS
 phase step. Both come from the spur bench (transistors, extracted core).
@@ -499,13 +504,12 @@ logic's bench. The phases bench prints the model's figures for its own delays (m
 and the row model_spur_nominal holds them at every corner.
 
 The model bench checks the model against the transistors with one mismatch draw per seed. One
-ngspice run of the whole macro, with the leaf schematics and the extracted core (376 capacitors),
+ngspice run of the whole macro, with the leaf schematics and the extracted core (362 capacitors),
 first holds the selection at each phase in /4, with the ring started at R(k) by .ic, and takes
 each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
 bench does. Figures named model_ come from the model on the measured delays, and figures named
 transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
-tt and 1.6 GHz, from ``signoff sim signoff/awarot.toml model --corner tt --samples 5`` on commit
-1e2268a.
+tt and 1.6 GHz, from the clean-clone CI run of commit 02beeba (.ci/run, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -516,30 +520,30 @@ tt and 1.6 GHz, from ``signoff sim signoff/awarot.toml model --corner tt --sampl
      - spur_error_db
      - Phase step RMS (ps)
    * - 1
-     - -54.36
-     - -54.35
-     - 0.011
-     - 2.41
+     - -53.56
+     - -53.43
+     - 0.127
+     - 2.03
    * - 2
-     - -54.03
-     - -54.00
-     - 0.033
-     - 2.29
+     - -55.99
+     - -55.92
+     - 0.066
+     - 2.40
    * - 3
-     - -58.54
-     - -58.56
-     - 0.026
-     - 1.05
+     - -56.16
+     - -56.16
+     - 0.002
+     - 1.91
    * - 4
-     - -55.45
-     - -55.43
-     - 0.021
-     - 1.73
+     - -59.04
+     - -59.08
+     - 0.041
+     - 1.51
    * - 5
-     - -55.42
-     - -55.35
-     - 0.065
-     - 1.55
+     - -56.55
+     - -56.50
+     - 0.047
+     - 2.03
 
 The figure shows the same comparison for the seeds of the run named in section 6.
 
@@ -550,7 +554,9 @@ follows the order of the devices in each deck. One seed takes 350 to 420 s of on
 6.5 CPU minutes, and the row about 33. The eight held phases take about half of it.
 
 The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
-the model's worst spur from the phases bench at nominal devices, with and without it.
+the model's worst spur from the phases bench at nominal devices, the design's from the clean-clone
+CI run of commit 02beeba and the fault's at tt from one phases run on 4e05e76 with the fault's
+patch applied. The fault was not run at the other corners outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -559,23 +565,24 @@ the model's worst spur from the phases bench at nominal devices, with and withou
      - Design (dBc)
      - With the fault (dBc)
    * - tt
-     - -79.0
-     - -33.3
+     - -73.7
+     - -32.2
    * - ss_hot
-     - -68.6
-     - -40.7
+     - -69.7
+     - not run
    * - ss_cold
-     - -69.5
-     - -40.1
+     - -69.9
+     - not run
    * - ff_cold
-     - -76.7
-     - -29.2
+     - -75.4
+     - not run
 
 ``make spectrum`` runs the phases and noise benches at tt (or takes the run folders named by DELAYS
 and NOISE) and builds a record of 32768 output periods from the model, with the measured delays
 and the noise floor as edge jitter. It writes doc/img/spectrum_tt.png and doc/img/spectrum_tt.txt,
 which lists each spur from one rotation cycle beside the one read in the long record. It is not
-part of CI. The floor read in the record lies about 3 dB under the noise bench's figure, because
+part of CI. The plot and its list were made on the design before the core was redrawn
+(commit 8314936) and were not made again. The floor read in the record lies about 3 dB under the noise bench's figure, because
 the bench's estimate puts the jitter on one edge per period and the model jitters both edges
 independently.
 

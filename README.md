@@ -11,14 +11,16 @@ selection gives /4, moving it one phase later each period gives /4.5, and one ph
 buffer. All selection logic is on the feedback path. The main figure is the worst fractional spur
 at multiples of f_out/8, taken from both edges of OUT.
 
-Status: third cut, every part of the specification built. The core (divider, taps, multiplexer
+Status: fourth cut, every part of the specification built. The core (divider, taps, multiplexer
 and output buffer) is drawn in Magic, passes DRC and LVS, and every transistor bench simulates
 its extracted netlist. The Python spur model agrees with the transistors, and the test mode is
 synthesisable SystemVerilog with Icarus testbenches and a routed OpenROAD block. The whole
-sign-off ends in SIGNOFF OPEN for the macro and SIGNOFF PASS for the core: one row stands in
-signoff/pending, the RMS phase step at the slow corners. The last clean-clone run took 53
-minutes and 48 % of the first cut's CPU time, over the run budget, which the run before it met
-(section 3). Section 2 lists every row with its status, and doc/datasheet.rst has the details.
+sign-off ends in SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, with two rows in
+signoff/pending. The RMS phase step at ss_cold is missed by one seed of ten (4.06 ps against 4).
+The own start-up row with stuck divider latches fails at ss_hot since the core was redrawn. The
+last clean-clone run took 55 minutes and 48 % of the first cut's CPU time, over the run
+budget, although each run costs about a quarter less than before on the same machine (section
+3). Section 2 lists every row with its status, and doc/datasheet.rst has the details.
 
 ## 1. Block Diagram
 
@@ -42,8 +44,8 @@ TEST -------------------------------------------+
 ## 2. Results
 
 The figures below come from one run of the whole sign-off, .ci/run in a fresh clone of commit
-8314936 with an empty HOME (2026-12-21), which exited 0. The run of c696ca2 an hour earlier,
-on the same decks, gave the same figures. Every transistor
+02beeba with an empty HOME (2026-12-21), which exited 0. The run of 4e05e76 before it, on
+the same decks and netlists, gave the same figures. Every transistor
 bench simulates the drawn core extracted (capacitance only) with every other block as its
 schematic. signoff labels these figures "on the schematic" because the cells outside the core
 are schematics, and the run folders' netlists hold the extracted core. Typical is the tt corner,
@@ -56,14 +58,14 @@ fractional ratios and ten mismatch seeds. doc/datasheet.rst has the full tables 
 | function_tt      | 0 edges          | 0 (1.0 and 1.6 GHz) | tt only       | met, extracted core |
 | edge_count       | 0 edges          | 0                | 0                | met, extracted core |
 | defined_change   | 0 periods        | 0                | 0                | met, extracted core |
-| min_pulse        | at least 0.4     | 2.90 to 2.92     | 2.82 (ss_cold, 1.0 GHz) | met, extracted core |
+| min_pulse        | at least 0.4     | 2.90 to 2.91     | 2.81 (ss_cold, 1.0 GHz) | met, extracted core |
 | startup          | 0 periods        | 0                | 0 (48 runs)      | met, extracted core |
-| spur             | at most -40 dBc  | -46.1 (seed 1, /3.5) | -43.4 (ss_cold, seed 1, /3.5) | met, extracted core |
-| spur_typical_stretch | at most -50 dBc (stretch) | -46.1 (seed 1, /3.5) | tt only | missed, extracted core (stretch, gates nothing) |
-| phase_steps      | at most 4 ps     | 1.16 to 3.37     | 6.30 (ss_cold, seed 3, /3.5) | pending, extracted core |
-| noise_floor      | at most -145 dBc/Hz (estimate) | -151.3 | -146.7 (ss_cold) | met, extracted core (estimate) |
-| supply_current   | at most 3 mA     | 2.827 mA         | tt only          | met, extracted core |
-| model_agreement  | within 3 dB      | 0.007 to 0.068 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
+| spur             | at most -40 dBc  | -51.2 (seed 1, /3.5) | -48.2 (ss_cold, seed 1, /3.5) | met, extracted core |
+| spur_typical_stretch | at most -50 dBc (stretch) | -51.2 (seed 1, /3.5) | tt only | met, extracted core (stretch, gates nothing) |
+| phase_steps      | at most 4 ps     | 0.85 to 2.44     | 4.06 (ss_cold, seed 2, /4.5) | pending, extracted core |
+| noise_floor      | at most -145 dBc/Hz (estimate) | -151.2 | -145.8 (ss_cold) | met, extracted core (estimate) |
+| supply_current   | at most 3 mA     | 2.832 mA         | tt only          | met, extracted core |
+| model_agreement  | within 3 dB      | 0.002 to 0.127 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
 | test_bench       | 0 failed checks  | 0 (1953 cases)   | one run          | met, Icarus, RTL with routed crossing delays |
 | test_modes       | 3 modes          | 3                | one run          | met, Icarus |
 | test_reset       | 0 unknown bits   | 0                | one run          | met, Icarus |
@@ -71,22 +73,25 @@ fractional ratios and ten mismatch seeds. doc/datasheet.rst has the full tables 
 | test_hold_slack  | at least 0 ns    | 0.0706 (fast corner) | one run      | met, OpenROAD |
 | test_route       | 0 violations     | 0                | one run          | met, OpenROAD |
 | startup_adjacent_hold (own) | 0 periods | 0              | 0 (4 runs, 1.6 GHz) | met, extracted core |
-| startup_stuck_divider (own) | 0 periods | 0              | 0 (4 runs, 1.6 GHz) | met, extracted core |
-| phase_steps_nominal (own) | at most 1 ps | 0.12          | 0.42 (ss_cold)   | met, extracted core |
-| fall_steps_nominal (own)  | at most 1 ps | 0.08          | 0.28 (ss_hot)    | met, extracted core |
+| startup_stuck_divider (own) | 0 periods | 0              | 16 (ss_hot, 1.6 GHz) | pending, extracted core |
+| phase_steps_nominal (own) | at most 1 ps | 0.23          | 0.46 (ss_hot)    | met, extracted core |
+| fall_steps_nominal (own)  | at most 1 ps | 0.25          | 0.25 (tt)        | met, extracted core |
 | rotation_periods (own)    | 0 periods | 0                | 0 (4 runs, 1.0 GHz) | met, extracted core |
-| model_spur_nominal (own)  | at most -55 dBc | -79.0      | -68.6 (ss_hot)   | met, model on the extracted core's delays |
+| model_spur_nominal (own)  | at most -55 dBc | -73.7      | -69.7 (ss_hot)   | met, model on the extracted core's delays |
 | phase_cap_spread (own, core.toml) | at most 1 % | 0.02 % | layout, no corner | met, extracted |
 
-The phase-step row is missed at the slow corners: 2.50 to 6.30 ps at ss_cold (five seeds over
-4 ps in each ratio) and 1.88 to 5.41 ps at ss_hot (two over), against 1.16 to 3.37 ps at tt and
-0.89 to 2.80 ps at ff_cold. Studies on the drawn core's netlist (doc/design_failures.rst, failure
-13) show that the latch's nMOS pair at 8 um and tail at 16 um meet the row at both slow corners
-but draw 3.02 mA at tt, and that about 9 fF less wire on each latch output and 10 fF less on each
-clock bring that under 3 mA. The next step is a floorplan with the latch rows turned towards the
-centre. The worst spur per corner, over ten seeds, is -43.4 dBc at ss_cold, -46.1 dBc at tt and
-ss_hot and -47.2 dBc at ff_cold, so the aim of -45 dBc at every corner and the -50 dBc stretch at
-tt are missed for the same cause.
+The phase-step row is missed at ss_cold by seed 2 alone (4.05 ps in /3.5, 4.06 ps in /4.5); the
+other 78 runs read 0.55 to 3.76 ps. Redrawing the core in wider fingers brought ss_cold from 2.50
+to 6.30 ps down to 2.00 to 4.51 ps, and narrower phase inverters with stronger clock drivers
+brought it to the present figures at 2.83 mA (doc/design_failures.rst, failure 13). A stronger
+latch nMOS side met ss_cold in most seeds but held the stuck divider state (failure 22). The worst
+spur per corner, over ten seeds, is -51.2 dBc at tt, -52.4 dBc at ss_hot, -48.2 dBc at ss_cold and -51.4 dBc at ff_cold, so the aim of -45 dBc at every corner and the
+-50 dBc stretch at tt are met.
+
+The own row startup_stuck_divider fails at ss_hot: started with every divider latch's outputs
+equal, the divider stays stuck. The core drawn before the fingers were cut passed it at every
+corner and the redrawn core with the old sizes fails it too, so the cause lies in the layout,
+and it was not found (failure 23).
 
 The test logic launches each end of its window twice, half a Q0 period apart, through two
 synchronisers with a count each, and takes the count that is exact, because an OUTT edge can sit
@@ -97,8 +102,8 @@ found that a part whose phase lies in one launch's aperture can still pass a sin
 added edge, which the single-launch crossing could as well, and that fix was not built
 (doc/design_review.rst, case T1).
 
-The count bench also prints the least select margin to the safe window (116.5 ps, ff_cold at
-1.0 GHz; 168.7 ps at tt) and the ring's settling margin (426.9 ps, ss_cold at 1.6 GHz; 650.0 ps
+The count bench also prints the least select margin to the safe window (112.2 ps, ff_cold at
+1.0 GHz; 173.7 ps at tt) and the ring's settling margin (441.6 ps, ss_cold at 1.6 GHz; 647.0 ps
 at tt). `make testwindow` runs one test window of the transistor macro (extracted core) in /4.5
 at 1.0 GHz and tt, with the test logic's RTL in Icarus reading the macro's buffered Q0, OUTT and
 mode bits through ngspice's d_cosim. Its run on the single-launch test logic of commit d1a62f0
@@ -107,45 +112,50 @@ core on a shared machine. It was not run again with the present two-launch logic
 
 ## 3. Run Time
 
-The clean-clone run above took 53 minutes of wall time (3215 s) and 395.8 CPU minutes on 8
+The clean-clone run above took 55 minutes of wall time (3349 s) and 400.3 CPU minutes on 8
 cores, as .ci/run printed at its end, against the first cut's recorded 830 CPU minutes on a
-machine of the same kind. That is 48 %, so this run misses the budget of 40 % and 45 minutes,
-with no run over 20 minutes (the longest, count at ff_cold and 1.0 GHz, took 16.4). The run of
-c696ca2 an hour earlier, whose decks and netlists differ only in an unconnected RTL port, took
-44 minutes (2650 s) and 325.8 CPU minutes (39 %), within the budget, and one of 406e28f before
-it 51 minutes and 373.1 CPU minutes. The machine's speed per ngspice run moved by about 20 %
-between these runs, for a reason not found, so the budget is met only on its faster runs. The
-earlier run of 406e28f also stopped count at 1.0 GHz after 10 minutes, a limit set by mistake
-with the noise bench's and restored in c696ca2 (design failure 20). The table gives each bench's runs
-and minutes in the run above, taken from its run folders (each run is one ngspice process on one
-core, 8 at a time). The first cut's minutes are those of "AWAROT Architecture", section 8.1,
-measured on the slower of two machines of this kind (1,435 CPU minutes in all, against 830 on
-the recorded one), and were not measured again here.
+machine of the same kind. That is 48 %, so the run misses the budget of 40 % and 45 minutes. No
+run took over 20 minutes (the longest, count at ff_cold and 1.0 GHz, took 16.9). The run of
+4e05e76 just before it, identical but for signoff/pending, took 55 minutes and 402.0 CPU minutes.
+
+Two changes made each run cheaper, and both were measured side by side on this machine:
+
+- Every transient deck sets ngspice's device bypass. Count at ff_cold and 1.6 GHz on the same
+  core took 727 s instead of 904 s, and the spur runs at ss_cold moved by at most 0.01 dB and
+  0.02 ps.
+- The core is drawn in fewer, wider fingers (doc/datasheet.rst, section 10), so its extracted
+  netlist holds 169 transistors instead of 330, and a whole-macro run 936 instead of 1097.
+
+Two mismatch spur runs at ss_cold, started at the same moment, took 99.3 s on 824c660 (the last
+landed design) and 73.6 s on the present one, 26 % less. The whole run did not fall with them,
+because the machine ran each job slower than on the day of the last recorded run: count took
+97.6 minutes in all here against 93.8 minutes for the slower design then. The machine's
+speed per run has moved by 20 to 30 % between clean-clone runs for a reason not found, so a
+budget met on one day is not met on another, and the figures of one run compare only with runs
+made beside them. The table gives each bench's runs and minutes in the run above, taken from its
+run folders (each run is one ngspice process on one core, 8 at a time). The first cut's minutes
+are those of "AWAROT Architecture", section 8.1, measured on the slower of two machines of this
+kind (1,435 CPU minutes in all, against 830 on the recorded one), and were not measured again
+here.
 
 | Bench   | Runs | Minutes | Longest run (min) | First cut, minutes on the slower machine |
 |:--------|-----:|--------:|------------------:|-----------------------------------------:|
-| spur    |   80 |   114.2 |               1.8 |                                      630 |
-| startup |   56 |   104.8 |               3.2 |                                      440 |
-| count   |    8 |    93.8 |              16.4 |                 350 (one run stopped at 60) |
-| model   |    5 |    36.3 |               7.6 |                               not listed |
-| periods |    4 |     9.7 |               2.6 |                               not listed |
-| phases  |    4 |     7.1 |               2.0 |                               not listed |
-| noise   |    4 |     6.2 |               2.3 |                            15 with power |
-| flow    |    1 |     2.1 |               2.1 |                               not listed |
-| power   |    1 |     1.5 |               1.5 |                               with noise |
-| logic   |    1 |     1.4 |               1.4 |                               not listed |
+| startup |   56 |   112.0 |               3.2 |                                      440 |
+| spur    |   80 |   108.2 |               1.8 |                                      630 |
+| count   |    8 |    97.6 |              16.9 |              350 (one run stopped at 60) |
+| model   |    5 |    38.8 |               8.0 |                               not listed |
+| periods |    4 |     9.4 |               2.4 |                               not listed |
+| phases  |    4 |     8.3 |               2.2 |                               not listed |
+| noise   |    4 |     6.6 |               3.6 |                            15 with power |
+| flow    |    1 |     3.7 |               3.7 |                               not listed |
+| logic   |    1 |     2.5 |               2.5 |                               not listed |
+| power   |    1 |     1.6 |               1.6 |                               with noise |
 
-The planted faults took 280 s of wall time (late_select reruns rotation_periods at every corner,
-receiver_short_l the phases bench, short_window the logic bench), and signoff/core.toml with its
-fault under a minute. Against the clean-clone run of cd5a42c (52 minutes, 343.4 CPU minutes),
-three changes cut the work. The noise bench finds each stage's threshold from one
-operating point instead of threshold sweeps, which at ff_cold needed gmin stepping at most points
-and ran into the bench's limit (29.1 minutes of runs then, 5.5 now). The own start-up rows
-(adjacent selects, stuck divider) run at 1.6 GHz only, 8 runs fewer, and rotation_periods at
-1.0 GHz only, where its fault is caught at every corner. Each whole-macro run spends about half a minute
-on set-up before its analysis (27 s for one spur run with the analysis left out, from
-`rusage all`), because every one of the macro's 1097 kit transistors copies its model bins, so
-set-up is about a quarter of the CPU time.
+The planted faults took 296 s of wall time (late_select reruns rotation_periods at every
+corner, receiver_short_l the phases bench, short_window the logic bench), and signoff/core.toml
+with its fault under a minute. Each whole-macro run with mismatch still spends about half a
+minute on set-up, because every kit transistor copies its model bins, so fewer transistors
+remain the way to a run within the budget.
 
 ## 4. Getting Started
 
