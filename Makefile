@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/netlists/latch.spice build/netlists/tap.spice build/netlists/pass_gate.spice \
                build/netlists/output_driver.spice build/netlists/feedback_driver.spice
 
-.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed signoff test clean spectrum
+.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed ramps signoff test clean spectrum
 
 all: netlists
 
@@ -70,7 +70,7 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One /4.5 rotation at tt and 1.6 GHz, nominal devices, on one core
-demo: netlists
+demo: netlists layout
 	signoff sim $(CONFIG) power --corner tt -j 1 --out build/demo
 	$(PYTHON) tools/demo.py build/demo
 
@@ -81,7 +81,11 @@ cycles: netlists
 
 # Short block benches at crossed corners, outside CI
 crossed: netlists layout
-	signoff sim sweeps/crossed.toml phases periods startup -j $(JOBS) --out build/crossed
+	signoff sim sweeps/crossed.toml phases periods startup escape -j $(JOBS) --out build/crossed
+
+# Start-up from supply ramps of 1 ns to 1 us at the slow corners, outside CI
+ramps: netlists layout
+	signoff sim sweeps/ramps.toml startup -j $(JOBS) --out build/ramps
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -166,8 +166,9 @@ command installed on the design machines.
 Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list in signoff/pending.
 
-A first look at the macro takes under a minute on one core. `make demo` runs the rotation bench
-in /4.5 at 1.6 GHz and tt, with nominal devices and the extracted core, and prints the output
+A first look at the macro takes under a minute on one core, from a fresh clone. `make demo`
+builds the leaf netlists and draws the core where they are missing, runs the rotation bench in
+/4.5 at 1.6 GHz and tt, with nominal devices and the extracted core, and prints the output
 period, the spurs, the RMS phase step and the supply current.
 
 ```
@@ -176,8 +177,8 @@ make demo
 
 The tests of the measurement code and the model pass with `make test`. `make signoff` runs the
 whole sign-off of the macro, every bench at every corner. CI (.ci/run) installs what it uses,
-builds the netlists and the layout, runs `make test` and then `signoff run` on each configuration
-in signoff/, and prints its wall and CPU minutes.
+runs `make demo` on its clean clone, runs `make test` and then `signoff run` on each
+configuration in signoff/, and prints its wall and CPU minutes.
 
 The other targets are listed below.
 
@@ -189,6 +190,7 @@ The other targets are listed below.
 | `make flow`       | runs the test logic through the stock OpenROAD flow and times it              |
 | `make spectrum`   | writes the model's spectrum of a long edge train (doc/img/spectrum_tt.png)    |
 | `make crossed`    | runs the short block benches at the crossed corners (sweeps/crossed.toml)    |
+| `make ramps`      | runs start-up from supply ramps of 1 ns, 100 ns and 1 us at ss_hot and ss_cold (sweeps/ramps.toml) |
 | `make testwindow` | runs one test window on the transistor macro with the test logic's RTL in Icarus (sweeps/testwindow.toml, about 90 minutes) |
 | `make cycles`     | checks that one rotation cycle holds the whole spur answer                   |
 | `make datasheet`  | writes the datasheet's plots and result tables from the last sign-off run     |
