@@ -4,13 +4,18 @@
 # ---------------------------------------------------------------------------
 """Writes benches/state.spice: .ic lines that set every state element of the
 macro from deck parameters rb0..rb7 (ring bits), mode0, mode1 (mode register),
-stuck (1: each divider latch starts with both outputs equal) and ramp (1:
-supply ramp, every node starts at 0 V)."""
+stuck (1: each divider latch starts with both outputs equal, Dk 0.1 mV above
+DkB) and ramp (1: supply ramp, every node starts at 0 V)."""
 
 from pathlib import Path
 
 HIGH = "{(1-ramp)*vdd*(%s)}"
 LOW = "{(1-ramp)*vdd*(1-(%s))}"
+
+# The stuck start sets each Dk 0.1 mV above its DkB, because a transient has
+# no noise to break an exactly equal pair.
+SPLIT_HIGH = "{(1-ramp)*(vdd*(%s)+stuck*0.05e-3)}"
+SPLIT_LOW = "{(1-ramp)*(vdd*(%s)-stuck*0.05e-3)}"
 
 
 def node_pair(high_node, low_node, value):
@@ -34,7 +39,7 @@ def lines():
         equal = "1" if k % 2 == 0 else "0"
         true = f"(1-stuck)*{value}+stuck*{equal}"
         inverse = f"(1-stuck)*(1-{value})+stuck*{equal}"
-        out.append(f".ic v({top}.xcore.d{k})={HIGH % true} v({top}.xcore.d{k}b)={HIGH % inverse}")
+        out.append(f".ic v({top}.xcore.d{k})={SPLIT_HIGH % true} v({top}.xcore.d{k}b)={SPLIT_LOW % inverse}")
 
     out.append("* retimers follow the ring")
     for k in range(8):

@@ -381,6 +381,65 @@ def bad_periods(time, out, ring, vdd, fin, ratio, t_judge, t_end):
 
 
 # ---------------------------------------------------------------------------
+# Divider escape
+# ---------------------------------------------------------------------------
+
+CK_LATCHES = (0, 2)         # track while CK is high
+CKB_LATCHES = (1, 3)        # track while CKB is high
+CLOCK_SLACK = 1.5           # longest gap between clock edges, input periods
+
+
+def hold_ends(time, clock, level, t_in):
+    """Rising edges of a running clock, the ends of its latches' hold phases."""
+    edges = rising_edges(time, clock, level)
+    if len(edges) == 0:
+        raise MeasureError("a clock never rises")
+    gaps = np.diff(np.concatenate([[time[0]], edges, [time[-1]]]))
+    if np.max(gaps) > CLOCK_SLACK * t_in:
+        raise MeasureError(f"a clock stands still for {np.max(gaps) * 1e9:.4g} ns")
+    return edges
+
+
+def pairs_apart(time, pairs, latches, edges, level):
+    """Whether every latch of the set has its outputs apart by more than level at each edge."""
+    apart = np.ones(len(edges), dtype=bool)
+    for k in latches:
+        true, inverse = pairs[k]
+        gap = np.abs(np.interp(edges, time, true) - np.interp(edges, time, inverse))
+        apart &= gap > level
+    return apart
+
+
+def escape_time(time, ck, ckb, pairs, vdd, fin):
+    """First hold end from which every later hold end finds each latch's outputs apart.
+
+    pairs[k] holds the waveforms of Dk and DkB. A divider that still fails at its
+    last hold end has not escaped and returns None.
+    """
+    level, t_in = vdd / 2, 1 / fin
+    if len(pairs) != 4:
+        raise MeasureError(f"{len(pairs)} latch pairs, the divider has 4")
+    ck_ends = hold_ends(time, ck, level, t_in)
+    ckb_ends = hold_ends(time, ckb, level, t_in)
+
+    ck_apart = pairs_apart(time, pairs, CK_LATCHES, ck_ends, level)
+    ckb_apart = pairs_apart(time, pairs, CKB_LATCHES, ckb_ends, level)
+
+    # Both sets must pass their own last hold end, or a latch that stays stuck
+    # reads escaped at the other set's final edge.
+    if not (ck_apart[-1] and ckb_apart[-1]):
+        return None
+
+    ends = np.concatenate([ck_ends, ckb_ends])
+    apart = np.concatenate([ck_apart, ckb_apart])
+    order = np.argsort(ends, kind="stable")
+    ends, apart = ends[order], apart[order]
+    failed = np.flatnonzero(~apart)
+    first = failed[-1] + 1 if len(failed) else 0
+    return float(ends[first])
+
+
+# ---------------------------------------------------------------------------
 # Spurs and phase steps
 # ---------------------------------------------------------------------------
 

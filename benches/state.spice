@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 
 * divider latches
-.ic v(xdut.xcore.d0)={(1-ramp)*vdd*((1-stuck)*1+stuck*1)} v(xdut.xcore.d0b)={(1-ramp)*vdd*((1-stuck)*(1-1)+stuck*1)}
-.ic v(xdut.xcore.d1)={(1-ramp)*vdd*((1-stuck)*1+stuck*0)} v(xdut.xcore.d1b)={(1-ramp)*vdd*((1-stuck)*(1-1)+stuck*0)}
-.ic v(xdut.xcore.d2)={(1-ramp)*vdd*((1-stuck)*0+stuck*1)} v(xdut.xcore.d2b)={(1-ramp)*vdd*((1-stuck)*(1-0)+stuck*1)}
-.ic v(xdut.xcore.d3)={(1-ramp)*vdd*((1-stuck)*0+stuck*0)} v(xdut.xcore.d3b)={(1-ramp)*vdd*((1-stuck)*(1-0)+stuck*0)}
+.ic v(xdut.xcore.d0)={(1-ramp)*(vdd*((1-stuck)*1+stuck*1)+stuck*0.05e-3)} v(xdut.xcore.d0b)={(1-ramp)*(vdd*((1-stuck)*(1-1)+stuck*1)-stuck*0.05e-3)}
+.ic v(xdut.xcore.d1)={(1-ramp)*(vdd*((1-stuck)*1+stuck*0)+stuck*0.05e-3)} v(xdut.xcore.d1b)={(1-ramp)*(vdd*((1-stuck)*(1-1)+stuck*0)-stuck*0.05e-3)}
+.ic v(xdut.xcore.d2)={(1-ramp)*(vdd*((1-stuck)*0+stuck*1)+stuck*0.05e-3)} v(xdut.xcore.d2b)={(1-ramp)*(vdd*((1-stuck)*(1-0)+stuck*1)-stuck*0.05e-3)}
+.ic v(xdut.xcore.d3)={(1-ramp)*(vdd*((1-stuck)*0+stuck*0)+stuck*0.05e-3)} v(xdut.xcore.d3b)={(1-ramp)*(vdd*((1-stuck)*(1-0)+stuck*0)-stuck*0.05e-3)}
 * retimers follow the ring
 .ic v(xdut.xretime.xflop0.master)={(1-ramp)*vdd*(rb0)} v(xdut.xretime.xflop0.master_b)={(1-ramp)*vdd*(1-(rb0))}
 .ic v(xdut.s0)={(1-ramp)*vdd*(rb0)} v(xdut.s0b)={(1-ramp)*vdd*(1-(rb0))}
