@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := build/netlists/latch.spice build/netlists/tap.spice build/netlists/pass_gate.spice \
                build/netlists/output_driver.spice build/netlists/feedback_driver.spice
 
-.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed ramps signoff test clean spectrum
+.PHONY: all netlists layout lvs-netlist layout-plot sim demo cycles crossed ramps ledger signoff test clean spectrum
 
 all: netlists
 
@@ -86,6 +86,10 @@ crossed: netlists layout
 # Start-up from supply ramps of 1 ns to 1 us at the slow corners, outside CI
 ramps: netlists layout
 	signoff sim sweeps/ramps.toml startup -j $(JOBS) --out build/ramps
+
+# Supply current of each block at tt, outside CI
+ledger: netlists layout
+	signoff sim sweeps/ledger.toml ledger --corner tt -j 1 --out build/ledger
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -7,55 +7,56 @@
 # ---------------------------------------------------------------------------
 
 array set size {
-    MTAIL   {n 4.0  0.15 2}
-    MIN     {n 4.0  0.15 1}
-    MNQ     {n 0.8  0.15 1}
-    MPTAIL  {p 12.0  0.15 2}
-    MIP     {p 12.0  0.15 1}
-    MPQ     {p 2.0  0.15 1}
-    MPPH    {p 8.0  0.15 3}
-    MNPH    {n 5.2  0.15 2}
-    TAPP    {p 2.0  0.15 1}
-    TAPN    {n 1.0  0.15 1}
-    PASSP   {p 4.0  0.15 2}
-    PASSN   {n 4.0  0.15 1}
-    OUTP1   {p 8.0  0.15 1}
-    OUTN1   {n 4.0  0.15 1}
-    OUTP2   {p 6.0  0.15 2}
-    OUTN2   {n 6.0  0.15 1}
-    FBP1    {p 1.0  0.15 1}
-    FBN1    {n 0.5  0.15 1}
-    FBP2    {p 3.0  0.15 1}
-    FBN2    {n 1.5  0.15 1}
+    MTAIL   {n 3.0   0.15 4}
+    MIN     {n 4.0   0.15 2}
+    MNQ     {n 1.2   0.15 1}
+    MPTAIL  {p 4.5   0.15 4}
+    MIP     {p 6.0   0.15 2}
+    MPQ     {p 3.0   0.15 1}
+    MPPH    {p 6.0   0.15 4}
+    MNPH    {n 5.2   0.15 2}
+    TAPP    {p 2.0   0.15 1}
+    TAPN    {n 1.0   0.15 1}
+    PASSP   {p 4.0   0.15 2}
+    PASSN   {n 4.0   0.15 1}
+    OUTP1   {p 4.0   0.15 2}
+    OUTN1   {n 4.0   0.15 1}
+    OUTP2   {p 6.0   0.15 2}
+    OUTN2   {n 3.0   0.15 2}
+    FBP1    {p 1.0   0.15 1}
+    FBN1    {n 0.5   0.15 1}
+    FBP2    {p 3.0   0.15 1}
+    FBN2    {n 1.5   0.15 1}
 }
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
 # ---------------------------------------------------------------------------
 
-set gap       1.2
-set row_start 3.5
-set clock_a   {1.0 2.5}
-set clock_b   {2.5 1.0}
-set x_ring    1.0
-set x_arm     2.2
-set clock_arm 0.9
-set clock_hub 1.8
-set x_vdd     3.3
-set x_vss     2.7
+# rows and columns
+set channel    1.5
+set edge       0.3
+set gap        0.8
+set trunk_gap  1.2
+set pass_gap   1.6
+set well_gap   1.0
+set pass_lift  0.6
+set gap_np     1.4
+set gap_pl     1.6
+set gap_ln     2.2
 
-# Extra wire that evens out matched nets, set from the extracted table of
-# tools/core_caps.py: the inverted phases, CK against CKB, the true wire of
-# the column links and both wires of each gap link
-set trim_phase 1.5
-set trim_clock 1.4
-array set trim_link {
-    column_q  15.33
-    across_q  22.12
-    across_qb 22.45
-    wrap_q    20.45
-    wrap_qb   23.74
-}
+# pins, clock hub and ring links
+set riser      0.8
+set pin_margin 0.0
+set hub        1.2
+set hub_join   9.0
+set lane_off   0.9
+set lane_pitch 2.4
+set cross      0.9
+
+# output and feedback buffers
+set buf_gap    0.7
+set mid_gap    1.4
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -102,22 +103,40 @@ proc patch {layer x y w h} {
 }
 proc via1 {x y} { patch metal1 $x $y 0.26 0.32; patch metal2 $x $y 0.26 0.32; square m2contact $x $y 0.26 }
 proc via2 {x y} { patch metal2 $x $y 0.41 0.32; tall metal3 $x $y; square m3contact $x $y 0.32 }
-proc via2w {x y} { patch metal2 $x $y 0.41 0.32; patch metal3 $x $y 0.65 0.38; square m3contact $x $y 0.32 }
-proc via3 {x y} { tall metal3 $x $y; tall metal4 $x $y; square via3 $x $y 0.32 }
+proc via3 {x y {dir v}} {
+    if {$dir eq "v"} { patch metal3 $x $y 0.38 0.66 } else { patch metal3 $x $y 0.66 0.38 }
+    square metal4 $x $y 0.5
+    square via3 $x $y 0.32
+}
 
 # ---------------------------------------------------------------------------
 # Devices from the kit generator
 # ---------------------------------------------------------------------------
 
-# Place a device by centre x and bottom y. The generator interleaves the gate
-# contacts of short multi-finger devices, so poly bars join every finger at
-# both ends and either pad row can take the gate.
-proc fet {name key cx yb} {
-    global size dev mirror
+proc pitch {nf l} { return [expr {$nf == 1 ? $l + 0.29 : $l + 0.33}] }
+
+# Offset of a gate pad from the device centre. The generator interleaves the
+# gate contacts of multi-finger devices between the two pad rows.
+proc pad_dx {key side} {
+    global size
     lassign $size($key) type w l nf
-    set pitch [expr {$nf == 1 ? $l + 0.29 : $l + 0.33}]
+    if {$side eq "top"} {
+        set j [expr {$nf == 1 ? 0 : 2 * int(($nf - 1) / 4.0) + 1}]
+    } else {
+        set j [expr {min(2 * int(($nf - 1) / 4.0 + 0.5), $nf - 1)}]
+    }
+    return [expr {($j - ($nf - 1) / 2.0) * [pitch $nf $l]}]
+}
+
+# Place a device by centre x and bottom y. Poly bars join every finger at
+# both ends, so either pad row can take the gate.
+proc fet {name key cx yb} {
+    global size dev mirror reach
+    lassign $size($key) type w l nf
+    lassign [expr {[info exists reach($key)] ? $reach($key) : {100 100}}] src drn
+    set p     [pitch $nf $l]
     set gpad  [expr {$type eq "n" ? 0.275 : 0.32}]
-    set fw    [expr {$nf * $pitch + 1.14}]
+    set fw    [expr {$nf * $p + 1.14}]
     set fh    [expr {$w + 2 * $gpad + 1.02}]
     set x0    [on_grid [expr {[mx $cx] - $fw / 2.0}]]
     set cy    [expr {$yb + $fh / 2.0}]
@@ -125,7 +144,7 @@ proc fet {name key cx yb} {
 
     # The generator names its cells by a hash that two sizes can share
     # (pfet 3/8 and 2/4 do), so each size gets a cell named after it.
-    set def [string map {. p} "${type}fet_w${w}_l${l}_nf${nf}"]
+    set def [string map {. p + t - b} "${type}fet_w${w}_l${l}_nf${nf}_s${src}_d${drn}"]
     if {[lsearch -exact [cellname list allcells] $def] >= 0} {
         box 0 0 0 0
         getcell $def child 0 0 parent [on_grid [mx $cx]]um [on_grid $cy]um
@@ -133,7 +152,8 @@ proc fet {name key cx yb} {
     } else {
         set before [cellname list allcells]
         box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
-        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100
+        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100 \
+            viasrc $src viadrn $drn
         foreach cell [cellname list allcells] {
             if {[lsearch -exact $before $cell] < 0} { cellname rename $cell $def }
         }
@@ -141,11 +161,11 @@ proc fet {name key cx yb} {
     if {$mirror} { select cell $name; sideways; select clear }
     set cols {}
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend cols [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        lappend cols [expr {$cx + ($i - $nf / 2.0) * $p}]
     }
     if {$nf > 1} {
-        set f0 [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
-        set f1 [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
+        set f0 [expr {$cx - ($nf - 1) / 2.0 * $p}]
+        set f1 [expr {$cx + ($nf - 1) / 2.0 * $p}]
         foreach s {1 -1} {
             set ya [expr {$cy + $s * ($w / 2.0 + 0.11)}]
             set yb2 [expr {$cy + $s * ($w / 2.0 + $gpad + 0.165)}]
@@ -156,24 +176,20 @@ proc fet {name key cx yb} {
     foreach s {1 -1} first [expr {$nf == 1 ? {0 0} : {1 0}}] {
         set xs {}
         for {set j $first} {$j < $nf} {incr j 2} {
-            lappend xs [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+            lappend xs [expr {$cx + ($j - ($nf - 1) / 2.0) * $p}]
         }
         set a [expr {min([lindex $xs 0] - 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.2)}]
         set b [expr {max([lindex $xs end] + 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.2)}]
         set yp [expr {$cy + $s * ($w / 2.0 + $gpad)}]
         shape metal1 $a [expr {$yp - 0.115}] $b [expr {$yp + 0.115}]
     }
-    set top [expr {2 * int(($nf - 1) / 4.0) + 1}]
-    if {$nf == 1} { set top 0 }
-    set bottom [expr {2 * int(($nf - 1) / 4.0 + 0.5)}]
-    if {$bottom > $nf - 1} { set bottom [expr {$nf - 1}] }
-    set dev($name) [dict create cx $cx cy $cy w $w fw $fw fh $fh yb $yb cols $cols \
-        left [expr {$cx - $fw / 2.0}] right [expr {$cx + $fw / 2.0}] \
-        top [list [expr {$cx + ($top - ($nf - 1) / 2.0) * $pitch}] [expr {$cy + $w / 2.0 + $gpad}]] \
-        bottom [list [expr {$cx + ($bottom - ($nf - 1) / 2.0) * $pitch}] [expr {$cy - $w / 2.0 - $gpad}]]]
+    set dev($name) [dict create cx $cx cy $cy w $w fh $fh cols $cols \
+        top    [list [expr {$cx + [pad_dx $key top]}] [expr {$cy + $w / 2.0 + $gpad}]] \
+        bottom [list [expr {$cx + [pad_dx $key bottom]}] [expr {$cy - $w / 2.0 - $gpad}]]]
 }
 
 proc dv {name key} { global dev; return [dict get $dev($name) $key] }
+proc col {name i} { return [lindex [dv $name cols] $i] }
 
 # Strap the even (0) or odd (1) columns on metal2 at height y.
 proc strap {name parity y {from {}} {to {}}} {
@@ -201,25 +217,31 @@ proc gate {name side} {
     return [list $x $y]
 }
 
-proc tie {name parity y rail} {
-    set xs [strap $name $parity $y]
-    set x [lindex $xs 0]
+# Sources down to the rail at the device's bottom edge, beside the columns
+# at x where the bottom gate pad is taken.
+proc tie {name parity y {at {}}} {
+    set xs [strap $name $parity $y $at]
+    set x [expr {$at eq "" ? [lindex $xs 0] : $at}]
+    set rail [expr {[dv $name cy] - [dv $name fh] / 2.0}]
     run metal2 $x $y $x $rail 0.2
     via1 $x $rail
 }
 
-proc rail {y x1 x2} { run metal1 $x1 $y $x2 $y 0.48 }
-
 # Gate, source and drain of a dummy all go to its rail.
-proc dummy {name rail} {
-    foreach parity {0 1} { tie $name $parity [low $name] $rail }
+proc dummy {name} {
+    foreach parity {0 1} { tie $name $parity [low $name] }
     lassign [dv $name bottom] x y
+    set rail [expr {[dv $name cy] - [dv $name fh] / 2.0}]
     shape metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $y
 }
 
-# ---------------------------------------------------------------------------
-# Quadrant: one latch with its two phase slices
-# ---------------------------------------------------------------------------
+# Gate pad to a metal3 riser at x, on metal2 at the pad's height.
+proc to_riser {name side x} {
+    lassign [gate $name $side] px py
+    run metal2 $px $py $x $py
+    via2 $x $py
+    return $py
+}
 
 proc row_height {keys} {
     global size
@@ -235,21 +257,7 @@ proc row_height {keys} {
 proc span {key} {
     global size
     lassign $size($key) type w l nf
-    return [expr {$nf * ($nf == 1 ? $l + 0.29 : $l + 0.33) + 1.14}]
-}
-
-# Walk from the axis outwards and return column centres. A column holds the
-# devices of one list, stacked in rows, and is as wide as the widest.
-proc centres {axis first columns} {
-    global gap
-    set x [expr {$axis - $first}]
-    set out {}
-    foreach keys $columns {
-        set w [column $keys]
-        lappend out [expr {$x - $w / 2.0}]
-        set x [expr {$x - $w - $gap}]
-    }
-    return $out
+    return [expr {$nf * [pitch $nf $l] + 1.14}]
 }
 
 proc column {keys} {
@@ -258,385 +266,316 @@ proc column {keys} {
     return $w
 }
 
-# The hole holds the two pass-gate rows with room below them for the arm to X.
-set hole [expr {ceil(2.0 * (0.5 + [row_height {PASSP}] + 1.4 + [row_height {PASSN}] + 2.85)) / 2.0}]
+proc width {key} { global size; return [lindex $size($key) 1] }
+proc diff_bottom {key} { return [expr {([row_height $key] - [width $key]) / 2.0}] }
+proc top_depth {key y} { return [expr {[diff_bottom $key] + [width $key] - $y}] }
 
-cd $out
-load quadrant -force
+# Share of a column's length, from the bottom (+) or the top (-), that reaches
+# a strap at the given depth from that end.
+proc coverage {key side depth} {
+    set w [width $key]
+    return $side[expr {min(100, int(ceil(100.0 * ($depth + 0.5) / $w)) + 5)}]
+}
 
-set y_no 1.0
-set y_po [expr {$y_no + [row_height {MNPH TAPN}] + 1.4}]
-set y_pl [expr {$y_po + [row_height {MPPH TAPP}] + 3.0}]
-set y_nl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}] + 2.2}]
-set top_pl [expr {$y_pl + [row_height {MPTAIL MIP MPQ}]}]
-set top_nl [expr {$y_nl + [row_height {MTAIL MIN MNQ}]}]
-set y_ch     [expr {$y_po + [row_height {MPPH TAPP}] + 1.5}]
-set y_clock  [expr {$top_nl - 2.0}]
-set y_out_q  [expr {$top_nl + 2.0}]
-set y_out_qb [expr {$top_nl + 3.6}]
-set y_out_s  [expr {($y_out_q + $y_out_qb) / 2.0}]
-set y_guard  [expr {$top_nl + 0.8}]
-
-# lanes above the rows for the incoming links, and the rings beyond them
-set link_top_a   [expr {$y_out_qb + 1.9}]
-set link_top_b   [expr {$link_top_a + 1.6}]
-set link_top_s   [expr {($link_top_a + $link_top_b) / 2.0}]
-set ring_top_vss [expr {$link_top_b + 1.5}]
-set ring_top_vdd [expr {$ring_top_vss + 1.0}]
+# ---------------------------------------------------------------------------
+# Quadrant geometry from the size table
+# ---------------------------------------------------------------------------
 
 # Row-end dummies take the size of one finger of their neighbour.
-foreach {dummy key} {DUMNO MNPH DUMPO MPPH DUMPL MPQ DUMNL MNQ} {
+foreach {dummy key} {DUMN MNQ DUMP MPQ} {
     set size($dummy) [lreplace $size($key) 3 3 1]
 }
 
-set slice_columns {{TAPP TAPN} {MPPH MNPH} {DUMPO DUMNO}}
-set core_columns  {{MIP MIN} {MPQ MNQ} {DUMPL DUMNL}}
-set tail [column {MPTAIL MTAIL}]
-set half 0.9
-foreach keys $slice_columns { set half [expr {$half + [column $keys] + $gap}] }
-set half [expr {$half - $gap}]
-set latch_half [expr {$tail / 2.0 + $gap}]
-foreach keys $core_columns { set latch_half [expr {$latch_half + [column $keys] + $gap}] }
-set half [expr {max($half, $latch_half - $gap)}]
-set axis [expr {$row_start + $half}]
-set row_end [expr {2 * $axis - $row_start}]
+# Columns counted from the quadrant's axis, for the half on its inner side.
+# The other half is its mirror image. Both pass-gate devices sit in the
+# lower phase row, so that the mux node stays near the channel, the pMOS in
+# a well of its own on the axis and clear of the row's rail. The taps sit
+# between the pass gates and the phase inverters, away from the row ends.
+set w_tail  [column {MTAIL MPTAIL}]
+set w_in    [column {MIN MIP}]
+set w_keep  [column {MNQ MPQ}]
+set w_dum   [column {DUMN DUMP}]
+set w_passp [span PASSP]
+set w_passn [span PASSN]
+set w_ph    [column {MPPH MNPH}]
+set w_tap   [column {TAPP TAPN}]
 
-# lanes beside the rows for the column links, and the rings beyond them
-set link_a   [expr {$row_end + 2.5}]
-set link_b   [expr {$link_a + 1.6}]
-set link_s   [expr {($link_a + $link_b) / 2.0}]
-set ring_vss [expr {$link_b + 1.5}]
-set ring_vdd [expr {$ring_vss + 1.0}]
-set slice  [centres $axis 0.9 $slice_columns]
-set core_p [centres $axis [expr {$tail / 2.0 + $gap}] $core_columns]
-set trunk   [expr {[lindex $core_p 0] - [column {MIP MIN}] / 2.0 - $gap / 2.0}]
-set p_trunk [expr {[lindex $slice 1] + [column {MPPH MNPH}] / 2.0 + $gap / 2.0}]
+set off_in    [expr {$w_tail / 2.0 + $trunk_gap + $w_in / 2.0}]
+set off_keep  [expr {$off_in + $w_in / 2.0 + $gap + $w_keep / 2.0}]
+set off_dum   [expr {$off_keep + $w_keep / 2.0 + $gap + $w_dum / 2.0}]
+set off_passp [expr {$pass_gap / 2.0 + $w_passp / 2.0}]
+set off_passn [expr {$off_passp + $w_passp / 2.0 + $well_gap + $w_passn / 2.0}]
+set off_tap   [expr {$off_passn + $w_passn / 2.0 + $gap + $w_tap / 2.0}]
+set x_island  [expr {$pass_gap / 2.0 + $w_passp + 0.3}]
+set off_ph    [expr {$off_tap + $w_tap / 2.0 + $gap + $w_ph / 2.0}]
+set off_phase [expr {$off_tap + $w_tap / 2.0 + $gap / 2.0}]
+set half      [expr {max($off_dum + $w_dum / 2.0, $off_ph + $w_ph / 2.0)}]
 
-# pass gates in this quadrant's quarter of the hole
-set y_pq    [expr {-0.5 - [row_height {PASSP}]}]
-set y_nq    [expr {$y_pq - 1.4 - [row_height {PASSN}]}]
-set p_axis  [expr {-$hole / 2.0}]
-set pass    [lindex [centres $p_axis 0.9 {{PASSP PASSN}}] 0]
-set p_jump  [expr {$pass - [column {PASSP PASSN}] / 2.0 - $gap / 2.0}]
-set y_track {-0.6 -1.4}
+# storage trunk and data riser offsets, which are also the pin offsets
+set t_out [expr {$w_tail / 2.0 + $trunk_gap / 2.0}]
+set t_in  [expr {$off_in - [pad_dx MIP bottom]}]
+if {abs($t_in - $t_out) < 1.0 || $riser + 0.65 > $t_out} {
+    puts "core.tcl: pin offsets $t_out and $t_in too close"
+    quit -noprompt
+}
+set t_max [expr {max($t_out, $t_in)}]
 
-# shared tail devices on the axis
-fet mtail  MTAIL  $axis $y_nl
-fet mptail MPTAIL $axis $y_pl
-tie mtail 0 [low mtail] $y_nl
-tie mptail 0 [low mptail] $y_pl
-strap mtail 1 [high mtail]
-strap mptail 1 [high mptail]
+set h_pn [expr {max([row_height {MNPH PASSN TAPN OUTN1 OUTN2 FBN1 FBN2}], \
+    [row_height {PASSP}] + $pass_lift)}]
+set h_pp [row_height {MPPH TAPP OUTP1 OUTP2 FBP1 FBP2}]
+set h_lp [row_height {MIP MPQ MPTAIL DUMP}]
+set h_ln [row_height {MIN MNQ MTAIL DUMN}]
 
-foreach side {0 1} {
-    set mirror $side
-    set s [expr {$side ? "b" : "a"}]
+set y_pn [expr {$channel + $edge}]
+set y_pp [expr {$y_pn + $h_pn + $gap_np}]
+set y_lp [expr {$y_pp + $h_pp + $gap_pl}]
+set y_ln [expr {$y_lp + $h_lp + $gap_ln}]
+set top  [expr {$y_ln + $h_ln + $edge}]
+
+# The square's side comes from the taller of rows and columns. The pins lie
+# on the diagonal, so the axis sits at their height, inside the latch rows.
+set side [expr {max($top - $channel, 2 * ($half + $edge))}]
+set A    [expr {$channel + $side - $edge - $half}]
+set lift [expr {$y_lp + $pin_margin - ($A - $t_max)}]
+if {$lift > 0} {
+    set side [expr {$side + $lift}]
+    set A    [expr {$A + $lift}]
+}
+set R1 [expr {$channel + $side + $lane_off}]
+set R2 [expr {$R1 + $lane_pitch}]
+
+# strap heights of the tail nodes above the latch rows' bottoms, and of the
+# phase and mux nodes above the lower phase row's bottom
+set tail_n  [expr {min([width MTAIL], [width MIN]) - 0.2 + [diff_bottom MIN]}]
+set tail_p  [expr {min([width MPTAIL], [width MIP]) - 0.2 + [diff_bottom MIP]}]
+set y_passp [expr {$pass_lift + [diff_bottom PASSP]}]
+set y_passn [diff_bottom PASSN]
+set y_in    [expr {min($y_passp + [width PASSP], $y_passn + [width PASSN], \
+    [diff_bottom MNPH] + [width MNPH]) - 0.2}]
+set y_x     [expr {max($y_passp, $y_passn) + 0.2}]
+
+# Metal1 on the columns of the wide devices only where the straps land, so
+# that a column's metal1 does not run beside its neighbours' for the whole
+# finger. The generator takes the odd columns' share as viasrc and the even
+# columns' as viadrn. Each entry gives the side and the strap's depth from
+# it, odd columns first.
+foreach {key odd depth_odd even depth_even} [list \
+    MTAIL  -  [top_depth MTAIL $tail_n]               +  0.2 \
+    MPTAIL -  [top_depth MPTAIL $tail_p]              +  0.2 \
+    MIN    +  0.2                                     -  [top_depth MIN $tail_n] \
+    MIP    +  0.2                                     -  [top_depth MIP $tail_p] \
+    MPPH   -  0.2                                     +  0.2 \
+    MNPH   -  [top_depth MNPH $y_in]                  +  0.2 \
+    PASSP  +  [expr {$y_x - $y_passp}]                -  [expr {$y_passp + [width PASSP] - $y_in}] \
+    PASSN  +  [expr {$y_x - $y_passn}]                -  [expr {$y_passn + [width PASSN] - $y_in}]] {
+    set reach($key) [list [coverage $key $odd $depth_odd] [coverage $key $even $depth_even]]
+}
+
+set y_far     [expr {$y_pp + $h_pp + 0.45}]
+set keep_low  [expr {$y_lp + $h_lp + 0.75}]
+set keep_high [expr {$y_lp + $h_lp + 1.45}]
+set y_gate    [expr {$y_pp - $gap_np / 2.0}]
+
+# ---------------------------------------------------------------------------
+# Quadrant: one latch with its phase slices and pass gates
+# ---------------------------------------------------------------------------
+
+cd $out
+load quadrant -force
+set axis $A
+
+# shared tails on the axis
+set mirror 0
+fet mtail  MTAIL  $A $y_ln
+fet mptail MPTAIL $A $y_lp
+tie mtail 0 [low mtail] [col mtail end]
+tie mptail 0 [low mptail] [col mptail 0]
+set y_clock_a [to_riser mtail bottom $A]
+set y_clock_b [to_riser mptail bottom [expr {$A + $riser}]]
+
+foreach s {0 1} {
+    set mirror $s
+    set n [expr {$s ? "b" : "a"}]
+    set trunk [expr {$A - $t_out}]
+    set data  [expr {$A - $t_in}]
+    set phase [expr {$A - $off_phase}]
 
     # devices
-    fet min$s   MIN   [lindex $core_p 0] $y_nl
-    fet mnq$s   MNQ   [lindex $core_p 1] $y_nl
-    fet mip$s   MIP   [lindex $core_p 0] $y_pl
-    fet mpq$s   MPQ   [lindex $core_p 1] $y_pl
-    fet tapp$s  TAPP  [lindex $slice 0] $y_po
-    fet mpph$s  MPPH  [lindex $slice 1] $y_po
-    fet tapn$s  TAPN  [lindex $slice 0] $y_no
-    fet mnph$s  MNPH  [lindex $slice 1] $y_no
-    fet dno$s   DUMNO [lindex $slice 2] $y_no
-    fet dpo$s   DUMPO [lindex $slice 2] $y_po
-    fet dpl$s   DUMPL [lindex $core_p 2] $y_pl
-    fet dnl$s   DUMNL [lindex $core_p 2] $y_nl
-    dummy dno$s $y_no
-    dummy dpo$s $y_po
-    dummy dpl$s $y_pl
-    dummy dnl$s $y_nl
+    fet min$n   MIN   [expr {$A - $off_in}]   $y_ln
+    fet mip$n   MIP   [expr {$A - $off_in}]   $y_lp
+    fet mnq$n   MNQ   [expr {$A - $off_keep}] $y_ln
+    fet mpq$n   MPQ   [expr {$A - $off_keep}] $y_lp
+    fet dn$n    DUMN  [expr {$A - $off_dum}]  $y_ln
+    fet dp$n    DUMP  [expr {$A - $off_dum}]  $y_lp
+    fet passn$n PASSN [expr {$A - $off_passn}] $y_pn
+    fet passp$n PASSP [expr {$A - $off_passp}] [expr {$y_pn + $pass_lift}]
+    fet mnph$n  MNPH  [expr {$A - $off_ph}]   $y_pn
+    fet mpph$n  MPPH  [expr {$A - $off_ph}]   $y_pp
+    fet tapn$n  TAPN  [expr {$A - $off_tap}]  $y_pn
+    fet tapp$n  TAPP  [expr {$A - $off_tap}]  $y_pp
+    dummy dn$n
+    dummy dp$n
 
-    # tail nodes
-    strap min$s 1 [high min$s] {} $axis
-    strap mip$s 1 [high mip$s] {} $axis
+    # tail nodes, joined across the axis below
+    strap min$n 0 [expr {$y_ln + $tail_n}]
+    strap mip$n 0 [expr {$y_lp + $tail_p}]
 
-    # storage node, QB on side a and Q on side b
-    set yq [low min$s]
-    set xj [expr {$trunk - 0.5}]
-    strap min$s 0 $yq $xj
-    set xq [lindex [dv mnq$s cols] 1]
-    via1 $xq [high mnq$s]
-    run metal2 $xq [high mnq$s] $xj [high mnq$s]
-    run metal2 $xj [high mnq$s] $xj $yq
-    tie mnq$s 0 $yq $y_nl
-    via2 $trunk $yq
-    strap mip$s 0 [low mip$s] $trunk
-    via2 $trunk [low mip$s]
-    strap mpq$s 1 [high mpq$s] {} $trunk
-    via2 $trunk [high mpq$s]
-    tie mpq$s 0 [low mpq$s] $y_pl
-    run metal3 $trunk $y_ch $trunk [expr {$side ? $y_out_q : $y_out_qb}]
-    set storage($side) [list $trunk [expr {$y_ch + 1.2}]]
+    # storage node: drains of the pair and keeper, and the trunk through
+    # every row to the phase inverter gates
+    set y_qn [low mnq$n]
+    set y_qp [low mpq$n]
+    strap mnq$n 1 $y_qn {} $trunk
+    strap min$n 1 $y_qn
+    strap mpq$n 1 $y_qp {} $trunk
+    strap mip$n 1 $y_qp
+    via2 $trunk $y_qn
+    via2 $trunk $y_qp
+    lassign [gate mpph$n bottom] gx gy
+    lassign [gate mnph$n top] hx hy
+    run metal2 $gx $gy $gx $y_gate
+    run metal2 $hx $hy $hx $y_gate
+    run metal2 [expr {min($gx, $hx)}] $y_gate $trunk $y_gate
+    via2 $trunk $y_gate
+    set pin [expr {$A + ($s ? $t_out : -$t_out)}]
+    run metal3 $trunk [expr {min($y_gate, $pin)}] $trunk [expr {max($y_qn, $pin)}] 0.38
+    set storage($s) [list $trunk $pin]
 
-    # cross-coupled gates over the gap between the latch rows
-    set y_g [expr {$top_pl + ($side ? 1.4 : 0.8)}]
-    set other [expr {2 * $axis - $trunk}]
-    lassign [gate mpq$s top] gx gy
-    lassign [gate mnq$s top] hx hy
-    if {!$side} {
-        run metal2 $gx $gy $gx $y_g
-    } else {
-        run metal2 $gx $gy [expr {$gx + 0.6}] $gy
-        via2 [expr {$gx + 0.6}] $gy
-        run metal3 [expr {$gx + 0.6}] $gy [expr {$gx + 0.6}] $y_g
-        via2 [expr {$gx + 0.6}] $y_g
-    }
-    run metal2 $hx $hy [expr {$hx + 0.6}] $hy
-    via2 [expr {$hx + 0.6}] $hy
-    run metal3 [expr {$hx + 0.6}] $hy [expr {$hx + 0.6}] $y_g
-    via2 [expr {$hx + 0.6}] $y_g
-    run metal2 [expr {min($gx, $hx + 0.6)}] $y_g $other $y_g
-    via2 $other $y_g
+    # keeper sources: the nMOS through the row-end dummy's strap
+    strap mnq$n 0 [low mnq$n] [col dn$n 1]
+    tie mpq$n 0 [high mpq$n]
 
-    # data inputs from the link
-    lassign [gate min$s top] dx dy
-    lassign [gate mip$s top] ex ey
-    run metal2 $dx $dy $dx [expr {$dy + 0.45}]
-    via2 $dx [expr {$dy + 0.45}]
-    run metal2 $ex $ey $ex [expr {$ey + 0.45}]
-    run metal2 $ex [expr {$ey + 0.45}] $dx [expr {$ey + 0.45}]
-    via2 $dx [expr {$ey + 0.45}]
-    run metal3 $dx [expr {$ey + 0.45}] $dx [expr {$side ? $link_top_b : $link_top_a}]
-    via3 $dx [expr {$side ? $link_top_b : $link_top_a}]
+    # keeper gates from the other half's trunk, over the gap between the
+    # latch rows at a height of their own
+    set y_k [expr {$s ? $keep_high : $keep_low}]
+    lassign [gate mpq$n top] kx ky
+    gate mnq$n bottom
+    run metal2 $kx $ky $kx [lindex [dv mnq$n bottom] 1]
+    run metal2 $kx $y_k [expr {2 * $A - $trunk}] $y_k
+    via2 [expr {2 * $A - $trunk}] $y_k
 
-    # phase inverter gates from the storage node
-    lassign [gate mpph$s top] ax ay
-    run metal2 $ax $ay $ax $y_ch
-    run metal2 $ax $y_ch $trunk $y_ch
-    via2 $ax $y_ch
-    via2 $trunk $y_ch
-    # A narrow phase inverter brings its gate's via closer to the trunk's via
-    # than metal3 spacing allows, so one plate covers both.
-    shape metal3 [expr {min($ax, $trunk) - 0.19}] [expr {$y_ch - 0.325}] \
-        [expr {max($ax, $trunk) + 0.19}] [expr {$y_ch + 0.325}]
-    lassign [gate mnph$s top] bx by
-    run metal2 $bx $by $bx [expr {$by + 0.5}]
-    run metal2 $bx [expr {$by + 0.5}] $ax [expr {$by + 0.5}]
-    via2 $ax [expr {$by + 0.5}]
-    run metal3 $ax [expr {$by + 0.5}] $ax $y_ch
+    # data input riser between the pair's gates, past the pin on the diagonal
+    lassign [gate mip$n bottom] dx dy
+    lassign [gate min$n bottom] ex ey
+    run metal2 $ex $ey $data $ey
+    via2 $data $ey
+    via2 $data $dy
+    set pin [expr {$A + ($s ? $t_in : -$t_in)}]
+    run metal3 $data [expr {min($dy, $pin)}] $data [expr {max($ey, $pin)}] 0.38
 
-    # phase net: inverter drains and tap gates on the trunk, which runs down
-    # to its track to the pass gate
-    set ph_po [high mpph$s]
-    set ph_no [high mnph$s]
-    strap mpph$s 1 $ph_po {} $p_trunk
-    strap mnph$s 1 $ph_no {} $p_trunk
-    tie mpph$s 0 [low mpph$s] $y_po
-    tie mnph$s 0 [low mnph$s] $y_no
-    lassign [gate tapp$s top] tx ty
-    lassign [gate tapn$s top] ux uy
-    run metal2 $tx $ty $p_trunk $ty
-    run metal2 $ux $uy $p_trunk $uy
-    foreach y [list $ph_po $ph_no $ty $uy] { via2 $p_trunk $y }
-    set trunk_top [expr {max($ph_po, $ty)}]
-    run metal3 $p_trunk [lindex $y_track $side] $p_trunk $trunk_top
-    set trunk_at($side) [list $p_trunk [expr {$y_po - 0.7}]]
+    # phase net: inverter drains, pass-gate inputs and tap gates on the trunk
+    set y_inv  [high mpph$n]
+    set y_pass [expr {$y_pn + $y_in}]
+    strap mpph$n 1 $y_inv $phase
+    strap mnph$n 1 $y_pass $phase
+    strap passn$n 0 $y_pass $phase [col passp$n 0]
+    strap passp$n 0 $y_pass
+    tie mpph$n 0 [low mpph$n]
+    tie mnph$n 0 [low mnph$n]
+    via2 $phase $y_inv
+    via2 $phase $y_pass
+    set y_tp [to_riser tapp$n top $phase]
+    set y_tn [to_riser tapn$n top $phase]
+    run metal3 $phase [expr {min($y_tn, $y_pass)}] $phase [expr {max($y_tp, $y_inv)}] 0.38
+    set phase_at($s) [list $phase [expr {($y_gate + $y_pp) / 2.0}]]
 
     # tap output
-    tie tapp$s 0 [expr {[low tapp$s] + 0.55}] $y_po
-    tie tapn$s 0 [low tapn$s] $y_no
-    set xt [lindex [dv tapp$s cols] 1]
-    set xu [lindex [dv tapn$s cols] 1]
-    set xo [expr {[dv tapp$s cx] + 0.6}]
-    set yt [low tapp$s]
-    set yu [high tapn$s]
-    via1 $xt $yt
-    via1 $xu $yu
-    run metal2 $xt $yt $xo $yt
-    run metal2 $xu $yu $xo $yu
-    via2 $xo $yt
-    via2 $xo $yu
-    run metal3 $xo $yt $xo $yu
-    set tap_at($side) [list $xo [expr {($yt + $yu) / 2.0}]]
+    tie tapp$n 0 [low tapp$n]
+    tie tapn$n 0 [low tapn$n]
+    set xt [col tapp$n 1]
+    strap tapp$n 1 [high tapp$n]
+    strap tapn$n 1 [high tapn$n]
+    via2 $xt [high tapp$n]
+    via2 $xt [high tapn$n]
+    run metal3 $xt [high tapn$n] $xt [high tapp$n] 0.38
+    set tap_at($s) [list $xt [expr {([high tapn$n] + [high tapp$n]) / 2.0}]]
 
+    # pass-gate outputs to the axis, selects on their own pads
+    strap passn$n 1 [expr {$y_pn + $y_x}] {} $A
+    strap passp$n 1 [expr {$y_pn + $y_x}]
+
+    # The pass pMOS body is its own well, tied to the upper phase row's rail.
+    set x_body [expr {[dv passp$n cx] + [span PASSP] / 2.0 - 0.2}]
+    set y_body [expr {$y_pn + $pass_lift + [dv passp$n fh] - 0.115}]
+    via1 $x_body $y_body
+    run metal2 $x_body $y_body $x_body $y_pp
+    via1 $x_body $y_pp
+    set select_b($s) [gate passp$n top]
+    set select($s) [gate passn$n bottom]
 }
 set mirror 0
-
-# ---------------------------------------------------------------------------
-# Pass gates in the quadrant's quarter of the hole, mirrored about their own
-# axis, with the mux node between them and a short arm to the centre
-# ---------------------------------------------------------------------------
-
-set core_axis $axis
-set axis $p_axis
-set y_pn [expr {$y_nq + 1.2}]
-foreach side {0 1} {
-    set mirror $side
-    set s [expr {$side ? "b" : "a"}]
-    fet passp$s PASSP $pass $y_pq
-    fet passn$s PASSN $pass $y_nq
-    set y_pp [high passp$s]
-    strap passp$s 0 $y_pp $p_jump
-    via2 $p_jump $y_pp
-    set xa [lindex [dv passn$s cols] 0]
-    via1 $xa $y_pn
-    run metal2 $p_jump $y_pn $xa $y_pn
-    via2 $p_jump $y_pn
-    run metal3 $p_jump $y_pn $p_jump [lindex $y_track $side]
-    set entry($side) [mx $p_jump]
-
-    strap passp$s 1 [low passp$s] {} $axis
-    set xb [lindex [dv passn$s cols] 1]
-    set yy [dv passn$s cy]
-    via1 $xb $yy
-    run metal2 $xb $yy $axis $yy
-    lassign [gate passp$s top] sx sy
-    lassign [gate passn$s top] nx ny
-    run metal2 $sx $sy $sx [expr {$sy + 0.4}]
-    run metal2 $nx $ny $nx [expr {$ny + 0.4}]
-    set select_b($side) [list [mx $sx] [expr {$sy + 0.2}]]
-    set select($side) [list [mx $nx] [expr {$ny + 0.2}]]
-}
-set mirror 0
-set axis $core_axis
-set y_arm [expr {$x_arm - $hole}]
-run metal2 $p_axis [low passpa] $p_axis $y_arm
-run metal2 $p_axis $y_arm [expr {-$hole}] $y_arm
-
-# rails of the pass gates up to the quadrant rails
-rail $y_pq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
-rail $y_nq [expr {$p_jump - 0.3}] [expr {$x_vdd + 0.3}]
-via1 $x_vdd $y_pq
-via1 $x_vss $y_nq
-run metal2 $x_vdd $y_pq $x_vdd $y_po
-run metal2 $x_vss $y_nq $x_vss $y_no
-via1 $x_vdd $y_po
-via1 $x_vss $y_no
-shape nwell [expr {$p_jump - 0.6}] [expr {$y_pq - 0.4}] [expr {2 * $p_axis - $p_jump + 0.6}] -0.1
-
-# Phase tracks from the trunks to the pass gates. The inverted phase has the
-# shorter way, so its track runs on past its drop by the difference.
-set xa [expr {$p_trunk}]
-set xb [expr {2 * $axis - $p_trunk}]
-set ya [lindex $y_track 0]
-set yb [lindex $y_track 1]
-set stub_phase [expr {($xa - $entry(0)) - ($xb - $entry(1)) + ($ya - $yb) + $trim_phase}]
-
-# The tracks pass under the hub line at the first clock pin on metal2, clear
-# of its metal3 crossing just above.
-set x_under [lindex $clock_a 0]
-foreach {x1 x2 y} [list $entry(0) $xa $ya [expr {$entry(1) - $stub_phase}] $xb $yb] {
-    run metal3 $x1 $y [expr {$x_under - 1.0}] $y
-    run metal2 [expr {$x_under - 1.0}] $y [expr {$x_under + 1.0}] $y
-    run metal3 [expr {$x_under + 1.0}] $y $x2 $y
-    via2w [expr {$x_under - 1.0}] $y
-    via2w [expr {$x_under + 1.0}] $y
+foreach tail {mtail mptail} pair {mina mipa} y [list [expr {$y_ln + $tail_n}] [expr {$y_lp + $tail_p}]] {
+    set x [col $pair 0]
+    strap $tail 1 $y $x [expr {2 * $A - $x}]
 }
 
-# storage trunks and data input columns
-set q_trunk [expr {2 * $axis - $trunk}]
-set xd  [lindex [dv mina top] 0]
-set xdb [expr {2 * $axis - $xd}]
+# mux node down the axis to the channel's centre line
+run metal2 $A 0 $A [expr {$y_pn + $y_x}]
 
-# clocks: tail nMOS to the first pin, tail pMOS to the second
-# The first clock runs over the latch row, well below the output lanes. Above
-# the row it would sit under the lanes of the gap links only, and load the
-# latches of one clock more than the other.
-lassign $clock_a ax ay
-lassign $clock_b bx by
-lassign [gate mtail top] cx cy
-run metal2 $cx $cy [expr {$cx + 0.6}] $cy
-via2 [expr {$cx + 0.6}] $cy
-run metal3 [expr {$cx + 0.6}] $cy [expr {$cx + 0.6}] $y_clock
-via3 [expr {$cx + 0.6}] $y_clock
-run metal4 [expr {$cx + 0.6}] $y_clock $ax $y_clock
-run metal4 $ax $y_clock $ax $ay
-via3 $ax $ay
-lassign [gate mptail top] px py
-set y_tail [expr {$top_pl + 0.2}]
-run metal2 $px $py $px $y_tail
-via2 $px $y_tail
-via3 [expr {$px + 0.38}] $y_tail
-run metal4 [expr {$px + 0.38}] $y_tail $bx $y_tail
-via3 $bx $y_tail
-run metal3 $bx $y_tail $bx $by
-via3 $bx $by
+# clock risers from the far hub bar's height to the tail gates
+run metal3 $A $y_far $A $y_clock_a 0.38
+run metal3 [expr {$A + $riser}] $y_far [expr {$A + $riser}] $y_clock_b 0.38
 
-# Hub lines from both pins towards the core's axes, stopping short of the
-# mirrored neighbour's lines. The line through the first pin drops to metal3
-# where it crosses the other.
-run metal4 $ax [expr {$clock_arm - $hole}] $ax [expr {$by - 0.9}]
-via3 $ax [expr {$by - 0.9}]
-run metal3 $ax [expr {$by - 0.9}] $ax [expr {$by + 0.9}]
-via3 $ax [expr {$by + 0.9}]
-run metal4 $ax [expr {$by + 0.9}] $ax $ay
-run metal4 [expr {$clock_arm - $hole}] $by $bx $by
+# well of the pass pMOS, joined to the upper phase row's
+shape nwell [expr {$A - $x_island}] [expr {$y_pn - 0.3}] [expr {$A + $x_island}] $y_pp
 
-# rails out to the supply rings
-foreach {y r} [list $y_no $ring_vss $y_nl $ring_vss $y_po $ring_vdd $y_pl $ring_vdd] {
-    rail $y [expr {$x_vss - 0.3}] [expr {$r + 0.3}]
-    via1 $r $y
-}
-shape nwell [expr {$row_start - 0.6}] [expr {$y_po - 0.4}] [expr {$row_end + 0.6}] [expr {$y_nl - 1.0}]
+# wells of both pMOS rows, over the full width
+shape nwell [expr {$A - $half - 0.6}] [expr {$y_pp - 0.4}] [expr {$A + $half + 0.6}] [expr {$y_ln - 1.0}]
 
 # ---------------------------------------------------------------------------
-# Output and feedback buffers beside the hole
+# Output and feedback buffers in the centre column, on the phase rows' rails
 # ---------------------------------------------------------------------------
 
 load outbuf -force
-set y_top_p [expr {1.2 + [row_height {OUTP1 OUTP2 FBP1 FBP2}]}]
-set y_n [expr {-1.2 - [row_height {OUTN1 OUTN2 FBN1 FBN2}]}]
-set names {p2 p1 f1 f2}
-set xs [centres 6.8 0 {{OUTP2 OUTN2} {OUTP1 OUTN1} {FBP1 FBN1} {FBP2 FBN2}}]
-foreach n $names x $xs kp {OUTP2 OUTP1 FBP1 FBP2} kn {OUTN2 OUTN1 FBN1 FBN2} {
-    lassign $size($kp) type w l nf
-    fet o$n $kp $x [expr {$y_top_p - $w - 1.66}]
-    fet o${n}n $kn $x $y_n
-}
-set left [expr {[dv of2 left] - 0.6}]
-set x_buf [expr {$hole + $x_vdd + 2.4 - $left}]
-rail $y_top_p $left [expr {$ring_vdd + $hole + 0.3 - $x_buf}]
-rail $y_n $left [expr {$ring_vss + $hole + 0.3 - $x_buf}]
-via1 [expr {$ring_vdd + $hole - $x_buf}] $y_top_p
-via1 [expr {$ring_vss + $hole - $x_buf}] $y_n
-shape nwell [expr {$left - 0.2}] 0.6 [expr {[dv op2 right] + 0.6}] [expr {$y_top_p + 0.6}]
-# Drains face the stage they drive, so the feedback stages are strapped the
-# other way round.
-array set drain {p2 1 p1 1 f1 0 f2 0}
-foreach n $names {
-    tie o$n [expr {1 - $drain($n)}] [high o$n] $y_top_p
-    tie o${n}n [expr {1 - $drain($n)}] [low o${n}n] $y_n
-}
+set axis 0.0
+foreach s {0 1} first {OUTP1 FBP1} first_n {OUTN1 FBN1} second {OUTP2 FBP2} second_n {OUTN2 FBN2} {
+    set mirror $s
+    set n [expr {$s ? "f" : "o"}]
+    set w1 [column [list $first $first_n]]
+    set w2 [column [list $second $second_n]]
+    set x1 [expr {-$buf_gap - $w1 / 2.0}]
+    set x2 [expr {$x1 - $w1 / 2.0 - $mid_gap - $w2 / 2.0}]
+    set xm [expr {$x1 - $w1 / 2.0 - $mid_gap / 2.0}]
+    set xo [expr {$x2 - $w2 / 2.0 - 0.6}]
+    fet ${n}p1 $first    $x1 $y_pp
+    fet ${n}n1 $first_n  $x1 $y_pn
+    fet ${n}p2 $second   $x2 $y_pp
+    fet ${n}n2 $second_n $x2 $y_pn
 
-# first stages: gates on the mux node, drains to the second stages
-foreach first {p1 f1} second {p2 f2} dir {1 -1} {
-    lassign [gate o$first bottom] gx gy
-    lassign [gate o${first}n top] hx hy
-    run metal2 $gx $gy $gx $hy
-    run metal2 $hx $hy $gx $hy
-    set mid [expr {($dir > 0 ? [dv o$first right] : [dv o$first left]) + $dir * $gap / 2.0}]
-    strap o$first $drain($first) [low o$first] $mid
-    strap o${first}n $drain($first) [high o${first}n] $mid
-    run metal2 $mid [low o$first] $mid [high o${first}n]
-    lassign [gate o$second bottom] kx ky
-    lassign [gate o${second}n top] jx jy
-    run metal2 $mid 1.4 $kx 1.4
-    run metal2 $kx 1.4 $kx $ky
-    run metal2 $mid -0.9 $jx -0.9
-    run metal2 $jx -0.9 $jx $jy
-}
-set fx [lindex [dv of1 bottom] 0]
-set gx [lindex [dv op1 bottom] 0]
-run metal2 $fx $x_ring $gx $x_ring
-via2 $fx $x_ring
-set x_feed [expr {$left - 0.8}]
-run metal3 $x_feed $x_ring $fx $x_ring
-via2 $x_feed $x_ring
+    # first stage: gates on the mux node, drains to the middle riser
+    set xs {0}
+    foreach d [list ${n}p1 ${n}n1] side {bottom top} {
+        lassign [gate $d $side] gx gy
+        run metal2 $gx $gy $gx $y_gate
+        lappend xs $gx
+    }
+    run metal2 [tcl::mathfunc::min {*}$xs] $y_gate 0 $y_gate
+    foreach d [list ${n}p1 ${n}n1 ${n}p2 ${n}n2] {
+        set last [expr {[llength [dv $d cols]] - 1}]
+        set drain [expr {$last == 1 ? 0 : 1}]
+        set x_tie [expr {$drain ? [col $d 2] : [col $d 1] + 0.45}]
+        tie $d [expr {1 - $drain}] [low $d] [expr {$d in [list ${n}p1 ${n}p2] ? $x_tie : {}}]
+        set x_end [expr {$d in [list ${n}p1 ${n}n1] ? $xm : $xo}]
+        strap $d $drain [high $d] $x_end
+        via2 $x_end [high $d]
+    }
+    run metal3 $xm [high ${n}n1] $xm [high ${n}p1] 0.38
+    run metal3 $xo [high ${n}n2] $xo [high ${n}p2] 0.38
 
-# second stages to the pins
-foreach second {p2 f2} dir {1 -1} {
-    set edge [expr {($dir > 0 ? [dv o$second right] : [dv o$second left]) + $dir * $gap / 2.0}]
-    set yo [low o$second]
-    set yn [high o${second}n]
-    strap o$second $drain($second) $yo $edge
-    strap o${second}n $drain($second) $yn $edge
-    run metal2 $edge $yo $edge $yn
-    set pin($second) [list $edge 0.0]
+    # second stage gates from the middle riser
+    set xs [list $xm]
+    foreach d [list ${n}p2 ${n}n2] side {bottom top} {
+        lassign [gate $d $side] gx gy
+        run metal2 $gx $gy $gx $y_gate
+        lappend xs $gx
+    }
+    run metal2 [tcl::mathfunc::min {*}$xs] $y_gate $xm $y_gate
+    via2 $xm $y_gate
+    set pin_out($s) [list [mx $xo] [expr {([high ${n}n2] + [high ${n}p2]) / 2.0}]]
 }
+set mirror 0
+run metal2 0 0 0 $y_gate
+shape nwell [expr {[lindex $pin_out(0) 0] - 0.6}] [expr {$y_pp - 0.4}] \
+    [expr {[lindex $pin_out(1) 0] + 0.6}] [expr {$y_ln - 1.0}]
 
 # ---------------------------------------------------------------------------
 # Core: four mirror images of the quadrant about the centre
@@ -644,243 +583,188 @@ foreach second {p2 f2} dir {1 -1} {
 
 load core -force
 
-# Latch k sits in the corner with signs corner_x(k), corner_y(k). Mirror
-# images keep every gate in one direction, at the cost of latches 1 and 3
-# facing their neighbours with the same edge.
-array set corner_x {0 1 1 1 2 -1 3 -1}
-array set corner_y {0 1 1 -1 2 -1 3 1}
+# Latch k sits in the corner with signs sx(k), sy(k): the CK latches 0 and 2
+# on one diagonal, the CKB latches 1 and 3 on the other.
+array set sx   {0 1 1 1 2 -1 3 -1}
+array set sy   {0 1 1 -1 2 -1 3 1}
 array set flip {0 {} 1 v 2 180 3 h}
 
 proc qpoint {k x y} {
-    global hole corner_x corner_y
-    return [list [expr {$corner_x($k) * ($x + $hole)}] [expr {$corner_y($k) * ($y + $hole)}]]
+    global sx sy
+    return [list [expr {$sx($k) * $x}] [expr {$sy($k) * $y}]]
 }
-proc qpath {k layer points {w 0.3}} {
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} { break }
-        run $layer {*}[qpoint $k $x1 $y1] {*}[qpoint $k $x2 $y2] $w
-    }
+
+foreach k {0 1 2 3} {
+    box 0 0 0 0
+    getcell quadrant {*}$flip($k) child 0 0 parent 0 0
 }
-proc qvia3 {k x y} { via3 {*}[qpoint $k $x $y] }
+box 0 0 0 0
+getcell outbuf child 0 0 parent 0 0
 
 # A pin label needs its own shape in the top cell.
-proc label_at {name layer x y {w 0.32} {h 0.5}} {
+proc label_at {name layer x y {w 0.3} {h 0.5}} {
     shape $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $name c $layer
 }
 
-foreach k {0 1 2 3} {
-    lassign [qpoint $k 0 0] ox oy
-    box 0 0 0 0
-    getcell quadrant {*}$flip($k) child 0 0 parent ${ox}um ${oy}um
-}
-box 0 0 0 0
-getcell outbuf child 0 0 parent ${x_buf}um 0
-
 # ---------------------------------------------------------------------------
-# Ring links
+# Supply rails and spines
 # ---------------------------------------------------------------------------
 
-# Links 0-1 and 2-3 run down the outer column of their source and up that of
-# their sink. Links 1-2 and 3-0 cross the gap between the mirrored latches
-# near the outer edge. Every link is drawn in its source's frame as an inner
-# and an outer wire with a VSS shield between them. The true and inverted
-# outputs switch in opposite directions, so any coupling left between them
-# loads a latch by twice its value, and the column links are twice as long as
-# the gap links.
-set h $hole
-set far [expr {-2 * $h}]
-
-proc shield_tie {k x1 y1 x2 y2} {
-    qvia3 $k $x1 $y1
-    qpath $k metal3 [list $x1 $y1 $x2 $y2]
-    via2 {*}[qpoint $k $x2 $y2]
-}
-
-# A column link's true wire starts back along its inner lane by its trim,
-# where it runs beside nothing but VSS.
-foreach source {0 2} {
-    set q  [expr {$far - $link_top_a}]
-    set qb [expr {$far - $link_top_b}]
-    set qs [expr {$far - $link_top_s}]
-    set q_start [expr {$q_trunk - $trim_link(column_q)}]
-    qvia3 $source $q_trunk $y_out_q
-    qvia3 $source $trunk $y_out_qb
-    qpath $source metal4 [list $q_start $y_out_q $link_a $y_out_q $link_a $q $xd $q]
-    qpath $source metal4 [list $trunk $y_out_qb $link_b $y_out_qb $link_b $qb $xdb $qb]
-    qpath $source metal4 [list [expr {min($q_start, $trunk)}] $y_out_s $link_s $y_out_s $link_s $qs $xdb $qs]
-}
-
-# VSS guards on metal4 keep the output lanes off the first clock below them
-# and off the lanes of the incoming link above them. The gap links cross the
-# clock and run beside the incoming lanes for other lengths than the column
-# links. The lower guard's tie to the ring also takes the column link shield.
-set y_guard_top [expr {($y_out_qb + $link_top_a) / 2.0}]
-foreach k {0 1 2 3} {
-    set x_tie [expr {$row_end + 0.5}]
-    qpath $k metal4 [list -0.5 $y_guard $x_tie $y_guard]
-    shield_tie $k $x_tie $y_guard $ring_vss $y_guard
-    qvia3 $k $link_s $y_guard
-    qpath $k metal4 [list [expr {-$h + 2.0}] $y_guard_top $x_tie $y_guard_top]
-    shield_tie $k $x_tie $y_guard_top $ring_vss $y_guard_top
-}
-
-# The wrap swaps the pair at its source. The inverted output takes the inner
-# lane from the trunk, and the true output climbs to the outer lane.
-set x_jog_in   [expr {-$h - 1.0}]
-set x_jog_out  [expr {-$h + 1.0}]
-set plate_top  [expr {$y_out_q - 2.3}]
-set plate_low  5.5
-set plate_edge 1.5
-set strip      4.0
-set y_feed     [expr {$plate_top - 0.5}]
-
-proc trim_strip {k x length} {
-    global y_feed strip
-    lassign [qpoint $k [expr {$x - $strip / 2.0}] $y_feed] x1 y1
-    lassign [qpoint $k [expr {$x + $strip / 2.0}] [expr {$y_feed - $length}]] x2 y2
-    shape metal3 $x1 $y1 $x2 $y2
-}
-
-foreach source {1 3} kind {across wrap} {
-    set end_a [expr {$far - $xd}]
-    set end_b [expr {$far - $xdb}]
-    if {$kind eq "across"} {
-        set inner [list q  $q_trunk $y_out_q]
-        set outer [list qb $trunk   $y_out_qb]
-    } else {
-        qpath $source metal3 [list $q_trunk $y_out_q $q_trunk $y_out_qb]
-        set inner [list qb $trunk   $y_out_q]
-        set outer [list q  $q_trunk $y_out_qb]
+# Every row's rail runs through the centre column, and one metal3 spine a
+# supply joins the upper and lower rows there.
+set x_rail  [expr {$A + $half}]
+set x_spine [expr {$hub_join + 2.0}]
+foreach y [list $y_pn $y_pp $y_lp $y_ln] {
+    foreach sign {1 -1} {
+        run metal1 [expr {-$x_rail}] [expr {$sign * $y}] $x_rail [expr {$sign * $y}] 0.48
     }
-    lassign $inner in_net in_x in_y
-    lassign $outer out_net out_x out_y
-    qvia3 $source $in_x $in_y
-    qvia3 $source $out_x $out_y
-    qpath $source metal4 [list $in_x $y_out_q $x_jog_in $y_out_q $x_jog_in $link_top_a $end_a $link_top_a]
-    qpath $source metal4 [list $out_x $y_out_qb $x_jog_out $y_out_qb $x_jog_out $link_top_b $end_b $link_top_b]
-    qpath $source metal4 [list [expr {$trunk - 0.7}] $y_out_s -$h $y_out_s -$h $link_top_s $end_a $link_top_s]
-
-    # The gap under the link holds a VSS plate on metal2, tied to the ring,
-    # and each wire's trim is a metal3 strip over it. The plate's strap to
-    # the ring also takes the shield.
-    lassign [qpoint $source [expr {$far + $plate_edge}] $plate_low] x1 y1
-    lassign [qpoint $source [expr {-$plate_edge}] $plate_top] x2 y2
-    shape metal2 $x1 $y1 $x2 $y2
-    qpath $source metal2 [list -$h $plate_top -$h $ring_top_vss] 1.0
-    shield_tie $source -$h [expr {$link_top_s - 0.4}] -$h [expr {$link_top_s - 1.4}]
-
-    # Magic couples wires up to 8 um apart, and the strips are closer than
-    # that to the clock risers of both quadrants, so VSS guards on metal3
-    # stand between them.
-    foreach x [list [expr {-$plate_edge - 1.5}] [expr {$far + $plate_edge + 1.5}]] {
-        qpath $source metal3 [list $x [expr {$plate_low + 0.5}] $x $y_feed]
-        via2 {*}[qpoint $source $x [expr {$plate_low + 0.5}]]
-        via2 {*}[qpoint $source $x $y_feed]
+}
+foreach net {VSS VDD} x [list [expr {-$x_spine}] $x_spine] rows [list [list $y_pn $y_ln] [list $y_pp $y_lp]] {
+    set y_end [lindex $rows 1]
+    run metal3 $x [expr {-$y_end}] $x $y_end
+    foreach y $rows {
+        foreach sign {1 -1} {
+            via1 $x [expr {$sign * $y}]
+            via2 $x [expr {$sign * $y}]
+        }
     }
-    foreach net [list $in_net $out_net] x_jog [list $x_jog_in $x_jog_out] y [list $y_out_q $y_out_qb] \
-            x_strip [list [expr {-1.5 * $h}] [expr {-0.5 * $h}]] {
-        set length $trim_link(${kind}_$net)
-        if {$length <= 0} { continue }
-        qvia3 $source $x_jog $y
-        qpath $source metal3 [list $x_jog $y $x_jog $y_feed $x_strip $y_feed]
-        trim_strip $source $x_strip $length
-    }
+    set spine($net) $x
 }
 
 # ---------------------------------------------------------------------------
 # Clock hub
 # ---------------------------------------------------------------------------
 
-# The hub lines end near the axes, CK above the x axis where CKB is below it.
-# Both trees are pinwheels of four equal branches that meet in the centre,
-# CK on metal4 throughout and CKB on metal3 inside the hub.
-set ca  [expr {$hole + [lindex $clock_a 0]}]
-set e   $clock_arm
-set c   $clock_hub
-proc spin {k x y} {
-    switch $k {
-        0 { return [list $x $y] }
-        1 { return [list [expr {-$y}] $x] }
-        2 { return [list [expr {-$x}] [expr {-$y}]] }
-        3 { return [list $y [expr {-$x}]] }
+# Each clock has two bars: one in the channel, and one on metal2 between the
+# phase and latch rows, below the link stubs, where only the short riser of
+# the other tail gate reaches it. Where a CK riser comes from above, CK takes
+# the channel bar, and where it comes from below, the far bar. CKB is the
+# mirror image about the channel's centre line, so CK and CKB risers never
+# run side by side. A riser to the channel bar comes down the quadrant's
+# axis, at equal distance from both storage trunks. Both bars of a clock
+# meet in a join in the centre column.
+foreach net {CK CKB} sign {1 -1} {
+    set y_near [expr {$sign * $hub}]
+    set y_away [expr {-$sign * $y_far}]
+    set x_join [expr {$sign * $hub_join}]
+    run metal4 [expr {-$A}] $y_near $A $y_near
+    run metal2 [expr {-$A}] $y_away [expr {$A + $riser}] $y_away
+    via3 $x_join $y_near
+    via2 $x_join $y_away
+    run metal3 $x_join $y_near $x_join $y_away
+    set bar($net) $y_near
+}
+# Pin a is the nMOS tail's gate, on CK in latches 0 and 2.
+foreach k {0 1 2 3} {
+    foreach pin {a b} dx [list 0 $riser] {
+        set ck [expr {($k % 2 == 0) == ($pin eq "a")}]
+        lassign [qpoint $k [expr {$A + $dx}] $y_far] x y
+        if {$ck == ($y > 0)} {
+            set x_axis [lindex [qpoint $k $A 0] 0]
+            set y_jog  [expr {$y - ($y > 0 ? 1.0 : -1.0)}]
+            set y_bar  [expr {$y > 0 ? $hub : -$hub}]
+            run metal3 $x $y $x $y_jog 0.38
+            run metal3 $x $y_jog $x_axis $y_jog 0.38
+            run metal3 $x_axis $y_jog $x_axis $y_bar 0.38
+            via3 $x_axis $y_bar
+        } else {
+            via2 $x $y
+        }
     }
 }
-proc spin_run {k layer x1 y1 x2 y2 {w 0.3}} { run $layer {*}[spin $k $x1 $y1] {*}[spin $k $x2 $y2] $w }
-foreach k {0 1 2 3} {
-    spin_run $k metal4 $ca $e $c $e
-    spin_run $k metal4 $c $e $c 0
-    spin_run $k metal4 $c 0 0 0
-    spin_run $k metal4 $ca [expr {-$e}] $c [expr {-$e}]
-    via3 {*}[spin $k $c [expr {-$e}]]
-    spin_run $k metal3 $c [expr {-$e}] $c 0
-    spin_run $k metal3 $c 0 0 0
-}
-# CK trims run on past each hub line's end, wide because the output
-# buffer's feed leaves little room
-foreach k {0 1 2 3} {
-    if {$trim_clock > 0} { spin_run $k metal4 $ca $e [expr {$ca + $trim_clock}] $e 0.6 }
-}
+
+# mux node along the channel's centre line
+run metal2 [expr {-$A}] 0 $A 0
 
 # ---------------------------------------------------------------------------
-# Multiplexer node and feed to the output buffer
+# Ring links
 # ---------------------------------------------------------------------------
 
-set xp [expr {$hole + $p_axis}]
-foreach x [list $xp [expr {-$xp}]] {
-    run metal2 $x $x_arm $x [expr {-$x_arm}]
+# Link k runs from latch k to latch k+1 and is link 0-1 turned by k right
+# angles, because the pins lie on the quadrant's diagonal. The storage pins
+# leave on stubs to two lanes beyond the quadrants, which swap in the channel
+# so that both wires have one length, and stubs lead back to the data pins.
+# The wrap lands its wires on the other pins.
+proc turn {k x y} {
+    switch $k {
+        0 { return [list $x $y] }
+        1 { return [list $y [expr {-$x}]] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list [expr {-$y}] $x] }
+    }
 }
-set xf [expr {$x_feed + $x_buf}]
-run metal2 $xp 0 $xf 0
-run metal2 $xf 0 $xf $x_ring
+proc link_path {k layer points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} { break }
+        run $layer {*}[turn $k $x1 $y1] {*}[turn $k $x2 $y2]
+    }
+}
+proc link_via {k x y} { via3 {*}[turn $k $x $y] [expr {$k % 2 ? "h" : "v"}] }
+proc pin_via  {k x y} { via3 {*}[turn $k $x $y] }
 
-# supply rings
-foreach r [list $ring_vss $ring_vdd] t [list $ring_top_vss $ring_top_vdd] {
-    set e [expr {$r + $hole}]
-    set f [expr {$t + $hole}]
-    run metal2 [expr {-$e}] [expr {-$f}] $e [expr {-$f}] 0.6
-    run metal2 [expr {-$e}] $f $e $f 0.6
-    run metal2 [expr {-$e}] [expr {-$f}] [expr {-$e}] $f 0.6
-    run metal2 $e [expr {-$f}] $e $f 0.6
+set Rm [expr {($R1 + $R2) / 2.0}]
+
+foreach k {0 1 2 3} {
+    set qb [expr {$A - $t_out}]
+    set q  [expr {$A + $t_out}]
+    set to_d  [expr {$A - $t_in}]
+    set to_db [expr {$A + $t_in}]
+    if {$k == 3} { lassign [list $to_db $to_d] to_d to_db }
+
+    # inverted output: inner lane above the channel, outer lane below
+    pin_via   $k $qb $qb
+    link_path $k metal4 [list $qb $qb $R1 $qb]
+    link_via  $k $R1 $qb
+    link_path $k metal3 [list $R1 $qb $R1 $cross $Rm $cross $Rm -$cross $R2 -$cross $R2 -$to_db]
+    link_via  $k $R2 -$to_db
+    link_path $k metal4 [list $R2 -$to_db $to_db -$to_db]
+    pin_via   $k $to_db -$to_db
+
+    # true output: outer lane above, inner lane below, crossing on metal4
+    pin_via   $k $q $q
+    link_path $k metal4 [list $q $q $R2 $q]
+    link_via  $k $R2 $q
+    link_path $k metal3 [list $R2 $q $R2 0]
+    link_via  $k $R2 0
+    link_path $k metal4 [list $R2 0 $R1 0]
+    link_via  $k $R1 0
+    link_path $k metal3 [list $R1 0 $R1 -$to_d]
+    link_via  $k $R1 -$to_d
+    link_path $k metal4 [list $R1 -$to_d $to_d -$to_d]
+    pin_via   $k $to_d -$to_d
 }
 
 # ---------------------------------------------------------------------------
 # Labels
 # ---------------------------------------------------------------------------
 
-label_at CK  metal4 $ca 5.0 0.3 0.8
-label_at CKB metal4 $clock_arm 5.0 0.3 0.8
-label_at X   metal2 0 $x_arm 0.5 0.3
-label_at VSS metal2 [expr {$ring_vss + $hole}] 0 0.6 0.6
-label_at VDD metal2 [expr {$ring_vdd + $hole}] 0 0.6 0.6
-label_at OUT  metal2 [expr {[lindex $pin(p2) 0] + $x_buf}] 0
-label_at OUTT metal2 [expr {[lindex $pin(f2) 0] + $x_buf}] 0
+label_at CK  metal4 0 $bar(CK) 0.3 0.3
+label_at CKB metal4 0 $bar(CKB) 0.3 0.3
+label_at X   metal2 [expr {$A / 2.0}] 0 0.3 0.3
+label_at VSS metal3 $spine(VSS) 0
+label_at VDD metal3 $spine(VDD) 0
+label_at OUT  metal3 {*}$pin_out(0)
+label_at OUTT metal3 {*}$pin_out(1)
 foreach k {0 1 2 3} {
-    foreach side {0 1} {
-        set j [expr {$k + 4 * $side}]
+    foreach s {0 1} {
+        set j [expr {$k + 4 * $s}]
         set t [expr {($j + 4) % 8}]
-        set mirror $side
-        foreach what {trunk_at tap_at storage} {
-            lassign [set ${what}($side)] x y
+        set mirror $s
+        set axis $A
+        foreach what {storage phase_at tap_at select select_b} {
+            lassign [set ${what}($s)] x y
             set at($what) [list [mx $x] $y]
         }
-        set at(select) $select($side)
-        set at(select_b) $select_b($side)
         set mirror 0
-        lassign $at(storage) x y
-        label_at D$k[expr {$side ? "" : "B"}] metal3 {*}[qpoint $k $x $y] 0.3 0.8
-        lassign $at(trunk_at) x y
-        label_at P$j metal3 {*}[qpoint $k $x $y] 0.3 0.8
-        lassign $at(tap_at) x y
-        label_at Q$t metal3 {*}[qpoint $k $x $y] 0.3 0.8
-        lassign $at(select) x y
-        label_at S$j metal2 {*}[qpoint $k $x $y] 0.32 0.4
-        lassign $at(select_b) x y
-        label_at S${j}B metal2 {*}[qpoint $k $x $y] 0.32 0.4
+        label_at D$k[expr {$s ? "" : "B"}] metal3 {*}[qpoint $k {*}$at(storage)]
+        label_at P$j  metal3 {*}[qpoint $k {*}$at(phase_at)]
+        label_at Q$t  metal3 {*}[qpoint $k {*}$at(tap_at)]
+        label_at S$j  metal2 {*}[qpoint $k {*}$at(select)] 0.32 0.32
+        label_at S${j}B metal2 {*}[qpoint $k {*}$at(select_b)] 0.32 0.32
     }
 }
-set mirror 0
 
 # ---------------------------------------------------------------------------
 # Output

@@ -12,13 +12,13 @@ latch.sch           complementary clocked divider latch with phase outputs
 ------------------------------------------------------------} -300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 0 {name=MPTAIL
 L=0.15
-W=24
+W=18
 nf=1
 mult=1
-ad=6.96
-as=6.96
-pd=48.58
-ps=48.58
+ad=5.22
+as=5.22
+pd=36.58
+ps=36.58
 nrd=0
 nrs=0
 sa=0
@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 -490 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -430 0 1 {name=l2 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 380 -460 0 0 {name=l3 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 420 -460 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pMOS tail, 3x the nMOS tail
+T {pMOS tail, 1.5x the nMOS tail
 for equal pull-up and pull-down} 490 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MIP
 L=0.15
@@ -80,13 +80,13 @@ C {lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {equal to MIP} 690 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MIN
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd=0
 nrs=0
 sa=0
@@ -99,31 +99,9 @@ C {lab_pin.sym} 220 30 0 1 {name=l13 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 90 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 60 0 0 {name=l15 sig_type=std_logic lab=D}
 C {lab_pin.sym} 220 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {pulls QB down against
-the 2 um keeper pMOS} 290 40 0 0 0.2 0.2 {}
+T {pulls QB down against the keeper pMOS,
+8 um for the phase steps at the slow corners} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MINB
-L=0.15
-W=4
-nf=1
-mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
-nrd=0
-nrs=0
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 30 0 1 {name=l17 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 620 90 0 1 {name=l18 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 580 60 0 0 {name=l19 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 620 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {equal to MIN} 690 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MTAIL
 L=0.15
 W=8
 nf=1
@@ -140,21 +118,43 @@ sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {lab_pin.sym} 620 30 0 1 {name=l17 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 620 90 0 1 {name=l18 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 580 60 0 0 {name=l19 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 620 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {equal to MIN} 690 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MTAIL
+L=0.15
+W=12
+nf=1
+mult=1
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {lab_pin.sym} 420 190 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 250 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l23 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 420 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {nMOS tail, wider than the pair
+T {nMOS tail, 1.5x the pair
 so the pair sets the edge} 490 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPQB
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0
@@ -167,18 +167,19 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -270 0 1 {name=l26 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 980 -300 0 0 {name=l27 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {keeper, weak against the inputs
-but strong enough that a state
-with Q and QB equal resolves} 1090 -320 0 0 0.2 0.2 {}
+T {keeper, always on: an equal pair is held
+off the rail while tracking, so the ring's
+differential loop gain breaks it within
+a few input periods} 1090 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNQB
 L=0.15
-W=0.8
+W=1.2
 nf=1
 mult=1
-ad=0.232
-as=0.232
-pd=2.18
-ps=2.18
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
 nrd=0
 nrs=0
 sa=0
@@ -191,17 +192,16 @@ C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1020 90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 60 0 0 {name=l31 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {keeper, 2.5x weaker than its pMOS
-like the tails} 1090 40 0 0 0.2 0.2 {}
+T {keeper, 2.5x weaker than its pMOS} 1090 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MPQ
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0
@@ -217,13 +217,13 @@ C {lab_pin.sym} 1420 -300 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {equal to MPQB} 1490 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MNQ
 L=0.15
-W=0.8
+W=1.2
 nf=1
 mult=1
-ad=0.232
-as=0.232
-pd=2.18
-ps=2.18
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
 nrd=0
 nrs=0
 sa=0
