@@ -98,7 +98,7 @@ xdut inp inn div4 up dn out vrx vclk vcore vret vring vmode vfeed 0 ledger
 .csparam ncycles={cycles}
 
 .control
-let tstop = (nsettle + 8 * ncycles + 3) * ratio_v * tin
+let tstop = (nsettle + 8 * ncycles + 2) * ratio_v * tin
 save v(out) i(vrx) i(vclk) i(vcore) i(vret) i(vring) i(vmode) i(vfeed)
 tran 2p $&tstop 0 10p
 

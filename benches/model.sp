@@ -55,18 +55,18 @@ foreach k 0 1 2 3 4 5 6 7
   wrdata held_{$k}.txt out
 end
 
-* rotation from R0, two periods past the last judged edge
+* rotation from R0, about one period past the last judged edge
 alterparam start = 0
 alterparam ratio = 3.5
 reset
-let trotation = (nsettle + 8 * ncycles + 3) * 3.5 * tin
+let trotation = (nsettle + 8 * ncycles + 2) * 3.5 * tin
 tran 2p $&trotation 0 10p
 let out = v(out)
 wrdata rotation_3p5.txt out
 
 alterparam ratio = 4.5
 reset
-let trotation = (nsettle + 8 * ncycles + 3) * 4.5 * tin
+let trotation = (nsettle + 8 * ncycles + 2) * 4.5 * tin
 tran 2p $&trotation 0 10p
 let out = v(out)
 wrdata rotation_4p5.txt out

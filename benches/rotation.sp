@@ -30,8 +30,9 @@ vdn dn_src 0 {ratio < 4 ? vdd : 0}
 .csparam ncycles={cycles}
 
 .control
-* two periods past the last judged edge
-let tstop = (nsettle + 8 * ncycles + 3) * ratio_v * tin
+* about one period past the last judged edge, which comes about one period
+* after the start
+let tstop = (nsettle + 8 * ncycles + 2) * ratio_v * tin
 save v(out) i(vdd)
 tran 2p $&tstop 0 10p
 

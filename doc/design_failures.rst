@@ -421,3 +421,27 @@ regenerate within one hold phase at ss_hot, and the equal state goes round the r
 own imbalance, or a deliberate, small imbalance between the keeper's two sides, has not been
 tried yet.
 
+
+The latch of the compact core closes this failure (failure 24). Its keeper (pMOS 3, nMOS 1.2 um,
+always on) pulls an equal pair's common mode far enough within each hold phase that the ring's
+common mode settles near the switching point within about two input periods, where the pairs
+split. With the compact core the escape bench leaves both static classes at ss_hot within 0.75
+output periods with nominal devices, so which difference of the old layout mattered was not
+pursued.
+
+24. Keeper clocked into the hold phase unable to leave the equal state
+=======================================================================
+
+The first latch tried for the compact core gave the cross-coupled keeper its own tails, an nMOS
+on the opposite clock and a pMOS on the latch's own clock, so that it acts only in the hold phase
+and never fights the input pairs. Started in the static class 1111 at ss_hot and 1.6 GHz, on the
+schematic with 25 fF lumped on each latch output, clock and X, it stayed stuck for the whole 20 ns
+run with keepers of n 1 and p 2 um on tails of 2 and 4 um (stuck at tt as well), n 2 and p 4 on
+tails of 4 and 8, n 2 and p 8 on 4 and 16, and n 4 and p 4 on 8 and 8. Only n 4 and p 8 on tails
+of 8 and 16 left, after 3.3 ns, and a keeper that size loads every latch output about as much as
+the next latch's input pair. In the track phase the input pairs drive an equal pair to the rail
+with nothing opposing them, so the hold phase starts at the rail, and a hold-only keeper must
+first pull the common mode from there to its trip point before it has any gain. The always-on
+keeper instead holds an equal pair off the rail while it tracks. The latch keeps the always-on
+keeper at pMOS 3 and nMOS 1.2 um (pMOS 2 and nMOS 0.8 before), which leaves every class at every
+corner within 2.4 ns on the lumped schematic.

@@ -48,11 +48,13 @@ set gap_ln     2.2
 # pins, clock hub and ring links
 set riser      0.8
 set pin_margin 0.0
-set hub        1.2
+set hub        2.4
 set hub_join   9.0
-set lane_off   0.9
+set lane_off   1.3
 set lane_pitch 2.4
 set cross      0.9
+set qb_step    0.7
+set q_step     1.15
 
 # output and feedback buffers
 set buf_gap    0.7
@@ -128,10 +130,18 @@ proc pad_dx {key side} {
     return [expr {($j - ($nf - 1) / 2.0) * [pitch $nf $l]}]
 }
 
-# Place a device by centre x and bottom y. Poly bars join every finger at
-# both ends, so either pad row can take the gate.
+# Pad row that takes the gate of each multi-finger device
+array set pad_side {
+    MTAIL  bottom   MPTAIL bottom   MIN    bottom   MIP    bottom
+    MPPH   bottom   MNPH   top      PASSP  top
+    OUTP1  bottom   OUTN1  top      OUTP2  bottom   OUTN2  top
+}
+
+# Place a device by centre x and bottom y. A poly bar joins every finger at
+# the end whose pad row takes the gate. The bar at the other end would only
+# add gate capacitance, so it is left out.
 proc fet {name key cx yb} {
-    global size dev mirror reach
+    global size dev mirror reach pad_side
     lassign $size($key) type w l nf
     lassign [expr {[info exists reach($key)] ? $reach($key) : {100 100}}] src drn
     set p     [pitch $nf $l]
@@ -152,7 +162,7 @@ proc fet {name key cx yb} {
     } else {
         set before [cellname list allcells]
         box ${x0}um [on_grid $yb]um ${x0}um [on_grid $yb]um
-        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 100 viagb 100 \
+        magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 full_metal 1 viagt 0 viagb 100 \
             viasrc $src viadrn $drn
         foreach cell [cellname list allcells] {
             if {[lsearch -exact $before $cell] < 0} { cellname rename $cell $def }
@@ -166,13 +176,16 @@ proc fet {name key cx yb} {
     if {$nf > 1} {
         set f0 [expr {$cx - ($nf - 1) / 2.0 * $p}]
         set f1 [expr {$cx + ($nf - 1) / 2.0 * $p}]
-        foreach s {1 -1} {
+        set ends [expr {[info exists pad_side($key)] ? ($pad_side($key) eq "top" ? 1 : -1) : {1 -1}}]
+        foreach s $ends {
             set ya [expr {$cy + $s * ($w / 2.0 + 0.11)}]
             set yb2 [expr {$cy + $s * ($w / 2.0 + $gpad + 0.165)}]
             shape poly [expr {$f0 - 0.165}] $ya [expr {$f1 + 0.165}] $yb2
         }
     }
-    # metal1 over each pad row, wide enough for the minimum area
+    # Metal1 over each pad row, wide enough for the minimum area. A device
+    # listed in pad_side gets one patch a contact instead of a strip, which
+    # keeps gate metal away from its source and drain columns.
     foreach s {1 -1} first [expr {$nf == 1 ? {0 0} : {1 0}}] {
         set xs {}
         for {set j $first} {$j < $nf} {incr j 2} {
@@ -181,6 +194,12 @@ proc fet {name key cx yb} {
         set a [expr {min([lindex $xs 0] - 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.2)}]
         set b [expr {max([lindex $xs end] + 0.145, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.2)}]
         set yp [expr {$cy + $s * ($w / 2.0 + $gpad)}]
+        if {[info exists pad_side($key)]} {
+            foreach x $xs {
+                shape metal1 [expr {$x - 0.185}] [expr {$yp - 0.115}] [expr {$x + 0.185}] [expr {$yp + 0.115}]
+            }
+            continue
+        }
         shape metal1 $a [expr {$yp - 0.115}] $b [expr {$yp + 0.115}]
     }
     set dev($name) [dict create cx $cx cy $cy w $w fh $fh cols $cols \
@@ -512,8 +531,8 @@ foreach tail {mtail mptail} pair {mina mipa} y [list [expr {$y_ln + $tail_n}] [e
 run metal2 $A 0 $A [expr {$y_pn + $y_x}]
 
 # clock risers from the far hub bar's height to the tail gates
-run metal3 $A $y_far $A $y_clock_a 0.38
-run metal3 [expr {$A + $riser}] $y_far [expr {$A + $riser}] $y_clock_b 0.38
+run metal3 $A $y_far $A $y_clock_a
+run metal3 [expr {$A + $riser}] $y_far [expr {$A + $riser}] $y_clock_b
 
 # well of the pass pMOS, joined to the upper phase row's
 shape nwell [expr {$A - $x_island}] [expr {$y_pn - 0.3}] [expr {$A + $x_island}] $y_pp
@@ -637,20 +656,25 @@ foreach net {VSS VDD} x [list [expr {-$x_spine}] $x_spine] rows [list [list $y_p
 # Clock hub
 # ---------------------------------------------------------------------------
 
-# Each clock has two bars: one in the channel, and one on metal2 between the
-# phase and latch rows, below the link stubs, where only the short riser of
-# the other tail gate reaches it. Where a CK riser comes from above, CK takes
-# the channel bar, and where it comes from below, the far bar. CKB is the
-# mirror image about the channel's centre line, so CK and CKB risers never
-# run side by side. A riser to the channel bar comes down the quadrant's
-# axis, at equal distance from both storage trunks. Both bars of a clock
-# meet in a join in the centre column.
+# Each clock has two bars: a near one on metal4 along the channel, and a far
+# one on metal2 between the phase and latch rows, below the link stubs, where
+# only the short riser of the other tail gate reaches it. Where a CK riser
+# comes from above, CK takes the near bar, and where it comes from below, the
+# far bar. CKB is the mirror image about the channel's centre line, so CK and
+# CKB risers never run side by side. A riser to the near bar comes down the
+# quadrant's axis on metal4, at equal distance from both storage trunks and
+# a layer above them. Both bars of a clock meet in a join in the centre
+# column.
+#
+# The near bars sit over the edge of the lower phase rows, clear of X in the
+# channel, and the far bars are drawn at minimum width, to save clock and X
+# capacitance.
 foreach net {CK CKB} sign {1 -1} {
     set y_near [expr {$sign * $hub}]
     set y_away [expr {-$sign * $y_far}]
     set x_join [expr {$sign * $hub_join}]
     run metal4 [expr {-$A}] $y_near $A $y_near
-    run metal2 [expr {-$A}] $y_away [expr {$A + $riser}] $y_away
+    run metal2 [expr {-$A}] $y_away [expr {$A + $riser}] $y_away 0.14
     via3 $x_join $y_near
     via2 $x_join $y_away
     run metal3 $x_join $y_near $x_join $y_away
@@ -665,18 +689,18 @@ foreach k {0 1 2 3} {
             set x_axis [lindex [qpoint $k $A 0] 0]
             set y_jog  [expr {$y - ($y > 0 ? 1.0 : -1.0)}]
             set y_bar  [expr {$y > 0 ? $hub : -$hub}]
-            run metal3 $x $y $x $y_jog 0.38
-            run metal3 $x $y_jog $x_axis $y_jog 0.38
-            run metal3 $x_axis $y_jog $x_axis $y_bar 0.38
-            via3 $x_axis $y_bar
+            run metal3 $x $y $x $y_jog
+            run metal3 $x $y_jog $x_axis $y_jog
+            via3 $x_axis $y_jog
+            run metal4 $x_axis $y_jog $x_axis $y_bar
         } else {
             via2 $x $y
         }
     }
 }
 
-# mux node along the channel's centre line
-run metal2 [expr {-$A}] 0 $A 0
+# mux node along the channel's centre line, at minimum width
+run metal2 [expr {-$A}] 0 $A 0 0.14
 
 # ---------------------------------------------------------------------------
 # Ring links
@@ -687,6 +711,11 @@ run metal2 [expr {-$A}] 0 $A 0
 # leave on stubs to two lanes beyond the quadrants, which swap in the channel
 # so that both wires have one length, and stubs lead back to the data pins.
 # The wrap lands its wires on the other pins.
+#
+# Each leaving stub starts with a short step. In links 0-1 and 2-3 the step
+# runs up the storage trunk and lifts the stub off the other half's storage
+# strap, and in links 1-2 and 3-0 it moves the stub off its own trunk to run
+# beside it. Both bring the loads of the two mirror classes closer.
 proc turn {k x y} {
     switch $k {
         0 { return [list $x $y] }
@@ -715,18 +744,20 @@ foreach k {0 1 2 3} {
 
     # inverted output: inner lane above the channel, outer lane below
     pin_via   $k $qb $qb
-    link_path $k metal4 [list $qb $qb $R1 $qb]
-    link_via  $k $R1 $qb
-    link_path $k metal3 [list $R1 $qb $R1 $cross $Rm $cross $Rm -$cross $R2 -$cross $R2 -$to_db]
+    set qb_stub [expr {$qb + $qb_step}]
+    link_path $k metal4 [list $qb $qb $qb $qb_stub $R1 $qb_stub]
+    link_via  $k $R1 $qb_stub
+    link_path $k metal3 [list $R1 $qb_stub $R1 $cross $Rm $cross $Rm -$cross $R2 -$cross $R2 -$to_db]
     link_via  $k $R2 -$to_db
     link_path $k metal4 [list $R2 -$to_db $to_db -$to_db]
     pin_via   $k $to_db -$to_db
 
     # true output: outer lane above, inner lane below, crossing on metal4
     pin_via   $k $q $q
-    link_path $k metal4 [list $q $q $R2 $q]
-    link_via  $k $R2 $q
-    link_path $k metal3 [list $R2 $q $R2 0]
+    set q_stub [expr {$q + $q_step}]
+    link_path $k metal4 [list $q $q $q $q_stub $R2 $q_stub]
+    link_via  $k $R2 $q_stub
+    link_path $k metal3 [list $R2 $q_stub $R2 0]
     link_via  $k $R2 0
     link_path $k metal4 [list $R2 0 $R1 0]
     link_via  $k $R1 0

@@ -35,21 +35,22 @@ def waves(tau, start=1e-5):
 
 
 # ---------------------------------------------------------------------------
-# Known growth
+# Known imbalance
 # ---------------------------------------------------------------------------
 
-def test_known_time_constant():
+def test_known_imbalance_at_each_hold_end():
     tau = 200e-12
     rows = escape_growth.imbalance(*waves(tau), VDD, FIN)
-    per_period, fitted = escape_growth.growth(rows, FIN)
-    assert fitted == pytest.approx(tau, rel=0.02)
-    assert per_period == pytest.approx(np.exp(T_IN / tau), rel=0.05)
+    expected = np.minimum(1e-5 * np.exp(rows[:, 0] / tau), VDD)
+    assert rows[:, 1] == pytest.approx(expected, rel=0.05)
 
 
-def test_faster_growth_reads_larger():
-    slow = escape_growth.growth(escape_growth.imbalance(*waves(400e-12), VDD, FIN), FIN)[0]
-    fast = escape_growth.growth(escape_growth.imbalance(*waves(200e-12), VDD, FIN), FIN)[0]
-    assert fast == pytest.approx(slow ** 2, rel=0.1)
+def test_smallest_pair_is_taken():
+    time, ck, ckb, pairs = waves(200e-12)
+    wide = (pairs[0][0] + 0.1, pairs[0][1] - 0.1)
+    rows = escape_growth.imbalance(time, ck, ckb, [wide, *pairs[1:]], VDD, FIN)
+    narrow = escape_growth.imbalance(time, ck, ckb, pairs, VDD, FIN)
+    assert rows[:, 1] == pytest.approx(narrow[:, 1])
 
 
 def test_rows_hold_both_clock_sets():
@@ -59,23 +60,8 @@ def test_rows_hold_both_clock_sets():
 
 
 # ---------------------------------------------------------------------------
-# Inputs that give no honest figure
+# Inputs that give no honest table
 # ---------------------------------------------------------------------------
-
-def test_shrinking_imbalance_fails():
-    time, ck, ckb, _ = waves(200e-12)
-    difference = 0.2 * np.exp(-time / 300e-12)
-    pairs = [(VDD / 2 + difference / 2, VDD / 2 - difference / 2) for _ in range(4)]
-    with pytest.raises(measure.MeasureError):
-        escape_growth.growth(escape_growth.imbalance(time, ck, ckb, pairs, VDD, FIN), FIN)
-
-
-def test_stuck_pairs_fail():
-    time, ck, ckb, _ = waves(200e-12)
-    pairs = [(np.full_like(time, VDD), np.full_like(time, VDD)) for _ in range(4)]
-    with pytest.raises(measure.MeasureError):
-        escape_growth.growth(escape_growth.imbalance(time, ck, ckb, pairs, VDD, FIN), FIN)
-
 
 def test_stopped_clock_fails():
     time, ck, ckb, pairs = waves(200e-12)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# escape_growth.py    growth of the equal state's latch imbalance
+# escape_growth.py    latch imbalance at each hold end
 # ---------------------------------------------------------------------------
 """Usage: escape_growth.py RUN_FOLDER  (an escape run folder of signoff sim)"""
 
@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 NODES = ["ck", "ckb", "d0", "d0b", "d1", "d1b", "d2", "d2b", "d3", "d3b"]
-SMALL = (1e-4, 0.3)         # small-signal span of the fit, volts
 
 
 def imbalance(time, ck, ckb, pairs, vdd, fin):
@@ -29,17 +28,6 @@ def imbalance(time, ck, ckb, pairs, vdd, fin):
     return np.array(rows)
 
 
-def growth(rows, fin):
-    """Growth of the imbalance per input period, fitted over the small-signal span."""
-    small = rows[(rows[:, 1] > SMALL[0]) & (rows[:, 1] < SMALL[1])]
-    if len(small) < 3:
-        raise measure.MeasureError(f"{len(small)} hold ends in the small-signal span, 3 needed")
-    slope = np.polyfit(small[:, 0], np.log(small[:, 1]), 1)[0]
-    if slope <= 0:
-        raise measure.MeasureError("the imbalance does not grow")
-    return float(np.exp(slope / fin)), float(1 / slope)
-
-
 def main(folder):
     folder = Path(folder)
     plan = measure.Plan(folder / "escape_plan.txt")
@@ -51,8 +39,6 @@ def main(folder):
     print(f"{'Hold end (ns)':>14} {'Smallest pair difference (mV)':>31}")
     for edge, gap in rows:
         print(f"{edge * 1e9:14.3f} {gap * 1e3:31.4f}")
-    per_period, tau = growth(rows, fin)
-    print(f"growth per input period {per_period:.1f}, time constant {tau * 1e12:.0f} ps")
     return 0
 
 
