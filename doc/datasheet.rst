@@ -31,8 +31,8 @@ the count with the exact result for the mode.
 - No dropped or added output edge, and every mode change taken on a defined output edge
 - No reset pin: the divider and the ring counter start by themselves from any state
 - Worst fractional spur below -40 dBc at every corner over ten mismatch seeds (extracted core)
-- Drawn core (divider, taps, multiplexer, output buffer) of 98.6 by 98.6 um, DRC clean and LVS
-  matched
+- Drawn core (divider, taps, multiplexer, output buffer) of 78.4 by 78.4 um, DRC clean and LVS
+  matched, with at most 25 fF of wiring on each latch output, clock and X
 - Production test mode in synthesisable SystemVerilog, placed and routed by the stock OpenROAD
   flow on sky130hd
 - Python spur model fed by the per-phase delays of the extracted core
@@ -129,7 +129,7 @@ Each block is one file. Leaf cells are xschem schematics in xschem/, the sources
 edits, with the reason for each size written beside its device. ``make netlists`` turns them into
 SPICE, and the blocks above them are hand-written SPICE in spice/. The macro flattens to 847
 transistors (1292 in the first cut). With the drawn core extracted, in which every finger and
-dummy is a device of its own, a whole-macro run holds 936.
+dummy is a device of its own, a whole-macro run holds 962.
 
 The table lists the blocks with their main sizes (W/L in um, L = 0.15 where not given) and
 their transistor counts.
@@ -147,7 +147,7 @@ their transistor counts.
      - 12
    * - div4
      - latch
-     - four complementary clocked latches in a Johnson ring: nMOS tail 8 and pair 4, pMOS tail 24 and pair 12 on the opposite clock, keeper p 2, n 0.8, phase inverters p 24, n 10.4
+     - four complementary clocked latches in a Johnson ring: nMOS tail 12 and pair 8, pMOS tail 18 and pair 12 on the opposite clock, keeper always on, p 3, n 1.2, phase inverters p 24, n 10.4
      - 56
    * - mux8
      - pass_gate
@@ -464,6 +464,48 @@ phase step. Both come from the spur bench (transistors, extracted core).
 
 .. image:: img/steps_corners.png
 
+6.1 Supply Current by Block
+---------------------------
+
+The supply current at tt in /4.5 at 1.6 GHz splits by block as below. The ledger bench
+(benches/ledger.sp, `make ledger`) runs the macro's top level with one supply source per block,
+and its total equals the power bench's figure. The figures are from its run on the core of
+commit 0b2508b (transistors, extracted core), made outside CI. The drawn core has one supply
+net, so the part of its current that its wiring takes is estimated from the extracted
+capacitances at 1.8 V (0.72 uA per fF at 0.4 GHz for latch outputs and phases, 0.64 uA per fF
+for X at 0.36 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (mA)
+     - Where it goes
+   * - receiver
+     - 0.387
+     - two input inverters biased across the sine's slow crossing, and their keeper
+   * - clock drivers
+     - 0.676
+     - CK and CKB, each loading two nMOS tails of 12 um, two pMOS tails of 18 um and 24.7 fF of wiring
+   * - core
+     - 1.419
+     - four latches and their phase inverters at 0.4 GHz, taps, pass gates and the output buffer into 50 fF; the wiring of latch outputs, phases and X takes about 0.21 mA of it
+   * - retime8
+     - 0.053
+     - eight retimers clocked by the taps
+   * - ring8
+     - 0.082
+     - ring counter on OUTT, its check and watchdog
+   * - modectl
+     - 0.007
+     - mode sampling on OUTT
+   * - test feeds
+     - 0.023
+     - buffers from Q0, OUTT and the mode bits to the test logic, held in reset
+   * - total
+     - 2.647
+     - against the design target of 2.85 mA and the limit of 3 mA
+
 7. Mode Changes and Start-Up
 ============================
 
@@ -481,6 +523,82 @@ R5 in /4, and divider latches held with equal outputs), and counts the missing o
 among 16 periods from the 10th. A watchdog in the Q0 domain loads R0 when OUTT holds one level for
 one Q0 period (four to eight input periods), and a one-hot check on OUTT's falling edge repairs
 a ring with two bits set at its next shift.
+
+7.1 Divider Start-Up
+--------------------
+
+Each output of the complementary latch is its own clocked inverter, so the divide-by-4 is one
+ring of eight clocked inverters (D0, D1B, D2, D3B, D0B, D1, D2B, D3). It holds 16 patterns, of
+which four form the divide-by-4 cycle. The other 12 fall into five classes, written below as the
+values held at D0, D2, D0B and D2B. Two of them are static, with both outputs of every latch equal,
+and two keep every phase at a period of 4 T_in, so escape is judged from the latch pairs and not
+from OUT. The escape bench (benches/escape.sp) runs inbuf and the extracted core with the
+selection held, started by .ic in one member of each class with every Dk 0.1 mV above DkB, and
+takes the divider as escaped from the first hold end after which every latch's outputs differ by
+more than VDD/2 at each of its hold ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Pattern
+     - Class
+   * - 0
+     - 1111
+     - static, high pairs on the CK latches
+   * - 1
+     - 0000
+     - static, high pairs on the CKB latches
+   * - 2
+     - 0101
+     - phases at 2 T_in
+   * - 3
+     - 0001
+     - two latches equal, phases at 4 T_in and 25 % duty
+   * - 4
+     - 0111
+     - two latches equal, phases at 4 T_in and 75 % duty
+
+The equal state cannot persist because the keeper is always on. While a latch tracks equal
+inputs, its input pairs drive both outputs towards one rail against the keeper, which holds them
+off the rail (an equal low pair at about 0.25 V at ss_hot). In the hold phase the keeper, whose
+two inverters both see the same input, pulls the pair's common mode towards its switching point.
+The next latch then tracks a pair that is no longer at the rail, and within about two input
+periods the ring's common mode sits near the switching point, where the pairs have gain and
+split. The 0.1 mV split of the start washes out within the first half period, so the split
+that grows is the circuit's own imbalance (mismatch, and the selected phase's load). The table
+shows it for start 1 at ss_hot with nominal devices (tools/escape_growth.py on the escape run at
+ss_hot of commit 6194017, made while designing): the smallest pair difference at each hold end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold end (ns)
+     - 0.304
+     - 0.617
+     - 0.929
+     - 1.242
+     - 1.554
+     - 1.867
+     - 2.179
+   * - Smallest pair difference (mV)
+     - 1.0
+     - 1.4
+     - 5.3
+     - 6.8
+     - 25
+     - 971
+     - 1534
+
+The plan asked for a hold that regenerates an equal pair past the next stage's threshold within
+one hold phase (t_cm + 8 tau within T_in/2 at ss_hot). This latch does not: within one hold
+phase at ss_hot the keeper moves an equal low pair's common mode from 0.25 V to only 0.68 V, and
+the pair difference grows by a factor of 1 to 50 per hold phase while the common mode is away
+from the switching point. The escape instead takes two to three hold phases through the ring,
+which the escape rows hold to at most 8 output periods at every corner, nominal and with ten
+mismatch seeds at ss_hot (section 6). A keeper clocked into the hold phase, which would not
+fight the inputs, was tried first and left the static classes only at the size of the input pair
+(doc/design_failures.rst, failure 24).
 
 8. Spur Model
 =============
@@ -651,44 +769,63 @@ flow, and doc/logic_bench.md its testbenches.
 ==========
 
 The core is drawn by one Magic Tcl script, layout/core.tcl (`make layout`), from the kit's device
-generators, placed and wired by explicit coordinates. The four latches sit in a 2x2 square as
-mirror images of one quadrant, so that every matched device has one gate orientation. The CK
-latches are on one diagonal and the CKB latches on the other, both clocks fed from the centre by
-equal branches, and dummies close every device row. Each ring link runs as a pair of metal4
-wires with a grounded shield between them. The eight pass gates sit round a short X at the
-centre with outbuf beside it, and every phase net has the same length, layer and neighbours.
-Every device is drawn in at most three fingers, the wide ones 4 to 12 um each, because
-each finger is a device of its own in the extracted netlist and every simulation of the macro
-loads every device at every iteration. The quadrants are therefore taller than wide, and the
-extracted core holds 169 transistors, 32 of them dummies. The two gap links, which are shorter
-than the column links, are evened out by metal3 trim strips over grounded metal2 plates in the
-gaps they cross.
+generators, placed and wired by explicit coordinates. The four latches sit in a 2x2 square of
+square quadrants, mirror images of one another, so that every matched device has one gate
+orientation. Each quadrant holds, from the centre outwards, a phase row (pass gates, taps and
+phase nMOS), a second phase row (taps and phase pMOS), the latch's pMOS row and its nMOS row, with
+dummies closing both latch rows. The CK latches are on one diagonal and the CKB latches on the
+other. Every latch's pins lie on its quadrant's diagonal, so every ring link is one drawing turned
+by 90 degrees, with the same crossover, and no trim plate evens the links out. Each clock has a
+bar in the central channel and one between the phase and latch rows, fed from the centre by equal
+branches, CKB as the mirror image of CK. X runs along the channel's centre line with the output
+buffer in the centre column. Every finger is a device in the extracted netlist, so devices are
+drawn in at most four fingers, and the extracted core holds 195 devices. The core measures 78.44
+by 78.44 um (6,153 um2, half of the first drawing's 12,565 um2).
 
 .. image:: img/core_layout.png
 
 The core passes Magic's full DRC and the kit's KLayout deck, and LVS matches (signoff/core.toml).
-Only capacitance is extracted. The table gives the extracted capacitance of the matched nets
-(tools/core_caps.py, typical corner), each net's total to every other net.
+Only capacitance is extracted. The table gives the extracted wiring capacitance of the matched
+nets (tools/core_caps.py, typical corner), each net's total to every other net, against the first
+drawing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Nets
      - Mean (fF)
      - Largest deviation from the mean
+     - First drawing (fF)
    * - D0..D3, D0B..D3B (latch outputs)
-     - 45.778
-     - 0.06 %
+     - 24.43
+     - 0.93 %
+     - 45.78
    * - CK, CKB
-     - 38.428
-     - 0.01 %
+     - 24.71
+     - 0.17 %
+     - 38.43
+   * - X
+     - 24.93
+     -
+     - about 37
    * - P0..P7
-     - 19.101
-     - 0.02 %
+     - 9.28
+     - 0.47 %
+     - 19.10
    * - Q0..Q7
-     - 2.141
-     - 0.03 %
+     - 2.48
+     - 0.37 %
+     - 2.14
+
+The coupling between the two wires of a ring link counts twice, because they switch in opposite
+directions. It reads 3.23 fF on links 0-1 and 2-3, 3.06 fF on link 1-2 and 3.14 fF on the wrap,
+3.24 % apart against the plan's 1 %. The links of the first class run their stubs over the other
+latch half, those of the second beside their own trunk, and the difference lies in what the stubs
+and the inner lane pass (the partner's trunk and drain columns, and the phase inverters' gates at
+the row ends). The spread was narrowed from 4.0 % by offsetting the stubs and lanes, and is not
+closed. It shows as P4 and P6 falling about 0.8 ps after P5 at ss_cold, within the own row
+fall_steps_nominal.
 
 The views of the core are the layout script, the extracted netlist that `signoff run` writes into
 each run folder, and the LVS netlist build/netlists/core_lvs.spice. The test logic is a separate

@@ -290,7 +290,99 @@ other OUTT edge is at least 1.66 ns away), the later captures of the late launch
 reach at both ends of the window, the reset and restart, the overflow hold at 1023 and the
 illegal mode code were found sound.
 
-6. Found Sound
+6. Review of the Drawn Core and the Changed Plan
+================================================
+
+The macro with its first drawn core was read again as a whole, from its netlists, waveforms, the
+layout plot and a clean-clone run (D1 to D3). The plan was then changed and that change was read
+by a reviewer with no part in it (E1 to E5). The table gives each case, the fix and what covers
+it now. The figures of the fixes come from the runs named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 36 30 22
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Started with every latch's outputs equal, the first drawn core at ss_hot and 1.6 GHz
+       stayed in that state with nominal devices and with every mismatch seed. Each clocked
+       inverter is the inverse of the one before, and the keeper (p 2, n 0.8) only wobbled the
+       equal pairs. The plan's start-up argument held for single-rail latches only.
+     - A stronger keeper, always on (p 3, n 1.2). It holds an equal pair off the rail while it
+       tracks, so the ring's common mode reaches the switching point within about two input
+       periods and the pairs split. A keeper clocked into the hold phase was tried first and
+       could not leave the state (design failure 24).
+     - own rows escape_classes (every class, every corner) and escape_mismatch (both static
+       classes at ss_hot, ten seeds); startup_stuck_divider
+   * - D2
+     - high
+     - The first drawn core carried 45.8 fF on each latch output, 38.4 fF on each clock and
+       about 37 fF on X in 12,565 um2, which left the phase steps, the supply current and the
+       noise floor at their limits and no current for the keeper that D1 needs.
+     - The compact core of 6,028 um2 in square mirrored quadrants, with about 25 fF on each
+       latch output and 26 to 28 fF on the clocks and X, and a latch nMOS pair of 8 um on a
+       12 um tail.
+     - the core's capacitance table and phase_cap_spread; phase_steps, supply_current and
+       noise_floor at every corner
+   * - D3
+     - med
+     - The gating margins were thin: phase steps -1.5 %, supply current 5.6 %, noise floor
+       0.8 dB.
+     - Design targets, read against each run: phase step at most 3.5 ps, supply current at most
+       2.85 mA at tt, floor at most -146.5 dBc/Hz at ss_cold.
+     - the same rows, read in the README against the targets
+   * - E1
+     - high
+     - Two of the five off-cycle classes keep a 4 T_in output, so an escape judged from OUT
+       reads at once. There are two static patterns, not one.
+     - The escape bench judges the latch pairs at each hold end, and starts one member of each
+       of the five classes.
+     - escape bench; escape_classes
+   * - E2
+     - high
+     - With symmetric devices an equal pair is an exact fixed point of any latch, so escape at
+       nominal devices rests on accidents of the layout. Regeneration within T_in/2 named no
+       starting imbalance.
+     - Every start sets each Dk 0.1 mV above DkB. The split washes out within the first half
+       period, because the pairs start at the rails where a clocked inverter has no gain, and the
+       escape then grows from the circuit's own imbalance. The plan's per-hold criterion (t_cm
+       plus 8 tau within T_in/2 at ss_hot) is not met: within one hold phase at ss_hot the
+       keeper moves an equal low pair's common mode from 0.25 to only 0.68 V. The escape takes
+       two to three hold phases instead, and is measured, not argued (datasheet, section 7).
+     - escape_classes and escape_mismatch; tools/escape_growth.py on the escape runs
+   * - E3
+     - high
+     - Halving the wiring saves only about 0.2 mA, and the stronger nMOS side and keeper add
+       about 0.3 mA, so a 2.6 mA target cannot hold.
+     - Target 2.85 mA, and a ledger of the supply current by block.
+     - supply_current; make ledger (sweeps/ledger.toml), recorded in the datasheet
+   * - E4
+     - med
+     - The escape bench and more core devices take the run past 45 minutes.
+     - The extracted core holds 195 devices, the escape runs cost about 4 CPU minutes, and the
+       rotation runs stop about one period after their last judged edge instead of two.
+     - .ci/run's printed wall and CPU minutes; side-by-side runs against the previous core
+       (README, section 3)
+   * - E5
+     - med
+     - Square quadrants alone do not make the links equal, and totals matched within 0.1 % can
+       hide 4.5 fF of opposite-switching load.
+     - Latch pins on the quadrant's diagonal, so every link is one drawing turned by 90 degrees,
+       with the same crossover, and no trim plates. The mutual capacitance of each link is
+       listed beside the totals.
+     - the core's capacitance table (tools/core_caps.py); phase_steps_nominal and
+       fall_steps_nominal
+
+The latch's topology is unchanged, so the selection windows, the ring's settling and the
+watchdog's timing rest on the same arguments as before. The count bench prints the select margin
+and the ring's settling margin at every corner, and both were read again with the compact core.
+
+7. Found Sound
 ==============
 
 The selection windows of the plan hold in both directions. The spur arithmetic reproduces: a

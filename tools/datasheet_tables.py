@@ -28,6 +28,7 @@ SOURCE = {
     "power": "transistors, extracted core",
     "periods": "transistors, extracted core",
     "phases": "input buffer and extracted core",
+    "escape": "input buffer and extracted core",
     "noise": "estimate, extracted core",
     "model": "model and extracted core",
     "logic": "Icarus, RTL",
