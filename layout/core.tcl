@@ -55,6 +55,11 @@ set lane_pitch 2.4
 set cross      0.9
 set qb_step    0.7
 set q_step     1.15
+set dip_reach  1.6
+set dip_clear  0.37
+set swap_off   0.3
+set land_lift  1.0
+set wrap_dip   1.5
 
 # output and feedback buffers
 set buf_gap    0.7
@@ -456,7 +461,17 @@ foreach s {0 1} {
     run metal2 [expr {min($gx, $hx)}] $y_gate $trunk $y_gate
     via2 $trunk $y_gate
     set pin [expr {$A + ($s ? $t_out : -$t_out)}]
-    run metal3 $trunk [expr {min($y_gate, $pin)}] $trunk [expr {max($y_qn, $pin)}] 0.38
+
+    # The true trunk drops to metal2 above its pMOS strap where the inverted
+    # stub of links 0-1 and 2-3 crosses it, because a metal4 crossing over
+    # metal3 couples the link's two wires about three times as much. The
+    # inverted trunk drops from the same strap to just below its pin, so
+    # that both trunks carry one more via.
+    set dip_top [expr {$s ? $A - $t_out + $qb_step + $dip_reach : $pin - $dip_clear}]
+    run metal3 $trunk [expr {min($y_gate, $pin)}] $trunk $y_qp 0.38
+    run metal2 $trunk $y_qp $trunk $dip_top
+    via2 $trunk $dip_top
+    run metal3 $trunk $dip_top $trunk [expr {max($y_qn, $pin)}] 0.38
     set storage($s) [list $trunk $pin]
 
     # keeper sources: the nMOS through the row-end dummy's strap
@@ -708,14 +723,23 @@ run metal2 [expr {-$A}] 0 $A 0 0.14
 
 # Link k runs from latch k to latch k+1 and is link 0-1 turned by k right
 # angles, because the pins lie on the quadrant's diagonal. The storage pins
-# leave on stubs to two lanes beyond the quadrants, which swap in the channel
-# so that both wires have one length, and stubs lead back to the data pins.
-# The wrap lands its wires on the other pins.
+# leave on stubs to two lanes beyond the quadrants, which swap once so that
+# both wires have one length, and stubs lead back to the data pins. The wrap
+# lands its wires on the other pins.
 #
 # Each leaving stub starts with a short step. In links 0-1 and 2-3 the step
 # runs up the storage trunk and lifts the stub off the other half's storage
 # strap, and in links 1-2 and 3-0 it moves the stub off its own trunk to run
 # beside it. Both bring the loads of the two mirror classes closer.
+#
+# The lanes swap level with the bottom of the latch rows, not in the channel.
+# In links 0-1 and 2-3 the inner lane beside the phase rows then carries the
+# true output, which also drives the phase inverter gates there. Where the
+# swap sits does not change either wire's length.
+#
+# Each landing stub runs land_lift nearer the channel than its data pin and
+# turns into it. In links 0-1 and 2-3 this keeps the true output's stub clear
+# of the end of the other half's data riser.
 proc turn {k x y} {
     switch $k {
         0 { return [list $x $y] }
@@ -734,6 +758,7 @@ proc link_via {k x y} { via3 {*}[turn $k $x $y] [expr {$k % 2 ? "h" : "v"}] }
 proc pin_via  {k x y} { via3 {*}[turn $k $x $y] }
 
 set Rm [expr {($R1 + $R2) / 2.0}]
+set y_swap [expr {$y_lp + $swap_off}]
 
 foreach k {0 1 2 3} {
     set qb [expr {$A - $t_out}]
@@ -741,29 +766,46 @@ foreach k {0 1 2 3} {
     set to_d  [expr {$A - $t_in}]
     set to_db [expr {$A + $t_in}]
     if {$k == 3} { lassign [list $to_db $to_d] to_d to_db }
+    set d_land  [expr {$land_lift - $to_d}]
+    set db_land [expr {$land_lift - $to_db}]
 
-    # inverted output: inner lane above the channel, outer lane below
+    # inverted output: inner lane beside the latch rows, outer lane after the swap
     pin_via   $k $qb $qb
     set qb_stub [expr {$qb + $qb_step}]
     link_path $k metal4 [list $qb $qb $qb $qb_stub $R1 $qb_stub]
     link_via  $k $R1 $qb_stub
-    link_path $k metal3 [list $R1 $qb_stub $R1 $cross $Rm $cross $Rm -$cross $R2 -$cross $R2 -$to_db]
-    link_via  $k $R2 -$to_db
-    link_path $k metal4 [list $R2 -$to_db $to_db -$to_db]
+    link_path $k metal3 [list $R1 $qb_stub $R1 [expr {$y_swap + $cross}] $Rm [expr {$y_swap + $cross}] \
+        $Rm [expr {$y_swap - $cross}] $R2 [expr {$y_swap - $cross}] $R2 $db_land]
+    link_via  $k $R2 $db_land
+    link_path $k metal4 [list $R2 $db_land $to_db $db_land $to_db -$to_db]
     pin_via   $k $to_db -$to_db
 
-    # true output: outer lane above, inner lane below, crossing on metal4
+    # true output: outer lane beside the latch rows, inner lane after the
+    # swap, crossing on metal4
     pin_via   $k $q $q
     set q_stub [expr {$q + $q_step}]
     link_path $k metal4 [list $q $q $q $q_stub $R2 $q_stub]
     link_via  $k $R2 $q_stub
-    link_path $k metal3 [list $R2 $q_stub $R2 0]
-    link_via  $k $R2 0
-    link_path $k metal4 [list $R2 0 $R1 0]
-    link_via  $k $R1 0
-    link_path $k metal3 [list $R1 0 $R1 -$to_d]
-    link_via  $k $R1 -$to_d
-    link_path $k metal4 [list $R1 -$to_d $to_d -$to_d]
+    link_path $k metal3 [list $R2 $q_stub $R2 $y_swap]
+    link_via  $k $R2 $y_swap
+    link_path $k metal4 [list $R2 $y_swap $R1 $y_swap]
+    link_via  $k $R1 $y_swap
+    if {$k == 3} {
+        # The wrap's inverted landing crosses the inner lane, a crossing the
+        # other links do not have. The lane drops to metal2 under it, which
+        # brings the wrap's mutual capacitance back to that of link 1-2.
+        set dip_hi [expr {$db_land + $wrap_dip}]
+        set dip_lo [expr {$db_land - $wrap_dip}]
+        link_path $k metal3 [list $R1 $y_swap $R1 $dip_hi]
+        via2 {*}[turn $k $R1 $dip_hi]
+        link_path $k metal2 [list $R1 $dip_hi $R1 $dip_lo]
+        via2 {*}[turn $k $R1 $dip_lo]
+        link_path $k metal3 [list $R1 $dip_lo $R1 $d_land]
+    } else {
+        link_path $k metal3 [list $R1 $y_swap $R1 $d_land]
+    }
+    link_via  $k $R1 $d_land
+    link_path $k metal4 [list $R1 $d_land $to_d $d_land $to_d -$to_d]
     pin_via   $k $to_d -$to_d
 }
 
