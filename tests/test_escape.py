@@ -2,8 +2,6 @@
 # test_escape.py      escape measurement on synthetic latch waveforms
 # ---------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from post_script import run_script  # noqa: E402
 
 VDD = 1.8
 FIN = 1.6e9
@@ -92,19 +91,6 @@ def write_run(folder, table, start=0, split=SPLIT):
         f"fin {FIN:e}\nvdd {VDD}\nstart {start}\nsplit {split}\ntstop {T_END:e}\n")
 
 
-def run_script(folder, **environment):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings["SIGNOFF_DIR"] = str(folder)
-    settings.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in environment.items()})
-    done = subprocess.run([sys.executable, "benches/escape_post.py"], cwd=ROOT, env=settings,
-                          capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
-
-
 def escaped_at(figures, seconds):
     assert figures["escape_ns"] == pytest.approx(seconds * 1e9, abs=1e-3)
     assert figures["escape_periods"] == pytest.approx(seconds / T_OUT, abs=1e-3)
@@ -118,21 +104,21 @@ def test_known_escape_time(tmp_path):
     # CK latches apart from 2.0 ns, CKB latches from 3.1 ns. The last failing
     # hold end is CKB's at 2.96875 ns, and the next one is CK's at 3.28125 ns.
     write_run(tmp_path, run(free_from(2.0e-9, 3.1e-9)))
-    code, figures, error = run_script(tmp_path, fin=FIN, vdd=VDD, start=0)
+    code, figures, error = run_script("escape", tmp_path, fin=FIN, vdd=VDD, start=0)
     assert code == 0, error
     escaped_at(figures, CK_RISES[5])
 
 
 def test_escape_at_the_first_hold_end(tmp_path):
     write_run(tmp_path, run(free_from(0.05e-9, 0.05e-9)))
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code == 0, error
     escaped_at(figures, CK_RISES[0])
 
 
 def test_stuck_divider_reads_the_run_length(tmp_path):
     write_run(tmp_path, run([[], [], [], []]))
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code == 0, error
     escaped_at(figures, T_END)
     assert figures["escape_periods"] == pytest.approx(12, abs=1e-3)
@@ -143,7 +129,7 @@ def test_one_latch_left_equal_is_not_escaped(tmp_path, latch):
     apart = free_from(1.0e-9, 1.0e-9)
     apart[latch] = []
     write_run(tmp_path, run(apart))
-    code, figures, _ = run_script(tmp_path)
+    code, figures, _ = run_script("escape", tmp_path)
     assert code == 0
     escaped_at(figures, T_END)
 
@@ -151,7 +137,7 @@ def test_one_latch_left_equal_is_not_escaped(tmp_path, latch):
 def test_escape_that_falls_back_is_not_escaped(tmp_path):
     apart = [[(1.0e-9, 20e-9)]] * 4
     write_run(tmp_path, run(apart))
-    code, figures, _ = run_script(tmp_path)
+    code, figures, _ = run_script("escape", tmp_path)
     assert code == 0
     escaped_at(figures, T_END)
 
@@ -161,7 +147,7 @@ def test_escape_counts_from_the_last_fall_back(tmp_path):
     # hold end at 10.15625 ns fails, so the escape is the CKB one at 10.46875 ns.
     apart = [[(1.0e-9, 10.0e-9), (10.4e-9, 2 * T_END)]] * 4
     write_run(tmp_path, run(apart))
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code == 0, error
     escaped_at(figures, CKB_RISES[16])
 
@@ -174,7 +160,7 @@ def test_each_latch_is_judged_at_its_own_hold_end(tmp_path):
     ck_spans = [(t - around, t + around) for t in CK_RISES]
     ckb_spans = [(t - around, t + around) for t in CKB_RISES]
     write_run(tmp_path, run([ck_spans, ckb_spans, ck_spans, ckb_spans]))
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code == 0, error
     escaped_at(figures, CK_RISES[0])
 
@@ -184,7 +170,7 @@ def test_swapped_latch_sets_read_a_dead_divider(tmp_path):
     ck_spans = [(t - around, t + around) for t in CK_RISES]
     ckb_spans = [(t - around, t + around) for t in CKB_RISES]
     write_run(tmp_path, run([ckb_spans, ck_spans, ckb_spans, ck_spans]))
-    code, figures, _ = run_script(tmp_path)
+    code, figures, _ = run_script("escape", tmp_path)
     assert code == 0
     escaped_at(figures, T_END)
 
@@ -204,7 +190,7 @@ def test_pairs_apart_by_less_than_half_the_supply_fail():
 
 def test_stopped_clock_fails(tmp_path):
     write_run(tmp_path, run(free_from(1.0e-9, 1.0e-9), stop_clock=10e-9))
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code != 0 and not figures
     assert "stands still" in error
 
@@ -213,7 +199,7 @@ def test_missing_column_fails(tmp_path):
     table = run(free_from(1.0e-9, 1.0e-9))
     del table["d2b"]
     write_run(tmp_path, table)
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code != 0 and not figures
     assert "no column d2b" in error
 
@@ -224,7 +210,7 @@ def test_garbled_file_fails(tmp_path, line):
     rows = (tmp_path / "escape.txt").read_text().splitlines()
     rows[100] = line if line else rows[100][: len(rows[100]) // 2]
     (tmp_path / "escape.txt").write_text("\n".join(rows) + "\n")
-    code, figures, _ = run_script(tmp_path)
+    code, figures, _ = run_script("escape", tmp_path)
     assert code != 0 and not figures
 
 
@@ -232,7 +218,7 @@ def test_start_not_taken_fails(tmp_path):
     table = run(free_from(1.0e-9, 1.0e-9))
     table["d1b"][0] += 5e-3
     write_run(tmp_path, table)
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code != 0 and not figures
     assert "d1b reads" in error
 
@@ -241,22 +227,22 @@ def test_pair_without_its_split_fails(tmp_path):
     table = run(free_from(1.0e-9, 1.0e-9))
     table["d0b"][0] = table["d0"][0]
     write_run(tmp_path, table)
-    code, figures, _ = run_script(tmp_path)
+    code, figures, _ = run_script("escape", tmp_path)
     assert code != 0 and not figures
 
 
 def test_start_of_another_class_fails(tmp_path):
     write_run(tmp_path, run(free_from(1.0e-9, 1.0e-9)), start=1)
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code != 0 and not figures
     assert "the .ic asked for" in error
 
 
 def test_plan_of_another_run_fails(tmp_path):
     write_run(tmp_path, run(free_from(1.0e-9, 1.0e-9)))
-    code, figures, _ = run_script(tmp_path, start=2)
+    code, figures, _ = run_script("escape", tmp_path, start=2)
     assert code != 0 and not figures
-    code, figures, _ = run_script(tmp_path, fin=1.0e9)
+    code, figures, _ = run_script("escape", tmp_path, fin=1.0e9)
     assert code != 0 and not figures
 
 
@@ -264,6 +250,6 @@ def test_run_short_of_its_stop_fails(tmp_path):
     table = run(free_from(1.0e-9, 1.0e-9))
     kept = table["time"] <= 20e-9
     write_run(tmp_path, {name: values[kept] for name, values in table.items()})
-    code, figures, error = run_script(tmp_path)
+    code, figures, error = run_script("escape", tmp_path)
     assert code != 0 and not figures
     assert "before tstop" in error

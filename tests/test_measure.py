@@ -3,8 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from post_script import run_script  # noqa: E402
 
 VDD = 1.8
 FIN = 1.6e9
@@ -638,19 +637,6 @@ def test_plan_rejects_bad_values(tmp_path, line, read):
 # ---------------------------------------------------------------------------
 # Post scripts end to end
 # ---------------------------------------------------------------------------
-
-def run_script(name, folder, **environment):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings["SIGNOFF_DIR"] = str(folder)
-    settings.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in environment.items()})
-    done = subprocess.run([sys.executable, f"benches/{name}_post.py"], cwd=ROOT, env=settings,
-                          capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
-
 
 def test_count_script(tmp_path):
     table, plan = divider()
