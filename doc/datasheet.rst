@@ -798,12 +798,12 @@ drawing.
      - Largest deviation from the mean
      - First drawing (fF)
    * - D0..D3, D0B..D3B (latch outputs)
-     - 24.43
-     - 0.93 %
+     - 24.44
+     - 0.91 %
      - 45.78
    * - CK, CKB
-     - 24.71
-     - 0.17 %
+     - 24.72
+     - 0.19 %
      - 38.43
    * - X
      - 24.93
@@ -811,21 +811,22 @@ drawing.
      - about 37
    * - P0..P7
      - 9.28
-     - 0.47 %
+     - 0.50 %
      - 19.10
    * - Q0..Q7
      - 2.48
-     - 0.37 %
+     - 0.38 %
      - 2.14
 
 The coupling between the two wires of a ring link counts twice, because they switch in opposite
-directions. It reads 3.23 fF on links 0-1 and 2-3, 3.06 fF on link 1-2 and 3.14 fF on the wrap,
-3.24 % apart against the plan's 1 %. The links of the first class run their stubs over the other
-latch half, those of the second beside their own trunk, and the difference lies in what the stubs
-and the inner lane pass (the partner's trunk and drain columns, and the phase inverters' gates at
-the row ends). The spread was narrowed from 4.0 % by offsetting the stubs and lanes, and is not
-closed. It shows as P4 and P6 falling about 0.8 ps after P5 at ss_cold, within the own row
-fall_steps_nominal.
+directions. It reads 3.106 fF on links 0-1 and 2-3, 3.072 fF on link 1-2 and 3.067 fF on the wrap,
+within 0.66 % of each other. In links 0-1 and 2-3 the inverted output's stub must cross the true
+output's trunk, which no path in links 1-2 and 3-0 does, so that trunk drops to metal2 under the
+crossing, where a metal4 stub couples about a third as much as over metal3, and the inverted trunk
+drops to metal2 as well so that both wires keep the same vias. The wrap needs one swap more than
+the other links, and its inner lane dips to metal2 where its own landing crosses it. The lanes
+swap beside the latch rows, so that the lane running past the phase inverters carries the net of
+their gates.
 
 The views of the core are the layout script, the extracted netlist that `signoff run` writes into
 each run folder, and the LVS netlist build/netlists/core_lvs.spice. The test logic is a separate
@@ -876,6 +877,10 @@ its waveforms into figures.
      - noise.sp
      - latch, pass gate, X and outbuf each at its switching threshold (found with the stage's output fed back to its input), .noise, and a .tran for slews
      - floor_dbc_hz (an estimate)
+   * - escape
+     - escape.sp, escape_post.py
+     - inbuf and the extracted core with the selection held, started by .ic in one member of each off-cycle class of the divider, each Dk 0.1 mV above DkB, 12 output periods at 1.6 GHz
+     - escape_periods, escape_ns
    * - caps
      - core_caps_post.py (core.toml)
      - the extracted core's capacitors
@@ -925,7 +930,15 @@ The own rows below guard cases that the locked rows do not reach.
    * - startup_stuck_divider
      - startup, start 7, 1.6 GHz
      - 0 periods
-     - divider latches held with equal outputs, a state the complementary latch can keep
+     - divider latches started with equal outputs (each Dk 0.1 mV above DkB), through the whole macro
+   * - escape_classes
+     - escape, starts 0 to 4, 1.6 GHz, nominal devices
+     - at most 8 periods
+     - a divider that stays off its cycle (section 7.1)
+   * - escape_mismatch
+     - escape, starts 0 and 1, ss_hot, ten mismatch seeds
+     - at most 20 ns
+     - the same for the static classes, read in ns because a count can read alike for every seed
    * - phase_steps_nominal
      - phases, nominal devices
      - at most 1 ps

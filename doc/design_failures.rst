@@ -290,6 +290,19 @@ folders, found the largest single step of the worst seeds in one phase's pass ga
 gates half as wide again lowered those seeds by 8 to 14 %. These variants hold the stronger nMOS
 side and were not carried over to the present sizing.
 
+The compact core closes this failure. With about 24.5 fF on each latch output and clock, the
+latch's nMOS pair at 8 um on a 12 um tail and the stronger keeper of failure 24, the ten seeds at
+ss_cold read 0.96 to 2.82 ps in both ratios (spur bench on commit 0b2508b, made while designing),
+against 1.88 to 3.76 ps before, and the supply current at tt falls from 2.83 to 2.65 mA.
+A study on a lumped schematic of inbuf and the core (decks not kept in the project), with each
+block's mismatch removed in turn
+(its devices' mult raised, which scales only the kit's mismatch term), put the worst seeds'
+remaining steps mostly in the receiver's input nMOS: without their mismatch the worst of ten
+seeds at ss_cold fell from 3.76 to 2.49 ps, without the latches' to 2.64 ps and without the pass
+gates', taps' and output buffer's to 3.30 ps. Their error is an even and odd pattern, CK against
+CKB. A receiver 1.5 times as wide took the worst seed to 3.35 ps for 0.1 mA more, and was not
+taken, because the extracted core already meets the 3.5 ps design target with margin.
+
 14. Count bench placing a change by the wrong clock
 ===================================================
 

@@ -324,9 +324,9 @@ it now. The figures of the fixes come from the runs named in the datasheet.
      - The first drawn core carried 45.8 fF on each latch output, 38.4 fF on each clock and
        about 37 fF on X in 12,565 um2, which left the phase steps, the supply current and the
        noise floor at their limits and no current for the keeper that D1 needs.
-     - The compact core of 6,028 um2 in square mirrored quadrants, with about 25 fF on each
-       latch output and 26 to 28 fF on the clocks and X, and a latch nMOS pair of 8 um on a
-       12 um tail.
+     - The compact core of 6,153 um2 in square mirrored quadrants, with 24.2 to 24.7 fF on
+       each latch output, 24.7 fF on each clock and 24.9 fF on X, and a latch nMOS pair of 8 um
+       on a 12 um tail.
      - the core's capacitance table and phase_cap_spread; phase_steps, supply_current and
        noise_floor at every corner
    * - D3
@@ -373,8 +373,9 @@ it now. The figures of the fixes come from the runs named in the datasheet.
      - Square quadrants alone do not make the links equal, and totals matched within 0.1 % can
        hide 4.5 fF of opposite-switching load.
      - Latch pins on the quadrant's diagonal, so every link is one drawing turned by 90 degrees,
-       with the same crossover, and no trim plates. The mutual capacitance of each link is
-       listed beside the totals.
+       with the same crossover, and no trim plates. The one crossing that only links 0-1 and 2-3
+       make runs over metal2, and the wrap's extra swap dips to metal2. The links' mutual
+       capacitances lie within 0.66 % of each other.
      - the core's capacitance table (tools/core_caps.py); phase_steps_nominal and
        fall_steps_nominal
 
