@@ -470,7 +470,7 @@ phase step. Both come from the spur bench (transistors, extracted core).
 The supply current at tt in /4.5 at 1.6 GHz splits by block as below. The ledger bench
 (benches/ledger.sp, `make ledger`) runs the macro's top level with one supply source per block,
 and its total equals the power bench's figure. The figures are from its run on the core of
-commit 0b2508b (transistors, extracted core), made outside CI. The drawn core has one supply
+commit e03eff9 (transistors, extracted core), made outside CI. The drawn core has one supply
 net, so the part of its current that its wiring takes is estimated from the extracted
 capacitances at 1.8 V (0.72 uA per fF at 0.4 GHz for latch outputs and phases, 0.64 uA per fF
 for X at 0.36 GHz).
@@ -503,7 +503,7 @@ for X at 0.36 GHz).
      - 0.023
      - buffers from Q0, OUTT and the mode bits to the test logic, held in reset
    * - total
-     - 2.647
+     - 2.648
      - against the design target of 2.85 mA and the limit of 3 mA
 
 7. Mode Changes and Start-Up
@@ -991,48 +991,71 @@ window and the receiver must still cross, and ff at 1.71 V and 85 C (fast and ho
 supply). The macro holds no kit resistor or capacitor, so corners of passives against
 transistors change nothing. ``make crossed`` runs sweeps/crossed.toml, with the extracted core:
 the phases bench (nominal devices), the periods bench in /3.5 and /4.5 at both input frequencies,
-and startup from a supply ramp, an all-zero ring, an all-one ring and stuck divider latches at
-1.6 GHz. The table gives the result of that run, made on commit 4e05e76, whose circuits, benches and
-layout are those signed off above.
+startup from a supply ramp, an all-zero ring, an all-one ring and stuck divider latches at
+1.6 GHz, and the escape bench from every off-cycle class of the divider. The table gives the
+result of that run, made on commit e03eff9, whose circuits, benches and layout are those signed
+off above.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Predicted worst spur, nominal (dBc)
-     - Phase step RMS, nominal (ps)
+     - Phase step RMS, rising, nominal (ps)
+     - Phase step RMS, falling, nominal (ps)
      - Wrong periods (4 runs)
      - Bad start-up periods (4 runs)
+     - Longest escape (output periods, 5 runs)
    * - tt
-     - -73.7
-     - 0.23
+     - -70.2
+     - 0.13
+     - 0.45
      - 0
      - 0
+     - 0.61
    * - sf_cold
-     - -69.7
-     - 0.27
+     - -68.6
+     - 0.11
+     - 0.55
      - 0
      - 0
+     - 0.61
    * - sf_hot
-     - -73.1
-     - 0.27
+     - -66.7
+     - 0.13
+     - 0.64
      - 0
      - 0
+     - 0.62
    * - fs_cold
-     - -75.4
-     - 0.25
+     - -67.4
+     - 0.15
+     - 0.58
      - 0
      - 0
+     - 0.62
    * - fs_hot
-     - -73.2
+     - -67.0
+     - 0.12
+     - 0.63
+     - 0
+     - 0
+     - 0.87
+   * - ff_hot_low
+     - -73.6
+     - 0.15
      - 0.31
      - 0
      - 0
-   * - ff_hot_low
-     - -74.1
-     - 0.23
-     - 0
-     - 0
+     - 0.61
 
 Nothing failed at the crossings, so no case was kept as a row. The sweep ran no mismatch seeds
 and not the count bench, whose select margin is printed only at the locked corners.
+
+11.4 Supply Ramps
+-----------------
+
+``make ramps`` runs sweeps/ramps.toml, the startup bench from supply ramps of 1 ns, 100 ns and
+1 us in /4 and /4.5 at 1.6 GHz, at ss_hot and ss_cold, outside CI. Its run on commit e03eff9 read
+0 bad periods in all 12 runs. The judged window opens 10 output periods after the supply is up,
+so a 1 us ramp simulates about 1.08 us of the whole macro.

@@ -191,6 +191,7 @@ The other targets are listed below.
 | `make spectrum`   | writes the model's spectrum of a long edge train (doc/img/spectrum_tt.png)    |
 | `make crossed`    | runs the short block benches at the crossed corners (sweeps/crossed.toml)    |
 | `make ramps`      | runs start-up from supply ramps of 1 ns, 100 ns and 1 us at ss_hot and ss_cold (sweeps/ramps.toml) |
+| `make ledger`     | splits the supply current at tt by block (sweeps/ledger.toml)                 |
 | `make testwindow` | runs one test window on the transistor macro with the test logic's RTL in Icarus (sweeps/testwindow.toml, about 90 minutes) |
 | `make cycles`     | checks that one rotation cycle holds the whole spur answer                   |
 | `make datasheet`  | writes the datasheet's plots and result tables from the last sign-off run     |
