@@ -217,7 +217,7 @@ reason, and a stretch row gates nothing.
 
 .. results begin
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 02beeba (.ci/run, 2026-12-21).
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit bd06e84 (.ci/run, 2026-12-22).
 
 The rows of the specification are listed first.
 
@@ -259,9 +259,9 @@ The rows of the specification are listed first.
    * - min_pulse
      - >= 0.4
      - 
-     - 2.9 to 2.91
-     - 2.81
-     - ss_cold 1 GHz
+     - 2.76 to 2.83
+     - 2.61
+     - ss_cold 1.6 GHz
      - transistors, extracted core
      - met
    * - startup
@@ -275,48 +275,48 @@ The rows of the specification are listed first.
    * - spur
      - <= -40
      - dBc
-     - -62.1 to -51.2
-     - -48.2
+     - -66.8 to -53
+     - -48.1
      - ss_cold 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
      - met
    * - spur_typical_stretch
      - <= -50
      - dBc
-     - -62.1 to -51.2
-     - -51.2
+     - -66.8 to -53
+     - -53
      - tt 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
      - stretch, met
    * - phase_steps
      - <= 4
      - ps
-     - 0.845 to 2.44
-     - 4.06
-     - ss_cold 1.6 GHz ratio=4.5 sample 2
+     - 0.469 to 1.98
+     - 2.72
+     - ss_cold 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
-     - missed
+     - met
    * - noise_floor
      - <= -145
      - dBc/Hz
-     - -151
+     - -152
      - -146
-     - ss_cold 1.6 GHz
+     - ss_hot 1.6 GHz
      - estimate, extracted core
      - met
    * - supply_current
      - <= 3
      - mA
-     - 2.83
-     - 2.83
+     - 2.65
+     - 2.65
      - tt 1.6 GHz
      - transistors, extracted core
      - met
    * - model_agreement
      - <= 3
      - dB
-     - 0.00224 to 0.127
-     - 0.127
+     - 0.000725 to 0.0728
+     - 0.0728
      - tt 1.6 GHz sample 1
      - model and extracted core
      - met
@@ -394,24 +394,24 @@ The design's own rows follow.
      - = 0
      - periods
      - 0
-     - 16
-     - ss_hot 1.6 GHz start=7
+     - 0
+     - tt 1.6 GHz start=7
      - transistors, extracted core
-     - missed
+     - met
    * - phase_steps_nominal
      - <= 1
      - ps
-     - 0.231
-     - 0.457
+     - 0.133
+     - 0.218
      - ss_hot 1.6 GHz
      - input buffer and extracted core
      - met
    * - fall_steps_nominal
      - <= 1
      - ps
-     - 0.253
-     - 0.253
-     - tt 1.6 GHz
+     - 0.446
+     - 0.581
+     - ss_hot 1.6 GHz
      - input buffer and extracted core
      - met
    * - rotation_periods
@@ -422,40 +422,57 @@ The design's own rows follow.
      - tt 1 GHz ratio=4.5
      - transistors, extracted core
      - met
+   * - escape_classes
+     - <= 8
+     - periods
+     - 0.239 to 0.615
+     - 0.746
+     - ss_hot 1.6 GHz start=1
+     - input buffer and extracted core
+     - met
+   * - escape_mismatch
+     - <= 20
+     - ns
+     - 1.24 to 1.87
+     - 1.87
+     - ss_hot 1.6 GHz start=1 sample 7
+     - input buffer and extracted core
+     - met
    * - model_spur_nominal
      - <= -55
      - dBc
-     - -73.7
-     - -69.7
+     - -70.2
+     - -66.4
      - ss_hot 1.6 GHz
      - input buffer and extracted core
      - met
    * - phase_cap_spread
      - <= 1
      - %
-     - 0.0235
-     - 0.0235
+     - 0.499
+     - 0.499
      - tt
      - caps
      - met
 
 .. results end
 
-The noise floor reads -151.2 dBc/Hz at tt, -146.0 dBc/Hz at ss_hot, -145.8 dBc/Hz at ss_cold and
--156.3 dBc/Hz at ff_cold. Each stage's threshold is found by one operating point with the
-stage's output fed back to its input, because threshold sweeps at ff_cold (-20 C) needed gmin
-stepping at most points and passed the bench's time limit.
+The noise floor reads -151.6 dBc/Hz at tt, -146.4 dBc/Hz at ss_hot, -146.5 dBc/Hz at ss_cold
+(-146.46, 0.04 dB short of the design target of -146.5) and -156.9 dBc/Hz at ff_cold. Each
+stage's threshold is found by one operating point with the stage's output fed back to its input,
+because threshold sweeps at ff_cold (-20 C) needed gmin stepping at most points and passed the
+bench's time limit.
 
-The phase-step row is missed at ss_cold by one seed of ten (4.05 ps in /3.5 and 4.06 ps in
-/4.5). The core's wiring (about 46 fF on each latch output, 38 fF on each clock and 37 fF on X)
-slows every phase edge, and each device's mismatch moves its edge in proportion. The core drawn
-in wider fingers, narrower phase inverters (p 24, n 10.4) and stronger clock drivers (p 16, n 8)
-brought the slow corners down from 2.50 to 6.30 ps, at 2.83 mA (doc/design_failures.rst, failures
-13 and 22).
+The phase steps read 2.72 ps at worst (ss_cold, seed 1, /3.5), under the design target of 3.5 ps
+at every corner. The first drawn core read 4.06 ps there, because its wiring (about 46 fF on each
+latch output, 38 fF on each clock and 37 fF on X) slowed every phase edge and each device's
+mismatch moved its edge in proportion. The compact core halves that wiring, and the latch's nMOS
+pair is now 8 um on a 12 um tail (doc/design_failures.rst, failure 13). The worst seeds'
+remaining steps come mostly from the receiver's input nMOS, as a CK against CKB pattern.
 
-The own start-up row with stuck divider latches fails at ss_hot, where the divider stays stuck
-for all 16 judged periods. The core drawn before the fingers were cut passed it at every corner,
-and the cause in the redrawn layout was not found (failure 23).
+The divider leaves every state off its cycle by itself: the own rows escape_classes and
+escape_mismatch and startup_stuck_divider, which failed at ss_hot with the first drawn core, are
+met at every corner (section 7.1).
 
 The figure below shows the worst spur of every seed at each corner, and the one after it the RMS
 phase step. Both come from the spur bench (transistors, extracted core).
@@ -566,35 +583,36 @@ two inverters both see the same input, pulls the pair's common mode towards its 
 The next latch then tracks a pair that is no longer at the rail, and within about two input
 periods the ring's common mode sits near the switching point, where the pairs have gain and
 split. The 0.1 mV split of the start washes out within the first half period, so the split
-that grows is the circuit's own imbalance (mismatch, and the selected phase's load). The table
-shows it for start 1 at ss_hot with nominal devices (tools/escape_growth.py on the escape run at
-ss_hot of commit 6194017, made while designing): the smallest pair difference at each hold end.
+that grows is the circuit's own imbalance (mismatch, the layout, and the selected phase's load).
+The table shows it for start 1 at ss_hot with nominal devices, from the escape run of the
+clean-clone run named in section 6 (tools/escape_growth.py): the smallest pair difference at
+each hold end.
 
 .. list-table::
    :header-rows: 1
 
    * - Hold end (ns)
-     - 0.304
-     - 0.617
-     - 0.929
-     - 1.242
-     - 1.554
-     - 1.867
-     - 2.179
+     - 0.303
+     - 0.615
+     - 0.928
+     - 1.240
+     - 1.553
+     - 1.865
+     - 2.177
    * - Smallest pair difference (mV)
-     - 1.0
-     - 1.4
-     - 5.3
-     - 6.8
-     - 25
-     - 971
-     - 1534
+     - 1.5
+     - 3.5
+     - 18.4
+     - 67.6
+     - 512
+     - 1504
+     - 1495
 
 The plan asked for a hold that regenerates an equal pair past the next stage's threshold within
-one hold phase (t_cm + 8 tau within T_in/2 at ss_hot). This latch does not: within one hold
-phase at ss_hot the keeper moves an equal low pair's common mode from 0.25 V to only 0.68 V, and
-the pair difference grows by a factor of 1 to 50 per hold phase while the common mode is away
-from the switching point. The escape instead takes two to three hold phases through the ring,
+one hold phase (t_cm + 8 tau within T_in/2 at ss_hot). This latch does not: within its first
+hold phase at ss_hot the keeper moves an equal low pair's common mode from 0.25 V to only
+0.68 V, and the pair difference grows by a factor of 2 to 8 per half period while the common
+mode is away from the switching point. The escape instead takes two to three hold phases through the ring,
 which the escape rows hold to at most 8 output periods at every corner, nominal and with ten
 mismatch seeds at ss_hot (section 6). A keeper clocked into the hold phase, which would not
 fight the inputs, was tried first and left the static classes only at the size of the input pair
@@ -622,12 +640,13 @@ logic's bench. The phases bench prints the model's figures for its own delays (m
 and the row model_spur_nominal holds them at every corner.
 
 The model bench checks the model against the transistors with one mismatch draw per seed. One
-ngspice run of the whole macro, with the leaf schematics and the extracted core (362 capacitors),
+ngspice run of the whole macro, with the leaf schematics and the extracted core (391 capacitors),
 first holds the selection at each phase in /4, with the ring started at R(k) by .ic, and takes
 each phase's delays from OUT. The same run then rotates in /3.5 and /4.5 from R0, as the spur
 bench does. Figures named model_ come from the model on the measured delays, and figures named
 transistor_ from the macro's rotation runs. The table gives the five seeds of model_agreement at
-tt and 1.6 GHz, from the clean-clone CI run of commit 02beeba (.ci/run, 2026-12-21).
+tt and 1.6 GHz, from the clean-clone CI run of commit bd06e84 (.ci/run, 2026-12-22). The phase
+step RMS is the model's, from the held delays.
 
 .. list-table::
    :header-rows: 1
@@ -638,62 +657,57 @@ tt and 1.6 GHz, from the clean-clone CI run of commit 02beeba (.ci/run, 2026-12-
      - spur_error_db
      - Phase step RMS (ps)
    * - 1
-     - -53.56
-     - -53.43
-     - 0.127
-     - 2.03
+     - -58.09
+     - -58.16
+     - 0.073
+     - 0.93
    * - 2
-     - -55.99
-     - -55.92
-     - 0.066
-     - 2.40
+     - -54.05
+     - -54.02
+     - 0.030
+     - 0.70
    * - 3
-     - -56.16
-     - -56.16
-     - 0.002
-     - 1.91
+     - -63.32
+     - -63.26
+     - 0.054
+     - 0.47
    * - 4
-     - -59.04
-     - -59.08
-     - 0.041
-     - 1.51
+     - -59.63
+     - -59.64
+     - 0.014
+     - 0.93
    * - 5
-     - -56.55
-     - -56.50
-     - 0.047
-     - 2.03
+     - -53.39
+     - -53.39
+     - 0.001
+     - 2.42
 
 The figure shows the same comparison for the seeds of the run named in section 6.
 
 .. image:: img/model_agreement.png
 
 The seeds draw other mismatch than the spur bench's seeds of the same number, because a draw
-follows the order of the devices in each deck. One seed takes 350 to 420 s of one core, about
-6.5 CPU minutes, and the row about 33. The eight held phases take about half of it.
+follows the order of the devices in each deck. One seed took 200 to 250 s of one core in that
+run, and the row about 20 CPU minutes. The eight held phases take about half of it.
 
 The planted fault receiver_short_l draws the receiver's INP input nMOS at L 0.15. The table gives
 the model's worst spur from the phases bench at nominal devices, the design's from the clean-clone
-CI run of commit 02beeba and the fault's at tt from one phases run on 4e05e76 with the fault's
-patch applied. The fault was not run at the other corners outside CI.
+CI run of commit bd06e84. In the same run the fault's rerun read -33.4 to -28.0 dBc over the four
+corners, against the limit of -55 dBc, so the fault is caught at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Design (dBc)
-     - With the fault (dBc)
    * - tt
-     - -73.7
-     - -32.2
+     - -70.2
    * - ss_hot
-     - -69.7
-     - not run
+     - -66.4
    * - ss_cold
-     - -69.9
-     - not run
+     - -71.6
    * - ff_cold
-     - -75.4
-     - not run
+     - -79.7
 
 ``make spectrum`` runs the phases and noise benches at tt (or takes the run folders named by DELAYS
 and NOISE) and builds a record of 32768 output periods from the model, with the measured delays
@@ -948,7 +962,7 @@ The own rows below guard cases that the locked rows do not reach.
      - at most 1 ps
      - the same on the falling edges
    * - rotation_periods
-     - periods, /4.5 at 1.0 GHz, where a late select counts 12 or 13 wrong periods at every corner
+     - periods, /4.5 at 1.0 GHz, where a late select counts 12 wrong periods at every corner
      - 0 periods
      - a select that moves late
    * - model_spur_nominal
@@ -973,10 +987,10 @@ lines say that it is a deliberate test bug.
      - rotation_periods, every corner
    * - long_phase_wire
      - the phase wire P3 drawn 20 um longer than the other seven
-     - phase_cap_spread in core.toml (10.4 % against 1 %)
+     - phase_cap_spread in core.toml (13.3 % against 1 %)
    * - receiver_short_l
      - the receiver's INP input nMOS drawn at L 0.15 instead of 0.3
-     - model_spur_nominal, every corner (-29.2 to -40.7 dBc against -55 dBc)
+     - model_spur_nominal, every corner (-33.4 to -28.0 dBc against -55 dBc)
    * - short_window
      - the test window closed one Q0 cycle early (503 Q0 cycles)
      - test_modes (0 modes against 3, 3424 failed checks of the logic bench)
