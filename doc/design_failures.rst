@@ -458,3 +458,13 @@ first pull the common mode from there to its trip point before it has any gain. 
 keeper instead holds an equal pair off the rail while it tracks. The latch keeps the always-on
 keeper at pMOS 3 and nMOS 1.2 um (pMOS 2 and nMOS 0.8 before), which leaves every class at every
 corner within 2.4 ns on the lumped schematic.
+
+25. Core devices tied to VSS through the substrate only
+=======================================================
+
+A step of the compact core's drawing left four devices whose VSS terminals reached the rail only
+through the substrate. ``signoff extract`` on its own wrote the extracted netlist and accepted the
+match, and only the LVS check of ``signoff run signoff/core.toml`` failed it. The straps were
+drawn to the rail, and every layout change is now checked with the whole core configuration, not
+with the extraction alone. The kit's device generator also takes the odd columns' metal1 as
+viasrc and the even columns' as viadrn, which the script's coverage table now follows.
