@@ -152,13 +152,16 @@ def test_escape_counts_from_the_last_fall_back(tmp_path):
     escaped_at(figures, CKB_RISES[16])
 
 
+def around_rises(rises):
+    """Spans of T_in/4 centred on each rising clock edge."""
+    return [(t - T_IN / 8, t + T_IN / 8) for t in rises]
+
+
 def test_each_latch_is_judged_at_its_own_hold_end(tmp_path):
     # Each pair is apart only for T_in/4 about the rising edge of its own clock
     # and equal about the other clock's, so swapped latch sets or a falling
     # edge in place of a rising one read a dead divider.
-    around = T_IN / 8
-    ck_spans = [(t - around, t + around) for t in CK_RISES]
-    ckb_spans = [(t - around, t + around) for t in CKB_RISES]
+    ck_spans, ckb_spans = around_rises(CK_RISES), around_rises(CKB_RISES)
     write_run(tmp_path, run([ck_spans, ckb_spans, ck_spans, ckb_spans]))
     code, figures, error = run_script("escape", tmp_path)
     assert code == 0, error
@@ -166,9 +169,7 @@ def test_each_latch_is_judged_at_its_own_hold_end(tmp_path):
 
 
 def test_swapped_latch_sets_read_a_dead_divider(tmp_path):
-    around = T_IN / 8
-    ck_spans = [(t - around, t + around) for t in CK_RISES]
-    ckb_spans = [(t - around, t + around) for t in CKB_RISES]
+    ck_spans, ckb_spans = around_rises(CK_RISES), around_rises(CKB_RISES)
     write_run(tmp_path, run([ckb_spans, ck_spans, ckb_spans, ck_spans]))
     code, figures, _ = run_script("escape", tmp_path)
     assert code == 0
