@@ -29,7 +29,8 @@ the count with the exact result for the mode.
 
 - Division by 4, 4.5 and 3.5 at 1.0 to 1.6 GHz input, rail-to-rail output into 50 fF
 - No dropped or added output edge, and every mode change taken on a defined output edge
-- No reset pin: the divider and the ring counter start by themselves from any state
+- No reset pin: the divider and the ring counter start by themselves from any state, and OUT is
+  valid from the 10th output period
 - Worst fractional spur below -40 dBc at every corner over ten mismatch seeds (extracted core)
 - Drawn core (divider, taps, multiplexer, output buffer) of 78.4 by 78.4 um, DRC clean and LVS
   matched, with at most 25 fF of wiring on each latch output, clock and X
@@ -176,11 +177,11 @@ their transistor counts.
 
 The latch drives both of its outputs on every transparent phase: the nMOS pair pulls one down
 while the pMOS pair, on a tail clocked by the opposite clock, pulls the other up. Every phase
-edge, rising or falling, is therefore driven, and the falling edges match as well as the rising
-ones. The watchdog holds two flags set on Q0's falling edge, one cleared while OUTT is high and
-one while it is low. A flag that survives a whole Q0 period loads R0 through the ring's clear,
-so OUTT held at any level (high, low or at mid-rail, as an all-one ring leaves it) for four to
-eight input periods fires it, while no legal level lasts more than 2.5 input periods.
+edge, rising or falling, is therefore driven. The watchdog holds two flags set on Q0's falling
+edge, one cleared while OUTT is high and one while it is low. A flag that survives a whole Q0
+period loads R0 through the ring's clear, so OUTT held at any level (high, low or at mid-rail,
+as an all-one ring leaves it) for four to eight input periods fires it, while no legal level
+lasts more than 2.5 input periods.
 
 The block figures below come from block decks run while designing with the schematic core, which
 are not part of the project, at 1.6 GHz.
@@ -288,7 +289,7 @@ The rows of the specification are listed first.
      - tt 1.6 GHz ratio=3.5 sample 1
      - transistors, extracted core
      - stretch, met
-   * - phase_steps
+   * - phase_steps (rising edges of OUT)
      - <= 4
      - ps
      - 0.469 to 1.98
@@ -463,12 +464,13 @@ stage's threshold is found by one operating point with the stage's output fed ba
 because threshold sweeps at ff_cold (-20 C) needed gmin stepping at most points and passed the
 bench's time limit.
 
-The phase steps read 2.72 ps at worst (ss_cold, seed 1, /3.5), under the design target of 3.5 ps
-at every corner. The first drawn core read 4.06 ps there, because its wiring (about 46 fF on each
-latch output, 38 fF on each clock and 37 fF on X) slowed every phase edge and each device's
-mismatch moved its edge in proportion. The compact core halves that wiring, and the latch's nMOS
-pair is now 8 um on a 12 um tail (doc/design_failures.rst, failure 13). The worst seeds'
-remaining steps come mostly from the receiver's input nMOS, as a CK against CKB pattern.
+The phase steps, taken on OUT's rising edges, read 2.72 ps at worst (ss_cold, seed 1, /3.5),
+under the design target of 3.5 ps at every corner. The first drawn core read 4.06 ps there,
+because its wiring (about 46 fF on each latch output, 38 fF on each clock and 37 fF on X) slowed
+every phase edge and each device's mismatch moved its edge in proportion. The compact core halves
+that wiring, and the latch's nMOS pair is now 8 um on a 12 um tail (doc/design_failures.rst,
+failure 13). The worst seeds' remaining steps come mostly from the receiver's input nMOS, as a CK
+against CKB pattern. Steps on OUT's falling edges are larger (own row fall_steps_nominal).
 
 The divider leaves every state off its cycle by itself: the own rows escape_classes and
 escape_mismatch and startup_stuck_divider, which failed at ss_hot with the first drawn core, are
@@ -537,9 +539,12 @@ changes (transistors, extracted core).
 The macro has no reset pin. The startup bench starts it from a supply ramp in /4 and /4.5 and
 from corrupt states set by .ic (an all-zero and an all-one ring, R0 with R4, R0 with R1, R4 with
 R5 in /4, and divider latches held with equal outputs), and counts the missing or wrong periods
-among 16 periods from the 10th. A watchdog in the Q0 domain loads R0 when OUTT holds one level for
-one Q0 period (four to eight input periods), and a one-hot check on OUTT's falling edge repairs
-a ring with two bits set at its next shift.
+among 16 periods from the 10th. OUT is valid from the 10th output period after the supply and
+the input clock are present. Before then, while the divider leaves a state off its cycle and the
+ring settles, OUT can carry short periods and pulses shorter than 40 % of the phase spacing. A
+watchdog in the Q0 domain loads R0 when OUTT holds one level for one Q0 period (four to eight
+input periods), and a one-hot check on OUTT's falling edge repairs a ring with two bits set at
+its next shift.
 
 7.1 Divider Start-Up
 --------------------
@@ -736,7 +741,10 @@ with a synchronised release in each clock domain, and TEST must stay high until 
 read. In normal operation the logic is held reset and draws leakage only, so the transistor
 benches load Q0, OUTT and the mode bits with the buffers that feed it and its routed input pins.
 
-The table gives the logic's figures from the runs named in section 6.
+The flow's figures in the table come from one run of the flow bench (signoff sim, tt) on commit
+28dd198, whose test logic and flow are those of the signed-off commit bd06e84, and the clean-clone
+run named in section 6 read the same slacks and no violation. The testbench's figures come from
+that clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -745,14 +753,14 @@ The table gives the logic's figures from the runs named in section 6.
    * - Figure
      - Value
      - Source
-   * - Cells, area (sky130hd)
-     - 281 cells, 3657 um²
-     - OpenROAD, routed
+   * - Cells after synthesis, area (sky130hd)
+     - 280 cells, 3672 um²
+     - Yosys in the flow
    * - Worst setup slack, slow corner, 5 % derate
-     - 0.1406 ns
+     - 0.1083 ns
      - OpenROAD, routed
    * - Worst hold slack, fast corner, 5 % derate
-     - 0.0677 ns
+     - 0.0706 ns
      - OpenROAD, routed
    * - Routing and antenna violations
      - 0

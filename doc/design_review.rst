@@ -378,6 +378,12 @@ it now. The figures of the fixes come from the runs named in the datasheet.
        capacitances lie within 0.66 % of each other.
      - the core's capacitance table (tools/core_caps.py); phase_steps_nominal and
        fall_steps_nominal
+   * - F1
+     - low
+     - Datasheet: OUT's start-up periods unstated, falling edges said to match the rising, stale
+       slack table.
+     - OUT valid from the 10th period; phase_steps names its edge; one named flow run.
+     - datasheet sections 2, 5 to 7, 9
 
 The latch's topology is unchanged, so the selection windows, the ring's settling and the
 watchdog's timing rest on the same arguments as before. The count bench prints the select margin

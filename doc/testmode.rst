@@ -218,10 +218,10 @@ extracted wiring at each corner, with a 5 % derate on every delay (early 0.95, l
 prints the worst setup and hold slack and the routing violations (detailed-router DRC markers
 plus antenna violations). The flow's `make lvs` is not used.
 
-The table gives the results of one run on commit 60ccb1f, made with `signoff sim` (flow bench,
-tt). The worst setup path runs from the window timer into the strobe decode at the slow corner,
-and the worst hold check is the removal of the Q0 domain's clear at the timer at the fast
-corner.
+The table gives the results of one run on commit 28dd198, made with `signoff sim` (flow bench,
+tt), whose test logic and flow are those of the signed-off commit bd06e84. The worst setup path
+runs from the window timer into the strobe decode at the slow corner, and the worst hold check
+is the removal of the Q0 domain's clear at the timer at the fast corner.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ corner.
    * - die
      - 104.4 by 104.4 um
    * - run time
-     - about 2 min wall with the timing report
+     - 1.4 min wall with the timing report
 
 The clock trees are rooted in a clkbuf_4, because the stock clkbuf_16 puts 7.5 fF of pin on the
 macro's weak Q0 and OUTT drivers. The table gives the load that each input presents, the input

@@ -36,6 +36,11 @@ SOURCE = {
     "core_caps": "extracted core",
 }
 
+# What a row measures, where its name alone does not say
+MEASURES = {
+    "phase_steps": "rising edges of OUT",
+}
+
 
 def specs():
     """Every [[spec]] row of the configurations, by name."""
@@ -109,6 +114,8 @@ def table(title, names, rows, found):
             value, where = worst(spec, found[name])
             cells = [spec["name"], limit_text(spec), spec.get("unit", ""), typical(found[name]), value, where,
                      SOURCE.get(bench, bench), status + ("met" if met(spec, found[name]) else "missed")]
+        if name in MEASURES:
+            cells[0] += f" ({MEASURES[name]})"
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return lines

@@ -61,7 +61,7 @@ doc/datasheet.rst has the full tables and plots.
 | startup          | 0 periods        | 0                | 0 (48 runs)      | met, extracted core |
 | spur             | at most -40 dBc  | -53.0 (seed 1, /3.5) | -48.1 (ss_cold, seed 1, /3.5) | met, extracted core |
 | spur_typical_stretch | at most -50 dBc (stretch) | -53.0 (seed 1, /3.5) | tt only | met, extracted core (stretch, gates nothing) |
-| phase_steps      | at most 4 ps (target 3.5) | 0.47 to 1.98 | 2.72 (ss_cold, seed 1, /3.5) | met, extracted core |
+| phase_steps (rising edges of OUT) | at most 4 ps (target 3.5) | 0.47 to 1.98 | 2.72 (ss_cold, seed 1, /3.5) | met, extracted core; falling-edge steps are larger (own row fall_steps_nominal) |
 | noise_floor      | at most -145 dBc/Hz (estimate; target -146.5 at ss_cold) | -151.6 | -146.43 (ss_hot), -146.46 at ss_cold | met, extracted core (estimate) |
 | supply_current   | at most 3 mA (target 2.85) | 2.648 mA | tt only        | met, extracted core |
 | model_agreement  | within 3 dB      | 0.001 to 0.073 dB (5 seeds) | tt only | met, model against the macro with the extracted core |
